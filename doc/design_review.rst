@@ -1,0 +1,112 @@
+tapbank design review
+=====================
+
+1 Reviews
+---------
+
+Design review of the tapbank plan, section 1, reports ten findings DR-1 to DR-10, and each one changed
+tapbank architecture in sections 2 to 12 without easing a requirement. A second review then raised four
+cases from a reading of the plan and its specification, with nothing simulated, and section 3 works each
+one through with the plan's own numbers. Sections named below are those of tapbank architecture, and
+only the first issue (project skeleton, slice spec, rule table, tdc_cap and sign-off in CI) is being
+built now, so most of the tests below stand with issues still to come.
+
+2 Findings of the first review
+------------------------------
+
+The ten findings are listed below with the test or run that answers each one.
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
+   :widths: 6, 30, 7, 31, 26
+
+   "DR-1", "The logic check drives a logic-input VCTRL to 0 V so that Z never falls, and a lock point
+   searched on each build drifts 10 to 20 mV, moving the starved edge up to 10% against a 5% arcs
+   limit.", "high", "VCTRL is a bias read only from vctrl_data and vctrl_clock, with a Liberty direction,
+   no arc and no part in the Verilog function, and a spec row holds the line delay at the stored bias
+   within 2% (section 5).", "logic and arcs on tdc_dly_1 come with issue 5 (Liberty, Verilog and the
+   models checks), the lock-point row with issue 3 (CP-SAT generator and tdc_dly_1)"
+   "DR-2", "With a tap column every four slices at P = 23 sites, the middle diffusion lies 21.8 um from a
+   tie, past the 20 um of LU.a and LU.b, and nothing sees it before the routed block.", "high", "The spec
+   derives n, the most slices between cap columns, from P, and an array cell of a cap, n slices and a cap
+   lets drc judge the distance on every run (sections 2 and 10).", "spec n computed from P, with n + 1
+   tested past the limit (tests/test_spec.py); the array cell's drc comes with issue 4"
+   "DR-3", "One delay for both lines makes Δt_r = 0 in the vernier model, so three offsets in four decode
+   wrongly and t_x = 230 ps gives k = 8 where 9 is right.", "high", "The delay cells are characterised at
+   both biases, a second configuration judges the clock-bias tables, and the sampler is annotated from
+   both through SDF with edges taken from the annotated delays (section 9).", "the clock-bias Liberty
+   comes with issue 5 (Liberty, Verilog and the models checks), the Icarus sampler sweep in make test
+   with issue 7 (specification benches and the vernier model test)"
+   "DR-4", "make test ran signoff on a checkout with no GDS, and by the plan's own factor of four CI took
+   94 minutes on 2 cores.", "high", "make builds every view, make test depends on it and runs signoff
+   once, the 2-core plan is 45 minutes, and a fault's build remakes only the cells its patch touches
+   (section 12).", "make test depends on make; 2-core times in each closing note"
+   "DR-5", "With OpenROAD routing the line and about 6.5 fF on Z, a cap crossing adds 0.17 fF and a 4 um
+   detour 0.7 fF, moving single taps by 2 to 8 ps where no bench looks.", "medium", "The line abuts on
+   Metal3 track T2 and each tap reaches its flop on Metal2 track TD, every hop carries the same wire, and
+   the tap bench runs on the routed line (section 10, and case 4 below).", "tap bench on the extracted
+   routed line, with issue 6 (the block tdc_bank16)"
+   "DR-6", "At 0.45 V the starving NMOS carries 8.9 uA at tt 25 C and 11.5 uA at 125 C, so a stage that
+   just meets 1.15 Δt_c cold falls below Δt_c hot and the clock line cannot lock.", "high", "Both range
+   rows run at -40 C and 125 C at every corner, the later ff corner included (section 5).", "first sweep
+   at both temperatures with issue 3 (CP-SAT generator and tdc_dly_1), the range rows with issue 7
+   (specification benches and the vernier model test)"
+   "DR-7", "Two kit inverters already take 101 to 108 ps at ss with this load, and a starved stage took
+   130 to 153 ps at ss with VCTRL at 0.93 V where the plan wanted 85 ps.", "high", "The stage delay comes
+   from a corner sweep of the drawn stage, provisionally Δt_d = 200 ps and Δt_c = 250 ps at T_REF = 2 ns
+   with a range ratio of 1.69, and is locked after the first characterisation (section 5).", "corner
+   sweep with issue 3 (CP-SAT generator and tdc_dly_1), range and lock rows with issue 7 (specification
+   benches and the vernier model test)"
+   "DR-8", "At the kit's 2% stage sigma, tap 16 of the data line alone reaches about 7.6 ps against a
+   6.25 ps quarter step, before the clock line and the flop's aperture add to it.", "high", "The budget
+   sqrt(i (σ_d² + σ_c²) + σ_ap²) is held to a quarter of the step measured in the same run, Monte Carlo
+   runs on both lines and through the flop, the x2 and x4 stages scale every device, and a miss stays
+   pending with its figure (sections 4 and 8).", "Monte Carlo rows at samples = 30, with issue 7
+   (specification benches and the vernier model test)"
+   "DR-9", "A halved-spacing build whose routing model grows about 1.85 times stops at the work limit
+   with FEASIBLE and writes no GDS, which counts as no catch.", "medium", "Placement proves its width,
+   routing is a feasibility model, the work limit is four times the largest use on every cell and fault
+   variant, the D and CLK swap solves nothing again, and ortools is pinned (section 6).", "ortools pinned
+   in requirements.txt; the solver tests come with issue 3"
+   "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
+   Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
+   x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own
+   tracks at the technology LEF's pitches, on which every site and row edge lies (section
+   2).", "tests/test_spec.py compares the spec's tracks with block/tdc_bank16/make_tracks.tcl"
+
+3 Cases of the second review
+----------------------------
+
+Each case below was worked through with the plan's numbers, and all four hold. Its rule goes into the
+description of the part named, and the case stays on the pending list until that part is built.
+
+.. csv-table::
+   :header: "Case", "Failing case", "Holds for the plan", "Rule adopted", "Pending"
+   :widths: 5, 28, 30, 27, 10
+
+   "1", "A loop closed on the block's line ends sees 16 stages of 200 ps, 3.2 ns or 1.6 periods of 2.0
+   ns, and settles at 125 or 250 ps a stage with taps 25% too wide, while every bench forces
+   vctrl_data.", "Holds. A loop on the two ends locks only where 16 stages span whole periods, 16 x 125
+   ps or 16 x 250 ps, and 250 ps lies inside the 174 to 287.5 ps that the range rows demand.", "The block
+   carries a ten-stage replica line on the same VCTRL with the same stage loads, whose input and buffered
+   end are the loop's lock pins (issue 6, the block tdc_bank16).", "pending, brief:lock-replica"
+   "2", "Doubling W and L in tdc_dly_4 keeps its drive but quadruples its gate load, so the unstarved
+   pair takes about 250 ps at ss against 174 ps, and a line at 400 and 500 ps passes a 25 ps sigma
+   limit.", "Holds at first order. Half the load four times over gives 2.5 times the 100 ps of a kit
+   pair, above 200 / 1.15 = 174 ps, the range rows run only on tdc_dly_1, and a quarter of a 100 ps step
+   is twice the 12.5 ps needed.", "tdc_dly_2 and tdc_dly_4 scale width at the x1 channel lengths and meet
+   the range, lock and step rows, and sigma is held to a quarter of the smaller of measured and specified
+   Δt_r (the second-release cells and the sigma rows of issue 7).", "pending, brief:x2-x4-scaling"
+   "3", "Z of stage 16 drives the line pin as well as its TP buffer, so a parent's 100 um of Metal3 and a
+   buffer input move tap 16 by a large part of a 200 ps stage, and an open pin makes it early.", "Holds.
+   At 0.18 fF per um of Metal3 and 2.3 fF for a sg13g2_buf_1 input the parent adds about 20 fF, three
+   times the normal 6.5 fF, and the extracted block has no parent load to show it.", "A dummy 17th stage
+   follows tap 16 and the line's output pin comes from its TP buffer, so every tap stage drives a stage
+   input and the same wire (issue 6, the block tdc_bank16).", "pending, brief:line-end-load"
+   "4", "A stub of cap width c in every stage's T2 segment turns hops of w and w + c into w + c and w +
+   2c, so with n = 3 every third hop stays heavier and neither the lock nor the sigma row sees
+   it.", "Holds. The stub is in every copy of the cell, so the difference stays c, 0.17 fF or 2.6% of 6.5
+   fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
+   site.", "The block script adds a Metal3 stub of the cap's width only to hops that cross no cap, and a
+   row of the routed line holds the mean hop delays within 2 ps, 1% of Δt_d, of each other (issue
+   6).", "pending, brief:hop-equality"

@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# tapbank   TDC slice cells for IHP SG13G2
+# ------------------------------------------------------------------
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

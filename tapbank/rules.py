@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# rules.py   the generator's SG13G2 rule table
+# ------------------------------------------------------------------
+import tomllib
+from pathlib import Path
+
+from tapbank import ROOT
+from tapbank.errors import RuleError
+
+RULE_TABLE = ROOT / "rules" / "rule_table.toml"
+
+
+class RuleTable:
+    def __init__(self, data, path):
+        self.path = Path(path)
+        try:
+            self.grid    = float(data["grid"])
+            self.rules   = {name: float(body["value"]) for name, body in data["rule"].items()}
+            self.derived = {name: float(body["value"]) for name, body in data.get("derived", {}).items()}
+        except (KeyError, TypeError, ValueError) as error:
+            raise RuleError(f"{self.path}: malformed rule table ({error})") from None
+
+    def value(self, name):
+        """A rule's value in um; a rule missing from the table is an error."""
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise RuleError(f"rule {name} is not in {self.path}") from None
+
+    def derived_value(self, name):
+        try:
+            return self.derived[name]
+        except KeyError:
+            raise RuleError(f"derived value {name} is not in {self.path}") from None
+
+    def __getitem__(self, name):
+        return self.value(name)
+
+
+def load_rules(path=RULE_TABLE):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"rule table missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise RuleError(f"{path}: not TOML ({error})") from None
+    return RuleTable(data, path)

@@ -1,0 +1,133 @@
+# ------------------------------------------------------------------
+# spec.py   the measured slice spec and the tap-column count
+# ------------------------------------------------------------------
+import math
+import tomllib
+from fractions import Fraction
+from pathlib import Path
+
+from tapbank import ROOT
+from tapbank.errors import SpecError
+
+SLICE_SPEC = ROOT / "spec" / "slice_spec.toml"
+
+
+# ------------------------------------------------------------------
+# loading
+# ------------------------------------------------------------------
+
+class Section:
+    """One table of the spec with its keys as attributes."""
+
+    def __init__(self, data, path, name=""):
+        self._data = data
+        self._path = path
+        self._name = name
+
+    def __getattr__(self, key):
+        if key.startswith("_"):
+            raise AttributeError(key)
+        return self[key]
+
+    def __getitem__(self, key):
+        dotted = f"{self._name}.{key}" if self._name else key
+        try:
+            value = self._data[key]
+        except KeyError:
+            raise SpecError(f"{self._path}: key {dotted} missing") from None
+        if isinstance(value, dict):
+            return Section(value, self._path, dotted)
+        return value
+
+    def __contains__(self, key):
+        return key in self._data
+
+    def keys(self):
+        return list(self._data)
+
+    def __repr__(self):
+        return f"Section({self._name or '<root>'}: {', '.join(self._data)})"
+
+
+def load_spec(path=SLICE_SPEC):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"slice spec missing: {path} (run spec/measure_spec.py)")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+    return Section(data, path)
+
+
+# ------------------------------------------------------------------
+# slices between tap columns
+# ------------------------------------------------------------------
+
+def _exact(value, what):
+    """A float in um as the decimal it was written as, so limits compare exactly."""
+    try:
+        number = Fraction(repr(float(value)))
+    except (TypeError, ValueError, OverflowError):
+        raise SpecError(f"{what} is not a number: {value!r}") from None
+    return number
+
+
+def _farthest_reach(count, pitch, inset):
+    """Largest horizontal distance from any slice diffusion to the nearer cap edge."""
+    span = count * pitch
+    middle = span / 2
+    farthest = Fraction(0)
+    for index in range(count):
+        low  = index * pitch + inset
+        high = (index + 1) * pitch - inset
+        if low <= middle <= high:
+            reach = middle
+        else:
+            reach = max(min(low, span - low), min(high, span - high))
+        farthest = max(farthest, reach)
+    return farthest
+
+
+def farthest_distance(count, pitch, inset, rise):
+    """Euclidean distance in um from the farthest diffusion of count slices to its tie."""
+    pitch = _exact(pitch, "slice pitch")
+    inset = _exact(inset, "diffusion inset")
+    rise  = _exact(rise, "diffusion rise")
+    reach = _farthest_reach(count, pitch, inset)
+    return math.sqrt(reach * reach + rise * rise)
+
+
+def max_slices(pitch, inset, limits):
+    """The most slices between two tap columns.
+
+    limits maps a rule name to (limit, rise): the rule's largest distance from
+    diffusion to tie, and how far the diffusion may lie from the tie vertically.
+    Every rule must hold, so the smallest allowance decides.
+    """
+    pitch = _exact(pitch, "slice pitch")
+    inset = _exact(inset, "diffusion inset")
+    if not limits:
+        raise SpecError("no latch-up rule given for the tap-column count")
+    if inset < 0 or pitch <= 2 * inset:
+        raise SpecError(f"slice pitch {float(pitch)} um leaves no diffusion inside an inset of {float(inset)} um")
+
+    bounds = {}
+    for rule, (limit, rise) in limits.items():
+        limit = _exact(limit, f"{rule} limit")
+        rise  = _exact(rise, f"{rule} rise")
+        if limit <= 0 or rise < 0:
+            raise SpecError(f"{rule}: limit {float(limit)} um and rise {float(rise)} um cannot bound a slice")
+        bounds[rule] = (limit, rise)
+
+    def broken(count):
+        reach = _farthest_reach(count, pitch, inset)
+        return [rule for rule, (limit, rise) in bounds.items() if reach * reach + rise * rise > limit * limit]
+
+    count = 0
+    while not broken(count + 1):
+        count += 1
+    if count == 0:
+        rules = ", ".join(broken(1))
+        raise SpecError(f"not even one slice of {float(pitch)} um fits between tap columns under {rules}")
+    return count

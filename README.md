@@ -1,0 +1,61 @@
+# tapbank
+
+tapbank is a library of pitch-matched slice cells for the fine-time capture front end of a
+time-to-digital converter on IHP SG13G2. It follows the vernier TDC of Hwang, Chen and Tsao (A
+High-Resolution and Fast-Conversion Time-to-Digital Converter). Every cell is drawn by the project's
+own Python generator from a schematic netlist, a rule table recomputed from the kit's rule values and
+a slice spec measured on the kit's standard cells.
+
+## 1 Set-up and use
+
+Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
+
+| Command | What it does |
+|---------|--------------|
+| `make` | builds every cell and view into build/ |
+| `make test` | builds, runs the unit tests, then `signoff run signoff/tapbank.toml` once |
+
+`make` expects the project's Python environment in .venv, which `.ci/run` creates from
+requirements.txt. The project needs the installed `signoff` command, which is the sign-off of the
+library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending with its reason.
+
+## 2 Cells
+
+The first release holds four central cells. Only tdc_cap is drawn so far.
+
+| Cell | Function | State |
+|------|----------|-------|
+| tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn checks |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | pending |
+| tdc_dff_1 | sampling D flip-flop bit | pending |
+| tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | pending |
+
+## 3 Other targets
+
+The remaining targets are for work on the library.
+
+| Target | What it does |
+|--------|--------------|
+| `make cells` | GDS into build/gds/ and LEF into build/lef/ |
+| `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
+| `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values |
+| `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
+| `make unit` | the unit tests alone |
+
+Sign-off compares the committed LEF in lef/ with the one just built, so a layout change is committed
+together with its LEF.
+
+## 4 Layout of the project
+
+| Path | Content |
+|------|---------|
+| cells/ | schematic netlists, one .spice a cell |
+| rules/ | the rule list, the rule table and the script that recomputes it |
+| spec/ | the slice spec and the script that measures it |
+| tapbank/ | the Python package: drawing layer, cell generators, loaders |
+| lef/ | committed LEF views |
+| block/tdc_bank16/ | the block's own track script |
+| signoff/ | sign-off configuration, limits and the pending list |
+| tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
+| doc/ | the design review table |
