@@ -105,8 +105,8 @@ description of the part named, and the case stays on the pending list until that
    input and the same wire (issue 6, the block tdc_bank16).", "pending, brief:line-end-load"
    "4", "A stub of cap width c in every stage's T2 segment turns hops of w and w + c into w + c and w +
    2c, so with n = 3 every third hop stays heavier and neither the lock nor the sigma row sees
-   it.", "Holds. The stub is in every copy of the cell, so the difference stays c, 0.17 fF or 2.6% of 6.5
-   fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
+   it.", "Holds. The stub is in every copy of the cell, so the difference stays c. With tdc_cap three sites
+   wide, c is 1.44 um, about 0.26 fF or 4% of 6.5 fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
    site.", "The block script adds a Metal3 stub of the cap's width only to hops that cross no cap, and a
    row of the routed line holds the mean hop delays within 2 ps, 1% of Δt_d, of each other (issue
    6).", "pending, brief:hop-equality"

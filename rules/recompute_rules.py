@@ -11,7 +11,6 @@ import tomllib
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
-
 from tapbank import ROOT
 from tapbank import kit as kit_paths
 from tapbank.errors import KitError, RuleError, TapbankError

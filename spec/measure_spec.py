@@ -13,7 +13,6 @@ from pathlib import Path
 
 import klayout.db as db
 
-
 from tapbank.errors import KitError, SpecError, TapbankError
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_file
 from tapbank.rules import RULE_TABLE, load_rules
