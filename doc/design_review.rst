@@ -67,7 +67,8 @@ The ten findings are listed below with the test or run that answers each one.
    with FEASIBLE and writes no GDS, which counts as no catch.", "medium", "Placement proves its width,
    routing is a feasibility model, the work limit is four times the largest use on every cell and fault
    variant, the D and CLK swap solves nothing again, and ortools is pinned (section 6).", "ortools pinned
-   in requirements.txt; the solver tests come with issue 3"
+   in requirements.txt; tests/test_place.py proves the placer's least width and fails a work limit too
+   small; the router's tests come with issue 3"
    "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
    Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
    x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own
