@@ -3,10 +3,8 @@
 # ------------------------------------------------------------------
 import argparse
 import json
-import os
 import re
 import sys
-import tempfile
 import tomllib
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
@@ -14,6 +12,7 @@ from pathlib import Path
 from tapbank import ROOT
 from tapbank import kit as kit_paths
 from tapbank.errors import KitError, RuleError, TapbankError
+from tapbank.files import read_toml, replace_text
 from tapbank.toml_out import dumps
 
 RULE_LIST  = ROOT / "rules" / "rule_list.toml"
@@ -62,12 +61,7 @@ def _entry(path, label, body):
 def load_list(path=RULE_LIST):
     """The rule list as title, grid entry and rule entries in file order."""
     path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"rule list missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise RuleError(f"{path}: not TOML ({error})") from None
+    data = read_toml(path, RuleError, "rule list")
 
     unknown = sorted(set(data) - {"title", "grid", "rule"})
     if unknown:
@@ -247,18 +241,7 @@ def recompute(list_path=RULE_LIST, pdk_root=None, kit=kit_paths.KIT_NAME):
 
 
 def write_atomic(path, text):
-    path = Path(path)
-    if not path.parent.is_dir():
-        raise RuleError(f"output folder missing: {path.parent}")
-    handle = tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=f".{path.name}.", delete=False)
-    try:
-        with handle:
-            handle.write(text)
-        os.chmod(handle.name, 0o644)
-        os.replace(handle.name, path)
-    except BaseException:
-        os.unlink(handle.name)
-        raise
+    replace_text(path, text, RuleError)
 
 
 # ------------------------------------------------------------------

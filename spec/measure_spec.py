@@ -4,9 +4,7 @@
 import argparse
 import difflib
 import math
-import os
 import sys
-import tempfile
 import xml.etree.ElementTree as ElementTree
 from fractions import Fraction
 from pathlib import Path
@@ -14,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from tapbank.errors import KitError, SpecError, TapbankError
+from tapbank.files import replace_text
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_file
 from tapbank.rules import RULE_TABLE, load_rules
 from tapbank.spec import SLICE_SPEC, farthest_distance, max_slices
@@ -719,17 +718,7 @@ def render(spec):
 
 
 def write_atomic(path, text):
-    path = Path(path)
-    if not path.parent.is_dir():
-        raise SpecError(f"output folder missing: {path.parent}")
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    replace_text(path, text, SpecError)
 
 
 # ------------------------------------------------------------------

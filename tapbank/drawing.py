@@ -1,14 +1,12 @@
 # ------------------------------------------------------------------
 # drawing.py   cell geometry written as GDS and LEF
 # ------------------------------------------------------------------
-import os
-import tempfile
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from tapbank.errors import DrawError
+from tapbank.files import replace_file, replace_text
 
 DBU = 0.001
 
@@ -133,7 +131,7 @@ class Cell:
         options.format = "GDS2"
         options.gds2_write_timestamps = False
         options.gds2_libname = "tapbank"
-        _replace(path, lambda temporary: self.layout().write(temporary, options))
+        replace_file(path, lambda temporary: self.layout().write(temporary, options), DrawError, make_folder=True)
 
     # --------------------------------------------------------------
     # LEF
@@ -189,19 +187,5 @@ class Cell:
         text = "".join(f"# {line}\n" for line in header)
         text += "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
         text += self.lef_text() + "\nEND LIBRARY\n"
-        _replace(path, lambda temporary: Path(temporary).write_text(text))
+        replace_text(path, text, DrawError, make_folder=True)
 
-
-def _replace(path, write):
-    """Write through a temporary file so that a failure leaves no partial view."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
-    os.close(handle)
-    try:
-        write(temporary)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise

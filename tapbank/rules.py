@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------
 # rules.py   the generator's SG13G2 rule table
 # ------------------------------------------------------------------
-import tomllib
 from pathlib import Path
 
 from tapbank import ROOT
 from tapbank.errors import RuleError
+from tapbank.files import read_toml
 
 RULE_TABLE = ROOT / "rules" / "rule_table.toml"
 
@@ -38,11 +38,4 @@ class RuleTable:
 
 
 def load_rules(path=RULE_TABLE):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"rule table missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise RuleError(f"{path}: not TOML ({error})") from None
-    return RuleTable(data, path)
+    return RuleTable(read_toml(path, RuleError, "rule table"), path)

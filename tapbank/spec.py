@@ -2,12 +2,12 @@
 # spec.py   the measured slice spec and the tap-column count
 # ------------------------------------------------------------------
 import math
-import tomllib
 from fractions import Fraction
 from pathlib import Path
 
 from tapbank import ROOT
 from tapbank.errors import SpecError
+from tapbank.files import read_toml
 
 SLICE_SPEC = ROOT / "spec" / "slice_spec.toml"
 
@@ -51,13 +51,7 @@ class Section:
 
 def load_spec(path=SLICE_SPEC):
     path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"slice spec missing: {path} (run spec/measure_spec.py)")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path}: not TOML ({error})") from None
-    return Section(data, path)
+    return Section(read_toml(path, SpecError, "slice spec"), path)
 
 
 # ------------------------------------------------------------------

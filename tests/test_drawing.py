@@ -68,9 +68,9 @@ def test_failed_write_leaves_nothing(tmp_path):
     def broken(temporary):
         raise OSError("disk full")
 
-    from tapbank import drawing
+    from tapbank.files import replace_file
     with pytest.raises(OSError):
-        drawing._replace(target, broken)
+        replace_file(target, broken)
     assert list(tmp_path.iterdir()) == []
 
 
