@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
 # Makefile   builds and signs off the tapbank library
 # ------------------------------------------------------------------
-PYTHON  ?= .venv/bin/python
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/tapbank.toml
 
@@ -17,11 +18,22 @@ BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 all: cells
 
 # ------------------------------------------------------------------
+# python environment
+# ------------------------------------------------------------------
+# Everything takes the environment as an order-only prerequisite, so that a
+# copy of the project with other time stamps does not install it again.
+$(VENV)/installed: requirements.txt pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install -q --disable-pip-version-check --no-deps -e .
+	touch $@
+
+# ------------------------------------------------------------------
 # cells
 # ------------------------------------------------------------------
 cells: $(GDS) $(BUILT_LEF)
 
-build/gds/%.gds build/lef/%.lef: cells/%.spice $(INPUTS)
+build/gds/%.gds build/lef/%.lef: cells/%.spice $(INPUTS) | $(VENV)/installed
 	$(PYTHON) -m tapbank.build $*
 
 # Copies the freshly built LEF over the committed views, after a layout change.
@@ -31,10 +43,10 @@ lef: cells
 # ------------------------------------------------------------------
 # generated inputs
 # ------------------------------------------------------------------
-rules:
+rules: | $(VENV)/installed
 	$(PYTHON) rules/recompute_rules.py
 
-spec:
+spec: | $(VENV)/installed
 	$(PYTHON) spec/measure_spec.py
 
 # ------------------------------------------------------------------
@@ -46,7 +58,7 @@ test: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-unit:
+unit: | $(VENV)/installed
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -15,8 +15,8 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
 | `make` | builds every cell and view into build/ |
 | `make test` | builds, runs the unit tests, then `signoff run signoff/tapbank.toml` once |
 
-`make` expects the project's Python environment in .venv, which `.ci/run` creates from
-requirements.txt. The project needs the installed `signoff` command, which is the sign-off of the
+`make` first creates the project's Python environment in .venv from requirements.txt, with
+its pinned ortools and klayout. The project needs the installed `signoff` command, which is the sign-off of the
 library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason.
 
