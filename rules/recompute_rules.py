@@ -12,7 +12,7 @@ from pathlib import Path
 from tapbank import ROOT
 from tapbank import kit as kit_paths
 from tapbank.errors import KitError, RuleError, TapbankError
-from tapbank.files import read_toml, replace_text
+from tapbank.files import check_or_replace, read_toml
 from tapbank.toml_out import dumps
 
 RULE_LIST  = ROOT / "rules" / "rule_list.toml"
@@ -240,10 +240,6 @@ def recompute(list_path=RULE_LIST, pdk_root=None, kit=kit_paths.KIT_NAME):
     return render(build_table(rule_list, load_kit_values(source), source))
 
 
-def write_atomic(path, text):
-    replace_text(path, text, RuleError)
-
-
 # ------------------------------------------------------------------
 # Check against the committed table
 # ------------------------------------------------------------------
@@ -259,14 +255,8 @@ def _flatten(data, prefix=""):
     return flat
 
 
-def differences(committed_path, fresh_text):
+def differences(committed_text, fresh_text):
     """Each way the committed table differs from a fresh recompute."""
-    committed_path = Path(committed_path)
-    if not committed_path.is_file():
-        raise RuleError(f"cannot check, rule table missing: {committed_path}")
-    committed_text = committed_path.read_text()
-    if committed_text == fresh_text:
-        return []
     try:
         committed = _flatten(tomllib.loads(committed_text))
     except tomllib.TOMLDecodeError as error:
@@ -300,22 +290,11 @@ def main(argv=None):
 
     try:
         text = recompute(options.list, options.pdk_root, options.kit)
-        if options.check:
-            found = differences(options.output, text)
-            if found:
-                print(f"{options.output} differs from the kit's rule values:", file=sys.stderr)
-                for line in found:
-                    print(f"  {line}", file=sys.stderr)
-                return 1
-            print(f"{options.output} matches the kit's rule values")
-            return 0
-        write_atomic(options.output, text)
+        return check_or_replace(options.output, text, options.check, differences,
+                                "the kit's rule values", "rule table", RuleError)
     except (TapbankError, OSError) as error:
         print(f"recompute_rules: {error}", file=sys.stderr)
         return 2
-
-    print(f"wrote {options.output}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 
 from tapbank.errors import KitError, SpecError, TapbankError
-from tapbank.files import replace_text
+from tapbank.files import check_or_replace
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_file
 from tapbank.rules import RULE_TABLE, load_rules
 from tapbank.spec import SLICE_SPEC, farthest_distance, max_slices
@@ -717,10 +717,6 @@ def render(spec):
     return dumps(spec, HEADER)
 
 
-def write_atomic(path, text):
-    replace_text(path, text, SpecError)
-
-
 # ------------------------------------------------------------------
 # command line
 # ------------------------------------------------------------------
@@ -740,24 +736,16 @@ def main(argv=None):
     try:
         rules = load_rules(arguments.rules)
         text = render(measure(arguments.pdk_root, arguments.kit, arguments.pitch_sites, rules))
-        if arguments.check:
-            if not arguments.output.is_file():
-                raise SpecError(f"no committed spec to check: {arguments.output}")
-            committed = arguments.output.read_text()
-            if committed != text:
-                diff = difflib.unified_diff(committed.splitlines(), text.splitlines(),
-                                            "committed", "measured", lineterm="")
-                print(f"measure_spec: {arguments.output} differs from a fresh measurement", file=sys.stderr)
-                print("\n".join(diff), file=sys.stderr)
-                return 1
-            print(f"measure_spec: {arguments.output} matches the kit")
-            return 0
-        write_atomic(arguments.output, text)
+        return check_or_replace(arguments.output, text, arguments.check, unified_diff,
+                                "a fresh measurement", "slice spec", SpecError)
     except TapbankError as error:
         print(f"measure_spec: error: {error}", file=sys.stderr)
         return 2
-    print(f"measure_spec: wrote {arguments.output}")
-    return 0
+
+
+def unified_diff(committed, measured):
+    return difflib.unified_diff(committed.splitlines(), measured.splitlines(),
+                                "committed", "measured", lineterm="")
 
 
 if __name__ == "__main__":

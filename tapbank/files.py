@@ -2,6 +2,7 @@
 # files.py   reading TOML inputs and replacing outputs whole
 # ------------------------------------------------------------------
 import os
+import sys
 import tempfile
 import tomllib
 from pathlib import Path
@@ -40,3 +41,26 @@ def replace_file(path, write, error=TapbankError, make_folder=False):
 
 def replace_text(path, text, error=TapbankError, make_folder=False):
     replace_file(path, lambda temporary: Path(temporary).write_text(text), error, make_folder)
+
+
+def check_or_replace(path, text, check, describe, source, what, error=TapbankError):
+    """Replace a generated file, or with check compare it and write nothing.
+
+    Returns 0 when the file was written or matches, 1 when it differs; describe
+    turns the committed and the fresh text into lines that name the differences.
+    """
+    path = Path(path)
+    if not check:
+        replace_text(path, text, error)
+        print(f"wrote {path}")
+        return 0
+    if not path.is_file():
+        raise error(f"cannot check, {what} missing: {path}")
+    committed = path.read_text()
+    if committed == text:
+        print(f"{path} matches {source}")
+        return 0
+    print(f"{path} differs from {source}:", file=sys.stderr)
+    for line in describe(committed, text):
+        print(f"  {line}", file=sys.stderr)
+    return 1
