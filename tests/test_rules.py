@@ -5,6 +5,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from tapbank import ROOT
-from tapbank.errors import RuleError
+from tapbank.errors import KitError, RuleError
 from tapbank.kit import KIT_NAME, RULE_VALUES
 from tapbank.rules import load_rules
 
@@ -36,6 +37,7 @@ def _load_script():
 
 
 recompute_rules = _load_script()
+MAXIMAL_DECK    = recompute_rules.MAXIMAL_DECK
 
 
 def run_script(*arguments):
@@ -68,6 +70,22 @@ def kit_values(kit_json_path):
 
 
 @pytest.fixture(scope="module")
+def kit_deck_path(kit_json_path):
+    path = Path(os.environ["PDK_ROOT"]) / KIT_NAME / MAXIMAL_DECK
+    assert path.is_file(), f"kit maximal deck missing: {path}"
+    return path
+
+
+@pytest.fixture(scope="module")
+def kit_deck_values(kit_deck_path):
+    stated = re.findall(r'output\("([^"]+)", "[^"]*= ([0-9.]+)"\)', kit_deck_path.read_text())
+    values = {}
+    for name, value in stated:
+        values.setdefault(name, set()).add(Decimal(value))
+    return values
+
+
+@pytest.fixture(scope="module")
 def committed():
     return tomllib.loads(RULE_TABLE.read_text())
 
@@ -81,7 +99,7 @@ def rule_list():
 # Values against the kit
 # ------------------------------------------------------------------
 
-def test_recomputed_values_equal_kit_json(tmp_path, kit_values, rule_list):
+def test_recomputed_values_equal_kit_json(tmp_path, kit_values, kit_deck_values, rule_list):
     output = tmp_path / "rule_table.toml"
     result = run_script("--output", output)
     assert result.returncode == 0, result.stderr
@@ -91,8 +109,14 @@ def test_recomputed_values_equal_kit_json(tmp_path, kit_values, rule_list):
     assert list(table["rule"]) == list(rule_list["rule"])
     for name, entry in rule_list["rule"].items():
         row = table["rule"][name]
-        assert row["kit_key"] == entry["kit_key"]
-        assert row["value"] == kit_values[entry["kit_key"]], name
+        if "deck_rule" in entry:
+            assert "kit_key" not in row
+            assert row["deck_rule"] == entry["deck_rule"]
+            assert {Decimal(str(row["value"]))} == kit_deck_values[entry["deck_rule"]], name
+        else:
+            assert "deck_rule" not in row
+            assert row["kit_key"] == entry["kit_key"]
+            assert row["value"] == kit_values[entry["kit_key"]], name
         assert row["section"] == f"SG13G2 Layout Rules, {entry['section']}"
 
 
@@ -101,18 +125,30 @@ def test_required_rules_are_listed(rule_list):
         "NW.a NW.b NW.c NW.d NW.e NW.f Act.a Act.b Act.c Act.d Gat.a Gat.b Gat.c Gat.d Gat.e "
         "pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.j pSD.k "
         "Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Cnt.g1 Cnt.g2 M1.a M1.b M1.c M1.c1 M1.d "
-        "V1.a V1.b V1.c V1.c1 M2.a M2.b M2.c M2.d V2.a V2.b V2.c V2.c1 M3.a M3.b M3.d "
+        "V1.a V1.b V1.c V1.c1 M2.a M2.b M2.c M2.c1 M2.d V2.a V2.b V2.c V2.c1 M3.a M3.b M3.c1 M3.d "
         "LU.a LU.b LU.c LU.d"
     ).split()
     assert [name for name in wanted if name not in rule_list["rule"]] == []
 
 
 def test_upper_metals_use_the_deck_keys(rule_list):
-    keys = {name: entry["kit_key"] for name, entry in rule_list["rule"].items()}
+    keys = {name: entry.get("kit_key") for name, entry in rule_list["rule"].items()}
     assert keys["M2.a"] == keys["M3.a"] == "Mn_a"
     assert keys["M2.c"] == "Mn_c"
     assert keys["V1.c"] == "V1_c"
     assert keys["V2.c"] == "Vn_c"
+
+
+@pytest.mark.parametrize("name", ["M2.c1", "M3.c1"])
+def test_endcap_enclosure_is_read_from_the_deck(rule_list, committed, name):
+    assert rule_list["rule"][name]["deck_rule"] == name
+    assert "kit_key" not in rule_list["rule"][name]
+
+    row = committed["rule"][name]
+    assert row["deck_rule"] == name
+    assert "kit_key" not in row
+    assert row["value"] == 0.05
+    assert row["section"] == "SG13G2 Layout Rules, 5.17 Metal(n=2-5)"
 
 
 def test_committed_table_matches_recompute():
@@ -205,6 +241,14 @@ def test_rule_list_entry_without_key_fails(tmp_path, output_folder):
     assert_failed_and_wrote_nothing(result, output_folder, "rule Cnt.b needs a non-empty string kit_key")
 
 
+def test_rule_list_entry_with_both_sources_fails(tmp_path, output_folder):
+    both = tmp_path / "rule_list.toml"
+    both.write_text(RULE_LIST.read_text().replace('kit_key = "Cnt_b"\n', 'kit_key = "Cnt_b"\ndeck_rule = "Cnt.b"\n'))
+
+    result = run_script("--list", both, "--output", output_folder / "rule_table.toml")
+    assert_failed_and_wrote_nothing(result, output_folder, "rule Cnt.b gives both kit_key and deck_rule")
+
+
 def test_loader_refuses_a_missing_rule():
     rules = load_rules(RULE_TABLE)
     assert rules.value("Cnt.b") == 0.18
@@ -213,25 +257,102 @@ def test_loader_refuses_a_missing_rule():
 
 
 # ------------------------------------------------------------------
+# Maximal deck
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def kit_copy(tmp_path, kit_json_path):
+    """A kit under tmp_path/pdk holding only a copy of the rule values."""
+    pdk_root = tmp_path / "pdk"
+    copy = pdk_root / KIT_NAME / RULE_VALUES
+    copy.parent.mkdir(parents=True)
+    shutil.copy(kit_json_path, copy)
+    return pdk_root
+
+
+def test_missing_deck_file_fails(kit_copy, output_folder):
+    result = run_script("--pdk-root", kit_copy, "--output", output_folder / "rule_table.toml")
+    assert_failed_and_wrote_nothing(result, output_folder, "kit file missing")
+    assert "sg13g2_maximal.drc" in result.stderr
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("maximal_deck_without_m3c1.drc",  "has no rule M3.c1"),
+    ("maximal_deck_garbled_value.drc", "rule M2.c1 states 'abc', not a number"),
+    ("maximal_deck_two_values.drc",    "rule M2.c1 is 0.05 on line 6 and 0.06 on line 12"),
+])
+def test_faulty_deck_fails(kit_copy, output_folder, deck, message):
+    shutil.copy(CASES / deck, kit_copy / KIT_NAME / MAXIMAL_DECK)
+    result = run_script("--pdk-root", kit_copy, "--output", output_folder / "rule_table.toml")
+    assert_failed_and_wrote_nothing(result, output_folder, message)
+
+
+def write_deck(folder, *lines):
+    path = folder / "sg13g2_maximal.drc"
+    path.write_text("".join(f"{line}\n" for line in lines))
+    return path
+
+
+def test_deck_rule_stated_twice_alike_is_read(tmp_path):
+    deck = write_deck(
+        tmp_path,
+        'end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")',
+        'end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.050")',
+    )
+    assert recompute_rules.read_deck_rules(deck, ["M2.c1"]) == {"M2.c1": Decimal("0.05")}
+
+
+def test_deck_rule_only_in_a_comment_fails(tmp_path):
+    deck = write_deck(tmp_path, '# end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")')
+    with pytest.raises(KitError, match="has no rule M2.c1"):
+        recompute_rules.read_deck_rules(deck, ["M2.c1"])
+
+
+@pytest.mark.parametrize("line, message", [
+    ('end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1")',       "states no value"),
+    ('end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = ")',    "states '', not a number"),
+    ('end.().output("M2.c1", "Min. Metal2 endcap enclosure = 0.05 um")',     "states '0.05 um', not a number"),
+    ('end.().output("M2.c1", description)',                                  "no plain rule text"),
+])
+def test_deck_rule_without_a_plain_value_fails(tmp_path, line, message):
+    deck = write_deck(tmp_path, line)
+    with pytest.raises(KitError, match=re.escape(message)):
+        recompute_rules.read_deck_rules(deck, ["M2.c1"])
+
+
+# ------------------------------------------------------------------
 # Derived values
 # ------------------------------------------------------------------
 
 def test_derived_values_equal_their_formulas(committed):
-    rule  = {name: body["value"] for name, body in committed["rule"].items()}
-    grid  = committed["grid"]
-    poly  = on_grid_ceiling(rule["Gat.a"] + max(rule["Gat.b"], 2 * rule["Cnt.f"] + rule["Cnt.a"]), grid)
-    metal1 = on_grid_ceiling(max(rule["M1.a"], rule["Cnt.a"] + 2 * rule["M1.c"]) + rule["M1.b"], grid)
-    metal2 = on_grid_ceiling(max(rule["M2.a"], rule["V1.a"] + 2 * rule["M2.c"]) + rule["M2.b"], grid)
+    rule   = {name: body["value"] for name, body in committed["rule"].items()}
+    grid   = committed["grid"]
+    poly   = on_grid_ceiling(rule["Gat.a"] + max(rule["Gat.b"], 2 * rule["Cnt.f"] + rule["Cnt.a"]), grid)
+    metal1 = on_grid_ceiling(
+        max(rule["M1.a"], rule["Cnt.a"] + 2 * rule["M1.c1"], rule["V1.a"] + 2 * rule["V1.c1"]) + rule["M1.b"], grid)
+    metal2 = on_grid_ceiling(
+        max(rule["M2.a"], rule["V1.a"] + 2 * rule["M2.c1"], rule["V2.a"] + 2 * rule["V2.c1"]) + rule["M2.b"], grid)
     expected = {
-        "contacted_poly_pitch":   poly,
-        "metal1_contacted_pitch": metal1,
-        "metal2_contacted_pitch": metal2,
-        "routing_grid":           on_grid_ceiling(max(metal1, metal2), grid),
+        "contacted_poly_pitch": poly,
+        "metal1_row_pitch":     metal1,
+        "metal2_row_pitch":     metal2,
+        "routing_row_pitch":    on_grid_ceiling(max(metal1, metal2), grid),
     }
+    assert list(committed["derived"]) == list(expected)
     for name, value in expected.items():
         assert committed["derived"][name]["value"] == pytest.approx(value, abs=1e-9), name
 
     assert committed["derived"]["contacted_poly_pitch"]["formula"] == "Gat.a + max(Gat.b, 2 Cnt.f + Cnt.a)"
+
+
+def test_row_pitches_of_the_kit(committed):
+    values = {name: body["value"] for name, body in committed["derived"].items()}
+    assert values == {
+        "contacted_poly_pitch": 0.51,
+        "metal1_row_pitch":     0.47,
+        "metal2_row_pitch":     0.5,
+        "routing_row_pitch":    0.5,
+    }
 
 
 def exact_rules(committed):
@@ -255,8 +376,8 @@ def test_derived_value_just_past_the_grid(committed):
     assert after == before + grid
 
 
-@pytest.mark.parametrize("wider", ["metal1", "metal2"])
-def test_routing_grid_takes_the_wider_pitch(committed, wider):
+@pytest.mark.parametrize("wider, narrower", [("metal1", "metal2"), ("metal2", "metal1")])
+def test_routing_row_pitch_takes_the_wider_pitch(committed, wider, narrower):
     rules = exact_rules(committed)
     grid  = Decimal(str(committed["grid"]))
     if wider == "metal1":
@@ -265,8 +386,21 @@ def test_routing_grid_takes_the_wider_pitch(committed, wider):
         rules["M2.b"] = Decimal("0.45")
 
     derived = {name: value for name, (value, _) in recompute_rules.compute_derived(rules, grid).items()}
-    assert derived["metal1_contacted_pitch"] != derived["metal2_contacted_pitch"]
-    assert derived["routing_grid"] == derived[f"{wider}_contacted_pitch"]
+    assert derived[f"{wider}_row_pitch"] > derived[f"{narrower}_row_pitch"]
+    assert derived["routing_row_pitch"] == derived[f"{wider}_row_pitch"]
+
+
+@pytest.mark.parametrize("rule, pitch, expected", [
+    ("M1.c1", "metal1_row_pitch", "0.50"),
+    ("V1.c1", "metal1_row_pitch", "0.53"),
+    ("M2.c1", "metal2_row_pitch", "0.56"),
+    ("V2.c1", "metal2_row_pitch", "0.56"),
+])
+def test_row_pitch_follows_each_endcap_enclosure(committed, rule, pitch, expected):
+    rules = exact_rules(committed)
+    rules[rule] = Decimal("0.08")
+    derived = recompute_rules.compute_derived(rules, Decimal(str(committed["grid"])))
+    assert derived[pitch][0] == Decimal(expected)
 
 
 @pytest.mark.parametrize("poly_space, expected", [("0.18", "0.51"), ("0.45", "0.58")])

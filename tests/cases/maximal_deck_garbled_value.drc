@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------
+# maximal_deck_garbled_value.drc   rule deck with a word for a value
+# ------------------------------------------------------------------
+-> do
+    V1_Nsram_outside_EdgeSeal.drc(enclosed(Metal2_outside_EdgeSeal, projection) < 0.05.um)
+end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = abc")
+-> do
+    V2_Nsram_outside_EdgeSeal.drc(enclosed(Metal3_outside_EdgeSeal, projection) < 0.05.um)
+end.().output("M3.c1", "Min. Metal3 endcap enclosure of Via2 = 0.05")

@@ -39,7 +39,7 @@ The remaining targets are for work on the library.
 |--------|--------------|
 | `make cells` | GDS into build/gds/ and LEF into build/lef/ |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
-| `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values |
+| `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
 | `make unit` | the unit tests alone |
 
