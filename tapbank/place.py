@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------
-# place.py   CP-SAT placement of transistor fingers in two rows
+# place.py   chaining placement of gate columns by CP-SAT
 # ------------------------------------------------------------------
 import math
+from collections import defaultdict
 from dataclasses import dataclass
 
 from ortools.sat.python import cp_model
@@ -9,9 +10,14 @@ from ortools.sat.python import cp_model
 from tapbank.errors import DrawError
 from tapbank.solver import solve
 
-# Objective weight of one slot of width against one shared gate column, so that
-# width always wins and sharing only breaks ties.
-WIDTH_WEIGHT = 1000
+ROWS  = ("P", "N")
+POWER = ("VDD", "VSS")
+
+# One slot of width outweighs every paired column and joined stack a cell
+# can have, and one paired column outweighs every joined stack, so the
+# width comes first, then pairing, then stacks that share their diffusion.
+WIDTH_WEIGHT = 10000
+PAIR_WEIGHT  = 100
 
 
 @dataclass(frozen=True)
@@ -51,13 +57,52 @@ class PlacedFinger:
         return 2 * self.slot + 1 + self.finger.span
 
 
+@dataclass(frozen=True)
+class Column:
+    slot:    int
+    span:    int
+    gate:    str
+    fingers: tuple              # PlacedFinger, PMOS first
+
+    @property
+    def gate_step(self):
+        return 2 * self.slot + 1 + self.span
+
+    @property
+    def paired(self):
+        return len(self.fingers) == 2
+
+    def finger(self, row):
+        return next((placed for placed in self.fingers if placed.finger.row == row), None)
+
+
+@dataclass(frozen=True)
+class Split:
+    left:      int          # slots left of the column of a full-height track
+    right:     int          # slots right of it
+    owner:     str          # the track's own net
+    crossings: int          # the most nets with devices on both sides
+
+
 @dataclass
 class Placement:
-    fingers: list
-    slots:   int
-    shared_gates: int
-    work:    float
-    status:  str
+    columns:    list
+    slots:      int
+    breaks:     int
+    paired:     int
+    work:       float
+    status:     str
+    track_slot: int = None  # contact slot on the track's column, for a split placement
+    crossing:   tuple = ()  # nets with devices on both sides of the track
+
+    @property
+    def fingers(self):
+        return sorted((placed for column in self.columns for placed in column.fingers),
+                      key=lambda placed: (placed.finger.row, placed.slot))
+
+    @property
+    def shared_gates(self):
+        return self.paired
 
 
 def fingers_of(subcircuit, half_step, contact_reach, width_of):
@@ -78,90 +123,247 @@ def fingers_of(subcircuit, half_step, contact_reach, width_of):
     return fingers
 
 
-def place(cell, fingers, max_slots, work_limit=None):
-    """Columns and orientations of every finger, at the least cell width."""
+# ------------------------------------------------------------------
+# candidate columns
+# ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class _Candidate:
+    fingers: tuple              # Finger, PMOS first
+    flips:   tuple              # one bool a finger
+    span:    int
+
+    def ends(self, row):
+        """Left and right net of the row's finger, or None for an empty half."""
+        for finger, flip in zip(self.fingers, self.flips):
+            if finger.row == row:
+                return (finger.drain, finger.source) if flip else (finger.source, finger.drain)
+        return None
+
+
+def _orientations(fingers):
+    """Every flip of the fingers that gives a different pair of diffusion nets."""
+    seen = set()
+    found = []
+    count = len(fingers)
+    for code in range(2 ** count):
+        flips = tuple(bool(code >> index & 1) for index in range(count))
+        candidate = _Candidate(fingers, flips, fingers[0].span)
+        key = tuple(candidate.ends(row) for row in ROWS)
+        if key not in seen:
+            seen.add(key)
+            found.append(candidate)
+    return found
+
+
+def candidates(fingers):
+    """Lone fingers and same-gate PMOS over NMOS pairs, in every orientation."""
+    found = []
+    for finger in fingers:
+        found.extend(_orientations((finger,)))
+    for upper in (f for f in fingers if f.row == "P"):
+        for lower in (f for f in fingers if f.row == "N"):
+            if (upper.gate, upper.span, upper.length) == (lower.gate, lower.span, lower.length):
+                found.extend(_orientations((upper, lower)))
+    return found
+
+
+def break_between(left, right):
+    """1 where the two columns share a row whose facing diffusions differ."""
+    for row in ROWS:
+        a, b = left.ends(row), right.ends(row)
+        if a is not None and b is not None and a[1] != b[0]:
+            return 1
+    return 0
+
+
+# ------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------
+
+def place(cell, fingers, max_slots, work_limit=None, split=None):
+    """Gate columns in order, at the least width, then with the most pairs.
+
+    With a split, the columns fall on two sides of a full-height Metal2
+    track, and the fewest nets with devices on both sides come first.
+    """
     if not fingers:
         raise DrawError(f"{cell}: nothing to place")
-    model = cp_model.CpModel()
-    slot    = {}
-    flipped = {}
+    names = [finger.name for finger in fingers]
+    if len(set(names)) != len(names):
+        raise DrawError(f"{cell}: finger names repeat")
     for finger in fingers:
+        if finger.row not in ROWS:
+            raise DrawError(f"{cell}: {finger.name} is in no device row")
         if finger.span > max_slots:
             raise DrawError(f"{cell}: {finger.name} needs {finger.span} slots of {max_slots}")
-        slot[finger.name]    = model.NewIntVar(0, max_slots - finger.span, f"slot_{finger.name}")
-        flipped[finger.name] = model.NewBoolVar(f"flip_{finger.name}")
 
-    def is_flipped(finger, value):
-        return flipped[finger.name] if value else flipped[finger.name].Not()
+    nodes = candidates(fingers)
+    model = cp_model.CpModel()
+    visit = [model.NewBoolVar(f"visit_{index}") for index in range(len(nodes))]
 
-    def right_net(finger, flip):
-        return finger.source if flip else finger.drain
-
-    def left_net(finger, flip):
-        return finger.drain if flip else finger.source
-
-    # ------------------------------------------------------------------
-    # diffusion rows
-    # ------------------------------------------------------------------
-    # Two fingers in a row either touch, sharing one diffusion of one net, or
-    # stand at least one slot apart, which is a diffusion break.
-    for row in ("N", "P"):
-        members = [f for f in fingers if f.row == row]
-        for i, a in enumerate(members):
-            for b in members[i + 1:]:
-                order = []
-                for first, second in ((a, b), (b, a)):
-                    before = model.NewBoolVar(f"before_{first.name}_{second.name}")
-                    touch  = model.NewBoolVar(f"touch_{first.name}_{second.name}")
-                    model.Add(slot[first.name] + first.span == slot[second.name]).OnlyEnforceIf(touch)
-                    model.Add(slot[first.name] + first.span + 1 <= slot[second.name]).OnlyEnforceIf(
-                        [before, touch.Not()])
-                    model.AddImplication(touch, before)
-                    for flip_first in (False, True):
-                        for flip_second in (False, True):
-                            if right_net(first, flip_first) != left_net(second, flip_second):
-                                model.AddBoolOr([touch.Not(), is_flipped(first, flip_first).Not(),
-                                                 is_flipped(second, flip_second).Not()])
-                    order.append(before)
-                model.AddExactlyOne(order)
-
-    # ------------------------------------------------------------------
-    # gate columns
-    # ------------------------------------------------------------------
-    gate = {f.name: model.NewIntVar(0, 2 * max_slots + 1, f"gate_{f.name}") for f in fingers}
+    # each finger in exactly one visited column
     for finger in fingers:
-        model.Add(gate[finger.name] == 2 * slot[finger.name] + 1 + finger.span)
+        model.AddExactlyOne(visit[index] for index, node in enumerate(nodes) if finger in node.fingers)
 
-    shared = []
-    for p in (f for f in fingers if f.row == "P"):
-        for n in (f for f in fingers if f.row == "N"):
-            if p.gate != n.gate:
-                # different gates keep their poly a whole contact slot apart
-                apart = model.NewBoolVar(f"apart_{p.name}_{n.name}")
-                model.Add(gate[p.name] - gate[n.name] >= 2).OnlyEnforceIf(apart)
-                model.Add(gate[n.name] - gate[p.name] >= 2).OnlyEnforceIf(apart.Not())
-            else:
-                same = model.NewBoolVar(f"same_{p.name}_{n.name}")
-                model.Add(gate[p.name] == gate[n.name]).OnlyEnforceIf(same)
-                model.Add(gate[p.name] != gate[n.name]).OnlyEnforceIf(same.Not())
-                distance = model.NewIntVar(0, 2 * max_slots + 1, f"distance_{p.name}_{n.name}")
-                model.AddAbsEquality(distance, gate[p.name] - gate[n.name])
-                model.Add(distance != 1)
-                shared.append(same)
+    # the order of the columns, a circuit through the cell edge node 0
+    arcs = []
+    breaks = []
+    for index, node in enumerate(nodes, start=1):
+        arcs.append((index, index, visit[index - 1].Not()))
+        arcs.append((0, index, model.NewBoolVar(f"first_{index}")))
+        arcs.append((index, 0, model.NewBoolVar(f"last_{index}")))
+    for index, left in enumerate(nodes, start=1):
+        for other, right in enumerate(nodes, start=1):
+            if index == other or set(left.fingers) & set(right.fingers):
+                continue
+            arc = model.NewBoolVar(f"arc_{index}_{other}")
+            arcs.append((index, other, arc))
+            if break_between(left, right):
+                breaks.append(arc)
+    model.AddCircuit(arcs)
 
-    # ------------------------------------------------------------------
-    # width
-    # ------------------------------------------------------------------
-    used = model.NewIntVar(1, max_slots, "used_slots")
-    model.AddMaxEquality(used, [slot[f.name] + f.span for f in fingers])
-    model.Minimize(WIDTH_WEIGHT * used - sum(shared))
+    # width and pairs
+    spans = sum(node.span * visit[index] for index, node in enumerate(nodes))
+    width = model.NewIntVar(1, max_slots, "width")
+    model.Add(width == spans + sum(breaks))
+    pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
+    joined = _joined_stacks(model, fingers, nodes, arcs)
+    objective = WIDTH_WEIGHT * width - PAIR_WEIGHT * pairs - sum(joined)
 
-    result = solve(model, cell, "placement", work_limit)
+    if split is not None:
+        right, crossing = _split(model, nodes, visit, arcs, breaks, width, split)
+        model.Add(sum(crossing.values()) <= split.crossings)
+    model.Minimize(objective)
+
+    # The second linearization level gives the circuit a tighter bound, which
+    # proves the flop case with about a quarter less work than the default.
+    result = solve(model, cell, "placement", work_limit, linearization_level=2)
     solver = result.solver
-    placed = [
-        PlacedFinger(f, solver.Value(slot[f.name]), bool(solver.Value(flipped[f.name])))
-        for f in fingers
-    ]
-    placed.sort(key=lambda p: (p.finger.row, p.slot))
-    return Placement(placed, solver.Value(used), sum(solver.Value(s) for s in shared),
-                     result.work, result.status)
+
+    successor = {tail: head for tail, head, literal in arcs if tail != head and solver.Value(literal)}
+    order = []
+    current = successor[0]
+    while current != 0:
+        order.append(nodes[current - 1])
+        current = successor[current]
+
+    columns = []
+    slot = 0
+    previous = None
+    for node in order:
+        if previous is not None:
+            slot += previous.span + break_between(previous, node)
+        placed = tuple(PlacedFinger(finger, slot, flip) for finger, flip in zip(node.fingers, node.flips))
+        columns.append(Column(slot, node.span, node.fingers[0].gate, placed))
+        previous = node
+    slots = slot + previous.span
+    if slots != solver.Value(width):
+        raise DrawError(f"{cell}: placement width {slots} differs from the model's {solver.Value(width)}")
+    placement = Placement(columns, slots, sum(solver.Value(arc) for arc in breaks),
+                          sum(column.paired for column in columns), result.work, result.status)
+    if split is not None:
+        placement.track_slot = slots - solver.Value(right)
+        placement.crossing = tuple(net for net, flag in sorted(crossing.items()) if solver.Value(flag))
+    return placement
+
+
+def _joined_stacks(model, fingers, nodes, arcs):
+    """A flag for each stack node that two neighbouring fingers share.
+
+    A stack node is a net found only between two fingers, never on a gate or a
+    rail. Shared, it needs no contact and no route.
+    """
+    gates = {finger.gate for finger in fingers}
+    count = defaultdict(int)
+    for finger in fingers:
+        count[finger.source] += 1
+        count[finger.drain] += 1
+    stacks = {net for net, times in count.items() if times == 2 and net not in gates and net not in POWER}
+
+    sharing = defaultdict(list)
+    for tail, head, literal in arcs:
+        if tail == head or 0 in (tail, head):
+            continue
+        for row in ROWS:
+            left, right = nodes[tail - 1].ends(row), nodes[head - 1].ends(row)
+            if left and right and left[1] == right[0] and left[1] in stacks:
+                sharing[left[1]].append(literal)
+    joined = []
+    for net in sorted(sharing):
+        flag = model.NewBoolVar(f"joined_{net}")
+        model.AddBoolOr(sharing[net]).OnlyEnforceIf(flag)
+        joined.append(flag)
+    return joined
+
+
+def _split(model, nodes, visit, arcs, breaks, width, split):
+    """Sides of the track for every column; returns the right width and crossing flags.
+
+    Columns run left to right, so no arc leads from the right side back to the
+    left. A break before the first right column counts on the right.
+    """
+    side = [model.NewBoolVar(f"right_{index}") for index in range(len(nodes))]
+    on_right = []
+    for index, node in enumerate(nodes):
+        placed = model.NewBoolVar(f"placed_right_{index}")
+        model.AddBoolAnd([visit[index], side[index]]).OnlyEnforceIf(placed)
+        model.AddBoolOr([visit[index].Not(), side[index].Not()]).OnlyEnforceIf(placed.Not())
+        on_right.append(placed)
+
+    break_arcs = {id(arc) for arc in breaks}
+    right_breaks = []
+    for tail, head, literal in arcs:
+        if tail == head or 0 in (tail, head):
+            continue
+        model.Add(side[tail - 1] <= side[head - 1]).OnlyEnforceIf(literal)
+        if id(literal) in break_arcs:
+            counted = model.NewBoolVar(f"break_right_{tail}_{head}")
+            model.AddImplication(counted, literal)
+            model.AddImplication(counted, side[head - 1])
+            model.AddBoolOr([literal.Not(), side[head - 1].Not(), counted])
+            right_breaks.append(counted)
+
+    # Only the track's own net or a rail may hold a diffusion on the track's
+    # column, since another net's strap there could leave it only in Metal1.
+    def foreign(nets):
+        return any(net not in POWER and net != split.owner for net in nets)
+
+    def facing(node, end):
+        return [ends[end] for ends in (node.ends(row) for row in ROWS) if ends is not None]
+
+    for tail, head, literal in arcs:
+        if tail == head:
+            continue
+        if tail == 0:
+            if foreign(facing(nodes[head - 1], 0)):
+                model.AddImplication(literal, side[head - 1].Not())
+            continue
+        if head == 0:
+            if foreign(facing(nodes[tail - 1], 1)):
+                model.AddImplication(literal, side[tail - 1])
+            continue
+        left, right_node = nodes[tail - 1], nodes[head - 1]
+        if foreign(facing(left, 1)) or (not break_between(left, right_node) and foreign(facing(right_node, 0))):
+            model.AddBoolOr([literal.Not(), side[tail - 1], side[head - 1].Not()])
+
+    right = model.NewIntVar(0, split.right, "right_width")
+    model.Add(right == sum(node.span * on_right[index] for index, node in enumerate(nodes)) + sum(right_breaks))
+    model.Add(width - right <= split.left)
+
+    touching = defaultdict(list)
+    for index, node in enumerate(nodes):
+        for finger in node.fingers:
+            for net in (finger.gate, finger.source, finger.drain):
+                if net not in POWER and net != split.owner and index not in touching[net]:
+                    touching[net].append(index)
+    crossing = {}
+    for net, indexes in sorted(touching.items()):
+        left_flag  = model.NewBoolVar(f"left_{net}")
+        right_flag = model.NewBoolVar(f"right_{net}")
+        for index in indexes:
+            model.Add(left_flag >= visit[index] - on_right[index])
+            model.Add(right_flag >= on_right[index])
+        crossing[net] = model.NewBoolVar(f"crossing_{net}")
+        model.Add(crossing[net] >= left_flag + right_flag - 1)
+    return right, crossing

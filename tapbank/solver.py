@@ -9,13 +9,17 @@ from tapbank.errors import TapbankError
 
 SEED = 1
 
-# Deterministic CP-SAT time for one model. It becomes four times the largest use
-# measured on any cell and fault variant once the router draws tdc_dly_1.
-WORK_LIMIT = 40.0
+# Deterministic CP-SAT time of one model, four times the largest use measured
+# on every cell and generator case (doc/generator.rst).
+WORK_LIMIT = 60.0
 
 
 class SolverError(TapbankError):
     pass
+
+
+class Infeasible(SolverError):
+    """The model was proved to have no solution."""
 
 
 @dataclass
@@ -26,19 +30,18 @@ class SolveResult:
     wall:    float
 
 
-def solve(model, cell, stage, work_limit=None, restarts=False):
+def solve(model, cell, stage, work_limit=None, **parameters):
     """Solve a model; anything but OPTIMAL is an error naming cell and stage.
 
-    restarts switches one worker to the portfolio with quick restarts, which
-    finds routes that the default search of a lone worker does not.
+    parameters are further CP-SAT settings, such as linearization_level.
     """
     solver = cp_model.CpSolver()
-    solver.parameters.num_workers              = 1
-    solver.parameters.random_seed              = SEED
-    solver.parameters.max_deterministic_time   = WORK_LIMIT if work_limit is None else work_limit
-    solver.parameters.log_search_progress      = False
-    if restarts:
-        solver.parameters.search_branching = type(solver.parameters).PORTFOLIO_WITH_QUICK_RESTART_SEARCH
+    solver.parameters.num_workers            = 1
+    solver.parameters.random_seed            = SEED
+    solver.parameters.max_deterministic_time = WORK_LIMIT if work_limit is None else work_limit
+    solver.parameters.log_search_progress    = False
+    for name, value in sorted(parameters.items()):
+        setattr(solver.parameters, name, value)
 
     validation = model.Validate()
     if validation:
@@ -46,6 +49,9 @@ def solve(model, cell, stage, work_limit=None, restarts=False):
 
     status = solver.Solve(model)
     name = solver.StatusName(status)
+    if status == cp_model.INFEASIBLE:
+        raise Infeasible(f"{cell}: {stage} ended INFEASIBLE after {solver.deterministic_time:.3f} "
+                         f"deterministic seconds, a proof that no solution exists")
     if status != cp_model.OPTIMAL:
         raise SolverError(
             f"{cell}: {stage} ended {name} after {solver.deterministic_time:.3f} of "

@@ -1,14 +1,21 @@
 # ------------------------------------------------------------------
-# test_place.py   netlist reader and CP-SAT placer
+# test_place.py   netlist reader and chaining placer
 # ------------------------------------------------------------------
+import itertools
 from pathlib import Path
 
 import pytest
 
+from tapbank import ROOT
 from tapbank.drawing import to_dbu
+from tapbank.errors import DrawError
+from tapbank.generator import layout
+from tapbank.grid import PinPlan
 from tapbank.netlist import NetlistError, read_subcircuit
-from tapbank.place import fingers_of, place
+from tapbank.place import Split, fingers_of, place
+from tapbank.rules import load_rules
 from tapbank.solver import SolverError
+from tapbank.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
 
@@ -16,9 +23,76 @@ HALF_STEP = 255
 REACH     = 190
 
 
-def fingers(name):
-    return fingers_of(read_subcircuit(CASES / f"{name}.spice", name), HALF_STEP, REACH, to_dbu)
+def fingers(name, folder=CASES):
+    return fingers_of(read_subcircuit(folder / f"{name}.spice", name), HALF_STEP, REACH, to_dbu)
 
+
+# ------------------------------------------------------------------
+# an account of a placement made without the solver
+# ------------------------------------------------------------------
+
+def recount(placement):
+    """Columns, breaks and width counted from the placed fingers alone."""
+    gates = {}
+    for placed in placement.fingers:
+        gates.setdefault(placed.gate_step, set()).add(placed.finger.gate)
+    assert all(len(nets) == 1 for nets in gates.values()), "a column holds two gate nets"
+
+    for row in ("P", "N"):
+        members = sorted((p for p in placement.fingers if p.finger.row == row), key=lambda p: p.slot)
+        for left, right in zip(members, members[1:]):
+            assert right.slot >= left.right_slot, f"{left.finger.name} overlaps {right.finger.name}"
+            if right.slot == left.right_slot:
+                assert left.right_net == right.left_net, f"{left.finger.name} and {right.finger.name} share a diffusion"
+
+    columns = sorted({(p.slot, p.finger.span) for p in placement.fingers})
+    width = max(p.right_slot for p in placement.fingers)
+    return len(columns), width - sum(span for _, span in columns), width
+
+
+def best_by_enumeration(all_fingers):
+    """The least width and then the most pairs, over every column order and flip."""
+    upper = [f for f in all_fingers if f.row == "P"]
+    lower = [f for f in all_fingers if f.row == "N"]
+    options = [(p, n) for p in upper for n in lower
+               if (p.gate, p.span, p.length) == (n.gate, n.span, n.length)]
+    best = None
+    for count in range(len(options) + 1):
+        for chosen in itertools.combinations(options, count):
+            used = [f for pair in chosen for f in pair]
+            if len(set(used)) != len(used):
+                continue
+            columns = [list(pair) for pair in chosen] + [[f] for f in all_fingers if f not in used]
+            for order in itertools.permutations(columns):
+                width = _least_width(order)
+                key = (width, -count)
+                if best is None or key < best:
+                    best = key
+    return best[0], -best[1]
+
+
+def _least_width(order):
+    def ends(column, flips):
+        found = {}
+        for finger, flip in zip(column, flips):
+            found[finger.row] = (finger.drain, finger.source) if flip else (finger.source, finger.drain)
+        return found
+
+    spans = sum(column[0].span for column in order)
+    least = None
+    flip_sets = [list(itertools.product((False, True), repeat=len(column))) for column in order]
+    for flips in itertools.product(*flip_sets):
+        facing = [ends(column, flip) for column, flip in zip(order, flips)]
+        breaks = sum(1 for left, right in zip(facing, facing[1:])
+                     if any(row in left and row in right and left[row][1] != right[row][0] for row in ("P", "N")))
+        if least is None or spans + breaks < least:
+            least = spans + breaks
+    return least
+
+
+# ------------------------------------------------------------------
+# netlist reader
+# ------------------------------------------------------------------
 
 def test_reads_devices_and_ports():
     subcircuit = read_subcircuit(CASES / "inverter_pair.spice", "inverter_pair")
@@ -42,26 +116,47 @@ def test_missing_file_fails(tmp_path):
         read_subcircuit(tmp_path / "absent.spice", "absent")
 
 
+def test_device_below_the_least_width_fails():
+    pins = {"A": PinPlan("INPUT"), "Z": PinPlan("OUTPUT")}
+    with pytest.raises(DrawError, match="narrow_device: XN1 fingers are 100 nm wide, below Act.a"):
+        layout("narrow_device", CASES / "narrow_device.spice", load_rules(), load_spec(), 21, pins)
+
+
 def test_long_gate_takes_two_slots():
-    subcircuit = read_subcircuit(Path(__file__).parent.parent / "cells" / "tdc_dly_1.spice", "tdc_dly_1")
-    spans = {f.device: f.span for f in fingers_of(subcircuit, HALF_STEP, REACH, to_dbu)}
+    spans = {f.device: f.span for f in fingers("tdc_dly_1", ROOT / "cells")}
     assert spans["XS1"] == 2 and spans["XN1"] == 1
 
+
+# ------------------------------------------------------------------
+# placer
+# ------------------------------------------------------------------
 
 def test_inverter_pair_placed_at_least_width():
     placement = place("inverter_pair", fingers("inverter_pair"), max_slots=18)
     assert placement.status == "OPTIMAL"
-    # two fingers sharing VSS and two sharing VDD need three contact slots a row
-    assert placement.slots == 2
-    assert placement.shared_gates == 2
-    for row in ("N", "P"):
-        members = sorted((p for p in placement.fingers if p.finger.row == row), key=lambda p: p.slot)
-        assert members[0].right_net == members[1].left_net
+    # two columns sharing VDD and VSS between them
+    assert (placement.slots, placement.breaks, placement.paired) == (2, 0, 2)
+    assert recount(placement) == (2, 0, 2)
+
+
+def test_small_case_equals_exhaustive_search():
+    all_fingers = fingers("nand_inverter")
+    placement = place("nand_inverter", all_fingers, max_slots=18)
+    assert (placement.slots, placement.paired) == best_by_enumeration(all_fingers)
+    assert recount(placement)[2] == placement.slots
+
+
+def test_flop_case_proved_least_and_recounted():
+    placement = place("tg_flop", fingers("tg_flop"), max_slots=17)
+    assert placement.status == "OPTIMAL"
+    columns, breaks, width = recount(placement)
+    assert (columns, breaks, width) == (len(placement.columns), placement.breaks, placement.slots)
+    assert columns == 24 - placement.paired
 
 
 def test_same_netlist_same_placement():
-    first  = place("inverter_pair", fingers("inverter_pair"), max_slots=18)
-    second = place("inverter_pair", fingers("inverter_pair"), max_slots=18)
+    first  = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
+    second = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
     assert [(p.finger.name, p.slot, p.flipped) for p in first.fingers] == \
            [(p.finger.name, p.slot, p.flipped) for p in second.fingers]
 
@@ -71,21 +166,32 @@ def test_too_few_slots_fails():
         place("inverter_pair", fingers("inverter_pair"), max_slots=1)
 
 
+def test_one_slot_short_of_the_least_width_fails():
+    least = place("nand_inverter", fingers("nand_inverter"), max_slots=18).slots
+    with pytest.raises(SolverError, match="placement ended INFEASIBLE"):
+        place("nand_inverter", fingers("nand_inverter"), max_slots=least - 1)
+
+
 def test_work_limit_just_too_small_fails():
     with pytest.raises(SolverError, match="inverter_pair: placement ended"):
         place("inverter_pair", fingers("inverter_pair"), max_slots=18, work_limit=1e-9)
 
 
-def test_restarts_reach_the_same_optimum():
-    from ortools.sat.python import cp_model
-    from tapbank.solver import solve
+# ------------------------------------------------------------------
+# a placement split by a full-height track
+# ------------------------------------------------------------------
 
-    model = cp_model.CpModel()
-    x = model.NewIntVar(0, 10, "x")
-    y = model.NewIntVar(0, 10, "y")
-    model.Add(x + y >= 7)
-    model.Minimize(2 * x + 3 * y)
-    plain    = solve(model, "probe", "test")
-    restarts = solve(model, "probe", "test", restarts=True)
-    assert plain.status == restarts.status == "OPTIMAL"
-    assert plain.solver.ObjectiveValue() == restarts.solver.ObjectiveValue() == 14
+def test_split_keeps_other_nets_off_the_track_column():
+    split = Split(left=10, right=7, owner="BL", crossings=2)
+    placement = place("tristate_latch", fingers("tristate_latch"), max_slots=17, split=split)
+    assert len(placement.crossing) <= 2
+    assert placement.track_slot <= 10 and placement.slots - placement.track_slot <= 7
+    on_track = {net for p in placement.fingers for slot, net in ((p.slot, p.left_net), (p.right_slot, p.right_net))
+                if slot == placement.track_slot}
+    assert on_track <= {"BL", "VDD", "VSS"}
+
+
+def test_split_with_too_little_room_on_both_sides_fails():
+    split = Split(left=4, right=4, owner="BL", crossings=2)
+    with pytest.raises(SolverError, match="placement ended INFEASIBLE"):
+        place("tristate_latch", fingers("tristate_latch"), max_slots=8, split=split)

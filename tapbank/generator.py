@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------
+# generator.py   a transistor cell placed and routed from its netlist
+# ------------------------------------------------------------------
+from dataclasses import dataclass
+
+from tapbank.drawing import to_dbu
+from tapbank.errors import DrawError
+from tapbank.grid import POWER, Geometry, RoutingGrid, grid_columns
+from tapbank.netlist import read_subcircuit
+from tapbank.place import Split, fingers_of, place
+from tapbank.route import route
+
+
+# Metal2 cannot cross the bitline, and Metal1 crosses it only in the rows
+# between the diffusions' straps, two of which are left once the channel row
+# holds its poly contacts.
+BITLINE_CROSSINGS = 2
+
+
+@dataclass
+class Layout:
+    name:      str
+    placement: object
+    grid:      RoutingGrid
+    routing:   object
+
+
+def check_devices(name, subcircuit, geometry):
+    """Device sizes that the rows of the cell can hold."""
+    for device in subcircuit.devices:
+        per_finger = to_dbu(device.width) // device.fingers
+        if per_finger < geometry.activ_min:
+            raise DrawError(f"{name}: {device.name} fingers are {per_finger} nm wide, below Act.a")
+        low, high = geometry.row_limits(device.row)
+        if per_finger > high - low:
+            raise DrawError(f"{name}: {device.name} fingers are {per_finger} nm wide, above the "
+                            f"{high - low} nm of its row; split it with ng")
+        if device.gate in POWER:
+            raise DrawError(f"{name}: {device.name} has its gate on {device.gate}")
+
+
+def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):
+    """Placement, grid and routes of one cell; any failure names the cell."""
+    subcircuit = read_subcircuit(netlist, name)
+    missing = sorted(set(pins) - set(subcircuit.ports))
+    if missing:
+        raise DrawError(f"{name}: pins {', '.join(missing)} are not ports of the netlist")
+    geometry = Geometry(rules, spec, width_sites, grid_options.get("column_pitch"), grid_options.get("row_pitch"))
+    check_devices(name, subcircuit, geometry)
+
+    fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
+    columns, owned_x = grid_columns(name, geometry, spec, pins)
+    split = None
+    bitline = [net for net, plan in sorted(pins.items()) if plan.track == "BL"]
+    if bitline:
+        track = columns.index(owned_x)
+        split = Split(track, len(columns) - 1 - track, bitline[0], BITLINE_CROSSINGS)
+    placement = place(name, fingers, len(columns) - 1, work_limit, split)
+    grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
+    return Layout(name, placement, grid, route(grid, work_limit))

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------
+# test_grid.py   routing grid of a placed cell
+# ------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from tapbank import ROOT, dly
+from tapbank.drawing import to_dbu
+from tapbank.errors import DrawError, RuleError
+from tapbank.grid import Geometry, RoutingGrid, gap, grid_columns
+from tapbank.netlist import read_subcircuit
+from tapbank.place import fingers_of, place
+from tapbank.rules import load_rules
+from tapbank.spec import load_spec
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec()
+
+
+@pytest.fixture(scope="module")
+def dly_grid(rules, spec):
+    geometry = Geometry(rules, spec, 21)
+    subcircuit = read_subcircuit(ROOT / "cells" / "tdc_dly_1.spice", dly.NAME)
+    fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
+    columns, _ = grid_columns(dly.NAME, geometry, spec, dly.PINS)
+    placement = place(dly.NAME, fingers, len(columns) - 1)
+    return RoutingGrid(dly.NAME, rules, spec, 21, placement, dly.PINS)
+
+
+# ------------------------------------------------------------------
+# pitches
+# ------------------------------------------------------------------
+
+def test_pitches_come_from_the_rule_table(rules, spec):
+    geometry = Geometry(rules, spec, 21)
+    assert geometry.column_pitch == to_dbu(rules.derived_value("contacted_poly_pitch")) == 510
+    assert geometry.row_pitch == to_dbu(rules.derived_value("routing_row_pitch")) == 500
+    assert geometry.margin == 250
+
+
+@pytest.mark.parametrize("pitch", ["column_pitch", "row_pitch"])
+def test_pitch_one_unit_below_its_rule_is_refused(rules, spec, pitch):
+    least = getattr(Geometry(rules, spec, 21), pitch)
+    with pytest.raises(DrawError, match=pitch.replace("_", " ")):
+        Geometry(rules, spec, 21, **{pitch: least - 1})
+
+
+@pytest.mark.parametrize("pitch", ["column_pitch", "row_pitch"])
+def test_pitch_at_its_rule_is_taken(rules, spec, pitch):
+    least = getattr(Geometry(rules, spec, 21), pitch)
+    assert getattr(Geometry(rules, spec, 21, **{pitch: least}), pitch) == least
+
+
+def test_rule_missing_from_the_table_fails_the_generator(tmp_path, spec):
+    table = tmp_path / "rule_table.toml"
+    text = (ROOT / "rules" / "rule_table.toml").read_text()
+    start = text.index('[rule."M2.c1"]')
+    end = text.index("[rule.", start + 1)
+    table.write_text(text[:start] + text[end:])
+    with pytest.raises(RuleError, match="rule M2.c1 is not in"):
+        Geometry(load_rules(table), spec, 21)
+
+
+# ------------------------------------------------------------------
+# columns, rows and fixed shapes
+# ------------------------------------------------------------------
+
+def test_no_column_within_the_edge_margin(dly_grid):
+    geometry = dly_grid.geometry
+    assert min(dly_grid.columns) >= geometry.margin
+    assert max(dly_grid.columns) <= geometry.width - geometry.margin
+    assert min(dly_grid.columns) - dly_grid.geometry.column_pitch < geometry.margin
+
+
+def test_owned_track_is_a_column(dly_grid, spec):
+    assert to_dbu(spec.track["TD"].x) in dly_grid.columns
+
+
+def test_line_track_is_a_row(dly_grid, spec):
+    assert to_dbu(spec.track["T2"].y) in dly_grid.rows
+
+
+def test_metal2_near_a_track_shape_carries_its_net_only(dly_grid):
+    space = dly_grid.geometry.m2_space
+    tracks = [fixed for fixed in dly_grid.tracks if fixed.layer == "Metal2"]
+    assert {fixed.group for fixed in tracks} == {"T1", "T2", "TD"}
+    for fixed in tracks:
+        for element in dly_grid.elements:
+            others = [net for net in element.nets if net != fixed.net]
+            if others:
+                assert all(gap(box, fixed.box) >= space for box in element.on("Metal2")), \
+                    f"element {element.index} of {others} is within M2.b of {fixed.group}"
+
+
+def test_line_landings_keep_metal3_space(dly_grid):
+    wires = [fixed for fixed in dly_grid.tracks if fixed.layer == "Metal3"]
+    space = to_dbu(load_rules().value("M3.b"))
+    for index, first in enumerate(wires):
+        for second in wires[index + 1:]:
+            if first.net != second.net:
+                assert gap(first.box, second.box) >= space
+
+
+def test_poly_contact_sites_keep_their_rules(dly_grid):
+    geometry = dly_grid.geometry
+    for sites in dly_grid.contact_sites.values():
+        for site in sites:
+            element = dly_grid.elements[site]
+            cont = element.on("Cont")[0]
+            pad  = element.on("GatPoly")[0]
+            assert all(gap(cont, box) >= geometry.cont_to_activ for box in dly_grid.devices.activ)
+            assert all(gap(pad, box) >= geometry.poly_to_activ for box in dly_grid.devices.activ)
+            assert all(gap(cont, fixed.box) >= geometry.cont_space for fixed in dly_grid.devices.contacts)
+
+
+def test_every_gate_has_a_contact_site(dly_grid):
+    assert sorted(dly_grid.contact_sites) == sorted(dly_grid.devices.gates)
+    assert all(dly_grid.contact_sites[index] for index in dly_grid.contact_sites)
+
+
+def test_two_owned_tracks_fail(rules, spec):
+    pins = dict(dly.PINS)
+    pins["BL"] = pins["TP"].__class__("OUTPUT", "BL")
+    with pytest.raises(DrawError, match="owns one Metal2 track"):
+        grid_columns("two_tracks", Geometry(rules, spec, 21), spec, pins)
