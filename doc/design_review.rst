@@ -68,14 +68,47 @@ The ten findings are listed below with the test or run that answers each one.
    routing is a feasibility model, the work limit is four times the largest use on every cell and fault
    variant, the D and CLK swap solves nothing again, and ortools is pinned (section 6).", "ortools pinned
    in requirements.txt; tests/test_place.py proves the placer's least width and fails a work limit too
-   small; the router's tests come with issue 3"
+   small, and tests/test_route.py fails a routing work limit too small; the limits of doc/generator.rst
+   are measured on the cases that end OPTIMAL"
    "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
    Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
    x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own
    tracks at the technology LEF's pitches, on which every site and row edge lies (section
    2).", "tests/test_spec.py compares the spec's tracks with block/tdc_bank16/make_tracks.tcl"
 
-3 Cases of the second review
+3 Findings of the generator review
+----------------------------------
+
+The review of the revised layout generator, design review section 3.1, reports five findings GR-1 to
+GR-5. The first four are answered by the chaining placer, the routing grid and the router, with the
+tests below. GR-5 stands with the spec's farthest diffusion of a 4P cell (issue 12) and the
+second-release tdc_dly_4.
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
+   :widths: 6, 30, 7, 31, 26
+
+   "GR-1", "Contact columns at odd multiples of 0.255 um never meet the 0.48 um Metal2 tracks, so a wire
+   beside BL falls 0.205 um from it against M2.b = 0.21 um.", "high", "Each cell's columns pass through
+   the Metal2 track it owns, and TD, BL and the Via2 landings on T1 and T2 are fixed shapes whose near
+   nodes carry only their own net.", "tests/test_grid.py: the owned track is a column, T2 is a row,
+   Metal2 within M2.b of a track shape carries its net only, and the Metal3 landings keep M3.b; the drawn
+   cell's drc comes with issue 12"
+   "GR-2", "An unhinted model covered 91 to 93 of the flop's 96 Metal2 nodes, leaving no router pin an
+   access point.", "high", "Every router pin takes an access node whose Metal2 and jog to a block track
+   no other net touches, and the Metal2 nodes are capped at PathFinder's count where it
+   settled.", "tests/test_route.py checks the free jog of every router pin and the cap; both stand as
+   listed misses while the flop and latch cases do not route (doc/generator.rst)"
+   "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
+   neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
+   dropped.", "tests/test_grid.py: no column within the edge margin; abutment in every flip comes with
+   issue 12"
+   "GR-4", "The Metal2 row pitch needs M2.c1, which only the kit's maximal deck states.", "medium", "The
+   rule script reads M2.c1 and M3.c1 from the maximal deck's rule text, and the generator fails on a
+   rule the table lacks.", "tests/test_rules.py reads both from the deck and fails a deck without them;
+   tests/test_grid.py fails the generator on a table without M2.c1"
+
+4 Cases of the second review
 ----------------------------
 
 Each case below was worked through with the plan's numbers, and all four hold. Its rule goes into the

@@ -39,8 +39,8 @@ def check_devices(name, subcircuit, geometry):
             raise DrawError(f"{name}: {device.name} has its gate on {device.gate}")
 
 
-def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):
-    """Placement, grid and routes of one cell; any failure names the cell."""
+def placement_of(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):
+    """The cell's placement, split at the bitline for a cell that owns it."""
     subcircuit = read_subcircuit(netlist, name)
     missing = sorted(set(pins) - set(subcircuit.ports))
     if missing:
@@ -55,6 +55,11 @@ def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **gri
     if bitline:
         track = columns.index(owned_x)
         split = Split(track, len(columns) - 1 - track, bitline[0], BITLINE_CROSSINGS)
-    placement = place(name, fingers, len(columns) - 1, work_limit, split)
+    return place(name, fingers, len(columns) - 1, work_limit, split)
+
+
+def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):
+    """Placement, grid and routes of one cell; any failure names the cell."""
+    placement = placement_of(name, netlist, rules, spec, width_sites, pins, work_limit, **grid_options)
     grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
     return Layout(name, placement, grid, route(grid, work_limit))

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import math
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from tapbank.drawing import Box, to_dbu
 from tapbank.errors import DrawError
@@ -330,7 +330,7 @@ class RoutingGrid:
         slots = len(self.columns) - 1
         if placement.slots > slots:
             raise DrawError(f"{name}: placement takes {placement.slots} slots, the grid has {slots}")
-        self.offset = self._offset(placement, slots - placement.slots)
+        self.slot_column = self._spread(placement, slots)
 
         # ------------------------------------------------------------------
         # devices and fixed shapes
@@ -376,17 +376,53 @@ class RoutingGrid:
     # ------------------------------------------------------------------
     # helpers
     # ------------------------------------------------------------------
-    def _offset(self, placement, free):
-        """The first column of the placement: on a split one, where its track slot meets the track."""
+    def _spread(self, placement, slots):
+        """The grid column of every contact slot.
+
+        Free columns go first into the diffusion breaks, one a break from the
+        left, where they give the routes a column with no strap and no gate,
+        and what is left is split between the two sides. A split placement
+        keeps its track slot on the track and spreads each side alone.
+        """
+        breaks = [column.slot for column in placement.columns[1:]
+                  if not any(other.slot + other.span == column.slot for other in placement.columns)]
         if placement.track_slot is None:
-            return free // 2
-        offset = self.columns.index(self.owned_x) - placement.track_slot
-        if not 0 <= offset <= free:
+            return self._spread_part(0, placement.slots, breaks, 0, slots)
+        track = self.columns.index(self.owned_x)
+        if not placement.track_slot <= track <= slots - (placement.slots - placement.track_slot):
             raise DrawError(f"{self.name}: the placement's track slot {placement.track_slot} misses the track")
-        return offset
+        left  = self._spread_part(0, placement.track_slot, [b for b in breaks if b <= placement.track_slot],
+                                  0, track, keep_right=True)
+        right = self._spread_part(placement.track_slot, placement.slots,
+                                  [b for b in breaks if b > placement.track_slot], track, slots, keep_left=True)
+        left.update(right)
+        return left
+
+    @staticmethod
+    def _spread_part(first, last, breaks, low, high, keep_left=False, keep_right=False):
+        """Slots first to last onto columns low to high, with free columns at breaks."""
+        free = (high - low) - (last - first)
+        gaps = {slot: 0 for slot in breaks}
+        for slot in sorted(breaks):
+            if free - (0 if keep_left else 1) - (0 if keep_right else 1) <= 0:
+                break
+            gaps[slot] += 1
+            free -= 1
+        if keep_left:
+            start = low
+        elif keep_right:
+            start = low + free
+        else:
+            start = low + free // 2
+        mapping = {}
+        shift = 0
+        for slot in range(first, last + 1):
+            shift += gaps.get(slot, 0)
+            mapping[slot] = start + (slot - first) + shift
+        return mapping
 
     def contact_x(self, slot):
-        return self.columns[self.offset + slot]
+        return self.columns[self.slot_column[slot]]
 
     def _pad(self, layer):
         if layer == "Metal1":

@@ -13,11 +13,9 @@ from tapbank.solver import solve
 ROWS  = ("P", "N")
 POWER = ("VDD", "VSS")
 
-# One slot of width outweighs every paired column and joined stack a cell
-# can have, and one paired column outweighs every joined stack, so the
-# width comes first, then pairing, then stacks that share their diffusion.
-WIDTH_WEIGHT = 10000
-PAIR_WEIGHT  = 100
+# One slot of width outweighs every paired column a cell can have, so the
+# width is minimised first and pairing only breaks ties.
+PAIR_WEIGHT = 1000
 
 
 @dataclass(frozen=True)
@@ -228,13 +226,10 @@ def place(cell, fingers, max_slots, work_limit=None, split=None):
     width = model.NewIntVar(1, max_slots, "width")
     model.Add(width == spans + sum(breaks))
     pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
-    joined = _joined_stacks(model, fingers, nodes, arcs)
-    objective = WIDTH_WEIGHT * width - PAIR_WEIGHT * pairs - sum(joined)
-
     if split is not None:
         right, crossing = _split(model, nodes, visit, arcs, breaks, width, split)
         model.Add(sum(crossing.values()) <= split.crossings)
-    model.Minimize(objective)
+    model.Minimize(PAIR_WEIGHT * width - pairs)
 
     # The second linearization level gives the circuit a tighter bound, which
     # proves the flop case with about a quarter less work than the default.
@@ -266,35 +261,6 @@ def place(cell, fingers, max_slots, work_limit=None, split=None):
         placement.track_slot = slots - solver.Value(right)
         placement.crossing = tuple(net for net, flag in sorted(crossing.items()) if solver.Value(flag))
     return placement
-
-
-def _joined_stacks(model, fingers, nodes, arcs):
-    """A flag for each stack node that two neighbouring fingers share.
-
-    A stack node is a net found only between two fingers, never on a gate or a
-    rail. Shared, it needs no contact and no route.
-    """
-    gates = {finger.gate for finger in fingers}
-    count = defaultdict(int)
-    for finger in fingers:
-        count[finger.source] += 1
-        count[finger.drain] += 1
-    stacks = {net for net, times in count.items() if times == 2 and net not in gates and net not in POWER}
-
-    sharing = defaultdict(list)
-    for tail, head, literal in arcs:
-        if tail == head or 0 in (tail, head):
-            continue
-        for row in ROWS:
-            left, right = nodes[tail - 1].ends(row), nodes[head - 1].ends(row)
-            if left and right and left[1] == right[0] and left[1] in stacks:
-                sharing[left[1]].append(literal)
-    joined = []
-    for net in sorted(sharing):
-        flag = model.NewBoolVar(f"joined_{net}")
-        model.AddBoolOr(sharing[net]).OnlyEnforceIf(flag)
-        joined.append(flag)
-    return joined
 
 
 def _split(model, nodes, visit, arcs, breaks, width, split):

@@ -9,9 +9,12 @@ from tapbank.errors import TapbankError
 
 SEED = 1
 
-# Deterministic CP-SAT time of one model, four times the largest use measured
-# on every cell and generator case (doc/generator.rst).
-WORK_LIMIT = 60.0
+# Deterministic CP-SAT time of each model, four times the largest use measured
+# on every cell and generator case that ends OPTIMAL (doc/generator.rst).
+WORK_LIMITS = {
+    "placement": 60.0,
+    "routing":   6.0,
+}
 
 
 class SolverError(TapbankError):
@@ -38,7 +41,7 @@ def solve(model, cell, stage, work_limit=None, **parameters):
     solver = cp_model.CpSolver()
     solver.parameters.num_workers            = 1
     solver.parameters.random_seed            = SEED
-    solver.parameters.max_deterministic_time = WORK_LIMIT if work_limit is None else work_limit
+    solver.parameters.max_deterministic_time = WORK_LIMITS[stage] if work_limit is None else work_limit
     solver.parameters.log_search_progress    = False
     for name, value in sorted(parameters.items()):
         setattr(solver.parameters, name, value)

@@ -1,0 +1,105 @@
+tapbank layout generator
+========================
+
+1 Design
+--------
+
+The generator turns a cell's schematic netlist into a placed and routed transistor layout in four
+stages, each a module of the tapbank package. The netlist reader splits every device into fingers. The
+placer orders gate columns with CP-SAT. The routing grid lays nodes, links, fixed shapes and terminals
+over the placed cell, and the router first negotiates routes with PathFinder and then lets a CP-SAT
+feasibility model decide. Every length comes from the rule table and the slice spec.
+
+The stages and their modules are given in the next table.
+
+.. csv-table::
+   :header: "Stage", "Module", "Result"
+   :widths: 18, 16, 50
+
+   "Netlist", "netlist.py", "devices of the named subcircuit, split into fingers with their span in contact slots"
+   "Placement", "place.py", "gate columns in order with the orientation of every finger"
+   "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
+   "Routing", "route.py", "the elements of every net and the access node of every router pin"
+   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit, and OPTIMAL or an error"
+
+2 Placement
+-----------
+
+A column holds a PMOS finger above an NMOS finger of the same gate net, span and length, or one finger
+alone, whose empty half is a diffusion gap. The solver chooses the pairs. Every column in each of its
+orientations is a node of a CP-SAT circuit through the cell edge, and an arc costs one slot where the
+facing diffusions of the two columns differ in a row that both use. The model minimises the width in
+slots and then maximises the paired columns, and it must end OPTIMAL, which proves the width least.
+
+A cell that owns the bitline track BL is split at the track's column, because Metal2 cannot cross a
+full-height Metal2 wire. Each column is given a side, no arc leads back from the right side to the left,
+each side keeps to the slots it has, only BL or a rail may hold a diffusion on the track's column, and
+at most two nets have devices on both sides. Those two cross in Metal1, in the rows between the straps.
+
+3 Routing grid
+--------------
+
+Columns are one contacted poly pitch apart and pass through the Metal2 track that the cell owns.
+Columns closer to a cell edge than half a Metal2 space plus half a via pad are dropped. Rows are one
+routing row pitch apart and are laid from track T2, so the line's landings sit on a row. Free columns
+go into the placement's diffusion breaks, one a break, and the rest to the sides.
+
+The pitches and margins are computed from the rule table as shown below.
+
+.. csv-table::
+   :header: "Quantity", "Formula", "Value (um)"
+   :widths: 22, 48, 12
+
+   "Column pitch", "max(Gat.a + max(Gat.b, 2 Cnt.f + Cnt.a), Metal1 pad + M1.b, Metal2 pad + M2.b)", "0.51"
+   "Row pitch", "max(Metal1 pad height + M1.b, Metal2 pad + M2.b)", "0.50"
+   "Metal1 pad", "max(M1.a, Cnt.a + 2 M1.c1, V1.a + 2 V1.c1) wide, tall enough for M1.d", "0.29 by 0.32"
+   "Metal2 pad", "max(M2.a, V1.a + 2 M2.c1, V2.a + 2 V2.c1)", "0.29"
+   "Edge margin", "(M2.b + Metal2 pad) / 2", "0.25"
+
+Metal1 and Metal2 lie only on nodes and on the edges between them, drawn as wide as a pad, so two nets
+on different nodes always keep their space. The straps, the rails, the TD and BL tracks and the Via2
+landings on T1 and T2 are fixed shapes, and a node or edge closer to one than its layer's space may
+carry only that shape's net, with a link that closes the gap. A poly contact sits on a gate column at
+a row where its pad keeps Gat.d from every diffusion, its contact keeps Cnt.e from diffusion and Cnt.b
+from every diffusion contact, and its poly keeps Gat.b from every other gate. It joins the Metal1 node
+on either side by a stub and keeps every other net off both.
+
+Every router pin on Metal1 has access nodes. An access node reserves the Metal2 above it and the jog
+from it to the nearest block Metal2 track that no track of the slice spec holds.
+
+4 Routing
+---------
+
+PathFinder routes each net as a tree of two-terminal pieces, each the cheapest path by OR-Tools
+min-cost flow, over 30 rounds at the most. Metal2 and vias cost more than Metal1, an element shared
+with another net costs more each round, and an element shared in a round keeps a higher cost for the
+rest. When no element is shared PathFinder has settled.
+
+The deciding CP-SAT model gives every net one tree by a single-commodity flow from its first terminal
+group. Elements closer than their space carry one net, a near pair of one net must be joined, no metal
+dangles, every router pin takes one access node whose reservation no other net touches, and the total
+wire is at most twice PathFinder's. Where PathFinder settled, the Metal2 nodes are capped at its count,
+and a capped model that is infeasible is solved again without the cap. PathFinder's routes, pruned to
+a tree, with their flows, are the model's hint. OPTIMAL passes, INFEASIBLE is a proof that the nets do
+not fit the cell's width, and any other end fails naming the cell and the model.
+
+5 Solver figures
+----------------
+
+The figures below were measured by one run of each case on one core (taskset -c 0) at 21 sites, from
+the command given in section 6. Work is CP-SAT deterministic time in seconds, and wall time includes
+model building.
+
+.. csv-table::
+   :header: "Case", "Slots", "Pairs", "Placement work", "Placement wall (s)", "Routing", "Routing work", "Routing wall (s)"
+   :widths: 16, 7, 7, 11, 11, 12, 11, 11
+
+   "tdc_dly_1", "", "", "", "", "", "", ""
+   "tristate_latch", "", "", "", "", "", "", ""
+   "tg_flop", "", "", "", "", "", "", ""
+
+6 Reproducing the figures
+-------------------------
+
+The table of section 5 is made by tests/bench_generator.py, which places and routes each case once and
+prints one line a case.

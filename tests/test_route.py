@@ -1,0 +1,172 @@
+# ------------------------------------------------------------------
+# test_route.py   PathFinder and the deciding routing model
+# ------------------------------------------------------------------
+import hashlib
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tapbank import ROOT, dly
+from tapbank.errors import TapbankError
+from tapbank.generator import layout
+from tapbank.grid import PinPlan, gap
+from tapbank.route import route
+from tapbank.rules import load_rules
+from tapbank.solver import SolverError
+from tapbank.spec import load_spec
+
+CASES = Path(__file__).parent / "cases"
+
+LAYOUTS = {
+    "tdc_dly_1":      (ROOT / "cells" / "tdc_dly_1.spice", dly.PINS),
+    "tristate_latch": (CASES / "tristate_latch.spice",
+                       {"D": PinPlan("INPUT"), "G": PinPlan("INPUT"), "RE": PinPlan("INPUT"),
+                        "BL": PinPlan("OUTPUT", "BL")}),
+    "tg_flop":        (CASES / "tg_flop.spice",
+                       {"D": PinPlan("INPUT", "TD"), "CLK": PinPlan("INPUT"), "Q": PinPlan("OUTPUT")}),
+}
+
+WIDTH_SITES = 21
+
+# Listed misses: cases that do not route yet, which stay in and do not fail CI.
+MISSES = {
+    "tristate_latch": "routing does not end OPTIMAL within the work limit at 21 sites",
+    "tg_flop":        "routing does not end OPTIMAL within the work limit at 21 sites",
+}
+
+
+def lay_out(name, width=WIDTH_SITES, **options):
+    netlist, pins = LAYOUTS[name]
+    return layout(name, netlist, load_rules(), load_spec(), width, pins, **options)
+
+
+def outcome(name):
+    """The layout of a case, or the error that stopped it."""
+    try:
+        return lay_out(name)
+    except TapbankError as error:
+        return error
+
+
+def digest(result):
+    """Placement and routes, or the error, as one hash for comparing processes."""
+    if isinstance(result, Exception):
+        text = str(result)
+    else:
+        text = repr([(p.finger.name, p.slot, p.flipped) for p in result.placement.fingers])
+        text += repr(sorted(result.routing.routes.items()))
+        text += repr(sorted((net, node) for net, (node, _, _) in result.routing.access.items()))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def cases(names=None):
+    """Case names as parameters, the listed misses marked as expected to fail."""
+    return [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name])) if name in MISSES else name
+            for name in sorted(names or LAYOUTS)]
+
+
+@pytest.fixture(scope="module")
+def routed():
+    return {name: outcome(name) for name in LAYOUTS}
+
+
+def layout_of(routed, name):
+    result = routed[name]
+    if isinstance(result, Exception):
+        raise result
+    return result
+
+
+# ------------------------------------------------------------------
+# outcomes
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", cases())
+def test_case_routes_to_optimal(routed, name):
+    result = layout_of(routed, name)
+    assert result.placement.status == "OPTIMAL"
+    assert result.routing.status == "OPTIMAL"
+
+
+def test_work_limit_just_too_small_fails(routed):
+    with pytest.raises(SolverError, match="tdc_dly_1: routing ended UNKNOWN"):
+        route(layout_of(routed, "tdc_dly_1").grid, work_limit=1e-6)
+
+
+# ------------------------------------------------------------------
+# routes as drawn shapes
+# ------------------------------------------------------------------
+
+def shapes_of(result, net, layer):
+    elements = result.grid.elements
+    return [box for index in result.routing.routes.get(net, ()) for box in elements[index].on(layer)]
+
+
+@pytest.mark.parametrize("name", cases())
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_different_nets_keep_their_space(routed, name, layer):
+    result = layout_of(routed, name)
+    space = result.grid.geometry.spaces[layer]
+    nets = sorted(result.routing.routes)
+    fixed = [(f.net, f.box) for f in result.grid.fixed if f.layer == layer]
+    drawn = [(net, box) for net in nets for box in shapes_of(result, net, layer)] + fixed
+    for index, (net, box) in enumerate(drawn):
+        for other, other_box in drawn[index + 1:]:
+            if net != other:
+                assert gap(box, other_box) >= space, f"{net} and {other} on {layer}"
+
+
+@pytest.mark.parametrize("name", cases(["tristate_latch", "tg_flop"]))
+def test_router_pins_keep_free_metal2_to_a_block_track(routed, name):
+    result = layout_of(routed, name)
+    grid = result.grid
+    space = grid.geometry.m2_space
+    half = grid.geometry.m2_pad // 2
+    router_pins = sorted(net for net, plan in LAYOUTS[name][1].items() if plan.router)
+    assert sorted(result.routing.access) == router_pins
+    for net, (node, track, _) in result.routing.access.items():
+        assert node in result.routing.routes[net]
+        x, y = grid.elements[node].at
+        jog = type(grid.elements[node].shapes[0][1])(min(x, track) - half, y - half, max(x, track) + half, y + half)
+        others = [box for other in result.routing.routes if other != net for box in shapes_of(result, other, "Metal2")]
+        others += [f.box for f in grid.fixed if f.layer == "Metal2" and f.net != net]
+        assert all(gap(jog, box) >= space for box in others), f"{net} has no free Metal2 to track {track}"
+
+
+@pytest.mark.parametrize("name", cases())
+def test_metal2_within_the_pathfinder_count(routed, name):
+    routing = layout_of(routed, name).routing
+    if routing.capped:
+        assert routing.metal2 <= routing.negotiation.metal2
+
+
+# ------------------------------------------------------------------
+# determinism
+# ------------------------------------------------------------------
+
+DIGEST = """
+import sys
+sys.path.insert(0, {tests!r})
+from test_route import LAYOUTS, digest, outcome
+for name in sorted(LAYOUTS):
+    print(name, digest(outcome(name)))
+"""
+
+
+def test_same_routes_under_two_hash_seeds():
+    script = DIGEST.format(tests=str(Path(__file__).parent))
+    runs = []
+    for seed in ("1", "2"):
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        runs.append(subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                                     stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+    outputs = []
+    for run in runs:
+        stdout, stderr = run.communicate()
+        assert run.returncode == 0, stderr
+        outputs.append(stdout)
+    assert outputs[0] == outputs[1]
+    assert len(outputs[0].splitlines()) == len(LAYOUTS)

@@ -27,7 +27,7 @@ The first release holds four central cells. Only tdc_cap is drawn so far.
 | Cell | Function | State |
 |------|----------|-------|
 | tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn checks |
-| tdc_dly_1 | current-starved delay stage with its tap buffer | schematic sized, layout pending |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | placed and routed by the generator, drawing pending |
 | tdc_dff_1 | sampling D flip-flop bit | pending |
 | tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | pending |
 
@@ -53,10 +53,10 @@ together with its LEF.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec and the script that measures it |
-| tapbank/ | the Python package: drawing layer, netlist reader, CP-SAT placer, cell generators, loaders |
+| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, cell generators, loaders |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
 | block/tdc_bank16/ | the block's own track script |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table |
+| doc/ | the design review table and the layout generator's description |
