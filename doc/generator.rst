@@ -86,20 +86,26 @@ not fit the cell's width, and any other end fails naming the cell and the model.
 5 Solver figures
 ----------------
 
-The figures below were measured by one run of each case on one core (taskset -c 0) at 21 sites, from
-the command given in section 6. Work is CP-SAT deterministic time in seconds, and wall time includes
-model building.
+The figures below were measured by one run of tests/bench_generator.py on one core (taskset -c 0) at
+21 sites. Work is CP-SAT deterministic time in seconds, and wall time includes building the models.
 
 .. csv-table::
    :header: "Case", "Slots", "Pairs", "Placement work", "Placement wall (s)", "Routing", "Routing work", "Routing wall (s)"
    :widths: 16, 7, 7, 11, 11, 12, 11, 11
 
-   "tdc_dly_1", "", "", "", "", "", "", ""
-   "tristate_latch", "", "", "", "", "", "", ""
-   "tg_flop", "", "", "", "", "", "", ""
+   "tdc_dly_1", "14", "4", "0.56", "1.9", "OPTIMAL", "1.25", "12.7"
+   "tristate_latch", "11", "5", "6.14", "16.5", "UNKNOWN", "6.00", "38.2"
+   "tg_flop", "15", "10", "14.34", "31.2", "UNKNOWN", "6.00", "29.2"
 
-6 Reproducing the figures
--------------------------
+That run still had a routing work limit of 6 deterministic seconds. The work limit of each model is
+four times the largest use on a case that ends OPTIMAL, rounded up to a whole second, which gives 58
+for placement (the flop case) and 5 for routing (tdc_dly_1). PathFinder settled on none of the three
+cases in its 30 rounds. On tdc_dly_1 the deciding model still ends OPTIMAL from the pruned hint.
 
-The table of section 5 is made by tests/bench_generator.py, which places and routes each case once and
-prints one line a case.
+The latch and flop cases do not route yet, and they stand as listed misses in tests/test_route.py and
+on the pending list. On these cases PathFinder ends each round with a few nodes shared by two nets,
+and each of those nets finds no path at all once the others' routes are taken out. The channel rows
+that are free of straps also carry the poly contacts, and each contact keeps Metal1 off the column on
+either side, so Metal2 takes most of the routes and the via stacks on every strap split its rows. For
+comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide, and sg13g2_dlhq_1 with sg13g2_ebufn_2 is 27
+sites, against the provisional 21 sites of these cases.

@@ -64,19 +64,19 @@ class Geometry:
         self.poly_pad      = _up(self.cont + 2 * rule("Cnt.d"), pad_step)
 
         # metals and vias
-        self.m1_space  = rule("M1.b")
-        self.m2_space  = rule("M2.b")
-        self.via1      = rule("V1.a")
+        self.m1_space   = rule("M1.b")
+        self.m2_space   = rule("M2.b")
+        self.via1       = rule("V1.a")
         self.via1_space = rule("V1.b")
-        self.via2      = rule("V2.a")
-        self.m3_width  = rule("M3.a")
-        self.strap     = max(rule("M1.a"), self.cont + 2 * rule("M1.c"))
-        self.strap_end = rule("M1.c1")
-        self.m1_pad    = _up(max(rule("M1.a"), self.cont + 2 * rule("M1.c1"),
-                                 self.via1 + 2 * rule("V1.c1")), pad_step)
+        self.via2       = rule("V2.a")
+        self.m3_width   = rule("M3.a")
+        self.strap      = max(rule("M1.a"), self.cont + 2 * rule("M1.c"))
+        self.strap_end  = rule("M1.c1")
+        self.m1_pad     = _up(max(rule("M1.a"), self.cont + 2 * rule("M1.c1"),
+                                  self.via1 + 2 * rule("V1.c1")), pad_step)
         self.m1_pad_height = max(self.m1_pad, _up(math.ceil(rules.value("M1.d") / self.m1_pad * 1e6), pad_step))
-        self.m2_pad    = _up(max(rule("M2.a"), self.via1 + 2 * rule("M2.c1"),
-                                 self.via2 + 2 * rule("V2.c1")), pad_step)
+        self.m2_pad     = _up(max(rule("M2.a"), self.via1 + 2 * rule("M2.c1"),
+                                  self.via2 + 2 * rule("V2.c1")), pad_step)
         self.m2_landing = max(self.m2_pad, _up(math.ceil(rules.value("M2.d") / self.m2_pad * 1e6), pad_step))
         self.spaces = {"Metal1": self.m1_space, "Metal2": self.m2_space, "GatPoly": self.poly_space,
                        "Cont": self.cont_space, "Via1": self.via1_space}

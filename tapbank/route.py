@@ -4,7 +4,6 @@
 from collections import defaultdict
 from dataclasses import dataclass
 
-import numpy
 from ortools.graph.python import min_cost_flow
 from ortools.sat.python import cp_model
 
@@ -133,9 +132,7 @@ def negotiate(grid, rounds=ROUNDS):
             tails.append(node)
             heads.append(sink)
             costs.append(0)
-        flow.add_arcs_with_capacity_and_unit_cost(
-            numpy.array(tails, dtype=numpy.int32), numpy.array(heads, dtype=numpy.int32),
-            numpy.ones(len(tails), dtype=numpy.int64), numpy.array(costs, dtype=numpy.int64))
+        flow.add_arcs_with_capacity_and_unit_cost(tails, heads, [1] * len(tails), costs)
         flow.set_node_supply(source, 1)
         flow.set_node_supply(sink, -1)
         if flow.solve() != flow.OPTIMAL:
@@ -419,7 +416,7 @@ def route(grid, work_limit=None, rounds=ROUNDS):
     cap = negotiation.metal2 if negotiation.settled else None
 
     # A capped model that is infeasible is solved again without the cap, so that
-    # INFEASIBLE is only ever reported for the model the cell alone sets.
+    # INFEASIBLE is only ever reported for the uncapped model.
     while True:
         model, use, access, metal2_nodes = _model(grid, negotiation, cap)
         try:
@@ -427,8 +424,8 @@ def route(grid, work_limit=None, rounds=ROUNDS):
             break
         except Infeasible:
             if cap is None:
-                raise Infeasible(f"{grid.name}: routing is INFEASIBLE, a proof that the cell's nets do not "
-                                 f"fit its width of {grid.geometry.width} nm on this grid") from None
+                raise Infeasible(f"{grid.name}: routing is INFEASIBLE without the Metal2 cap, a proof that the "
+                                 f"nets do not fit the cell's width of {grid.geometry.width} nm on this grid") from None
             cap = None
     solver = result.solver
 
@@ -441,7 +438,7 @@ def route(grid, work_limit=None, rounds=ROUNDS):
         for node, track, reserved in options:
             if (net, node) in access and solver.Value(access[(net, node)]):
                 chosen[net] = (node, track, reserved)
-    if set(chosen) != {net for net in grid.access if net in routes or net in routed_nets(grid)}:
+    if set(chosen) != {net for net in grid.access if net in routed_nets(grid)}:
         raise SolverError(f"{grid.name}: routing left a router pin without an access node")
     metal2 = sum(solver.Value(variable) for variable in metal2_nodes)
     return Routing(dict(routes), chosen, result.status, result.work, result.wall,

@@ -10,10 +10,11 @@ from tapbank.errors import TapbankError
 SEED = 1
 
 # Deterministic CP-SAT time of each model, four times the largest use measured
-# on every cell and generator case that ends OPTIMAL (doc/generator.rst).
+# on every cell and generator case that ends OPTIMAL, rounded up to a whole
+# second (doc/generator.rst, section 5).
 WORK_LIMITS = {
-    "placement": 60.0,
-    "routing":   6.0,
+    "placement": 58.0,
+    "routing":   5.0,
 }
 
 

@@ -91,6 +91,18 @@ def test_case_routes_to_optimal(routed, name):
     assert result.routing.status == "OPTIMAL"
 
 
+@pytest.mark.parametrize("name, pins, width", [
+    ("cross_coupled",  ("q", "qb"),           4),
+    ("inverter_chain", ("a", "b", "c", "d"),  6),
+])
+def test_small_case_routes_at_its_least_width(name, pins, width):
+    plans = {pin: PinPlan("INPUT") for pin in pins}
+    result = layout(name, CASES / f"{name}.spice", load_rules(), load_spec(), width, plans)
+    assert result.routing.status == "OPTIMAL"
+    assert len(result.grid.columns) == result.placement.slots + 1
+    assert sorted(result.routing.access) == sorted(pins)
+
+
 def test_work_limit_just_too_small_fails(routed):
     with pytest.raises(SolverError, match="tdc_dly_1: routing ended UNKNOWN"):
         route(layout_of(routed, "tdc_dly_1").grid, work_limit=1e-6)
