@@ -133,3 +133,39 @@ def test_two_owned_tracks_fail(rules, spec):
     pins["BL"] = pins["TP"].__class__("OUTPUT", "BL")
     with pytest.raises(DrawError, match="owns one Metal2 track"):
         grid_columns("two_tracks", Geometry(rules, spec, 21), spec, pins)
+
+
+# ------------------------------------------------------------------
+# pin access
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def latch_grid(rules, spec):
+    from tapbank.generator import placement_of
+    from tapbank.grid import PinPlan
+
+    pins = {"D": PinPlan("INPUT"), "G": PinPlan("INPUT"), "RE": PinPlan("INPUT"), "BL": PinPlan("OUTPUT", "BL")}
+    placement = placement_of("tristate_latch", CASES / "tristate_latch.spice", rules, spec, 21, pins)
+    return RoutingGrid("tristate_latch", rules, spec, 21, placement, pins)
+
+
+def test_every_router_pin_has_access_nodes(latch_grid):
+    assert sorted(latch_grid.access) == ["D", "G", "RE"]
+    assert all(latch_grid.access[net] for net in latch_grid.access)
+
+
+def test_access_reserves_the_metal2_above_and_a_free_jog(latch_grid, spec):
+    grid = latch_grid
+    pitch = to_dbu(spec.tracks.metal2_pitch)
+    taken = {to_dbu(spec.track[name].x) for name in ("TD", "BL")}
+    for net, options in grid.access.items():
+        for node, track, reserved in options:
+            x, y = grid.elements[node].at
+            assert track % pitch == 0 and track not in taken
+            assert grid.node_at[("Metal2", x, y)] in reserved
+            half = grid.geometry.m2_pad // 2
+            jog = type(grid.elements[node].shapes[0][1])(min(x, track) - half, y - half,
+                                                         max(x, track) + half, y + half)
+            for fixed in grid.fixed:
+                if fixed.layer == "Metal2" and fixed.net != net:
+                    assert gap(jog, fixed.box) >= grid.geometry.m2_space
