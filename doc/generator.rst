@@ -99,12 +99,12 @@ The figures below were measured by one run of tests/bench_generator.py on one co
 
 That run still had a routing work limit of 6 deterministic seconds. The work limit of each model is
 four times the largest use on a case that ends OPTIMAL, rounded up to a whole second, which gives 58
-for placement (the flop case) and 5 for routing (tdc_dly_1). PathFinder settled on none of the three
-cases in its 30 rounds. On tdc_dly_1 the deciding model still ends OPTIMAL from the pruned hint.
+for placement (the flop case) and 5 for routing (tdc_dly_1). In that run PathFinder did not settle on
+tdc_dly_1 in its 30 rounds, and the deciding model still ended OPTIMAL from the pruned hint.
 
 The latch and flop cases do not route yet, and they stand as listed misses in tests/test_route.py and
-on the pending list. On these cases PathFinder ends each round with a few nodes shared by two nets,
-and each of those nets finds no path at all once the others' routes are taken out. The channel rows
+on the pending list. A run of PathFinder alone on each of them left nodes shared by two nets after its
+30 rounds, and each of those nets found no path at all once the other nets' routes were taken out. The channel rows
 that are free of straps also carry the poly contacts, and each contact keeps Metal1 off the column on
 either side, so Metal2 takes most of the routes and the via stacks on every strap split its rows. For
 comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide, and sg13g2_dlhq_1 with sg13g2_ebufn_2 is 27
