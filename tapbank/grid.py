@@ -483,8 +483,7 @@ class RoutingGrid:
         """A column for each landing on T1 or T2, near the net's devices."""
         def nearest(net):
             xs = [self.devices.gate_x[index] for index, (gate, _, _) in self.devices.gates.items() if gate == net]
-            xs += [(box.left + box.right) // 2 for fixed in self.devices.straps if fixed.net == net
-                   for box in (fixed.box,)]
+            xs += [(fixed.box.left + fixed.box.right) // 2 for fixed in self.devices.straps if fixed.net == net]
             if not xs:
                 raise DrawError(f"{self.name}: pin {net} connects to nothing in the cell")
             mean = sum(xs) / len(xs)

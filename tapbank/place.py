@@ -63,15 +63,8 @@ class Column:
     fingers: tuple              # PlacedFinger, PMOS first
 
     @property
-    def gate_step(self):
-        return 2 * self.slot + 1 + self.span
-
-    @property
     def paired(self):
         return len(self.fingers) == 2
-
-    def finger(self, row):
-        return next((placed for placed in self.fingers if placed.finger.row == row), None)
 
 
 @dataclass(frozen=True)
@@ -97,10 +90,6 @@ class Placement:
     def fingers(self):
         return sorted((placed for column in self.columns for placed in column.fingers),
                       key=lambda placed: (placed.finger.row, placed.slot))
-
-    @property
-    def shared_gates(self):
-        return self.paired
 
 
 def fingers_of(subcircuit, half_step, contact_reach, width_of):

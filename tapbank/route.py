@@ -35,7 +35,6 @@ WIRE_FACTOR = 2
 @dataclass
 class Negotiation:
     routes:  dict           # net -> sorted element indexes
-    access:  dict           # router pin -> access node
     rounds:  int
     settled: bool
     metal2:  int            # Metal2 nodes its routes use
@@ -98,7 +97,6 @@ def negotiate(grid, rounds=ROUNDS):
     history = [0.0] * count
     owners  = [defaultdict(int) for _ in range(count)]
     routes  = {net: set() for net in nets}
-    access  = {}
     present = PRESENT_START
 
     def crowding(index, net):
@@ -159,11 +157,7 @@ def negotiate(grid, rounds=ROUNDS):
                 if path is None:
                     raise DrawError(f"{grid.name}: net {net} has no path at all between its terminals")
                 used |= path
-                tree |= path
-                if net in grid.access and group is groups[-1]:
-                    access[net] = next(node for node in group if node in path)
-                else:
-                    tree |= set(group)
+                tree |= path | set(group)
             routes[net] = used
             for index in used:
                 owners[index][net] += 1
@@ -183,7 +177,7 @@ def negotiate(grid, rounds=ROUNDS):
     metal2 = sum(1 for net in ordered for index in ordered[net]
                  if elements[index].kind == "node" and elements[index].shapes[0][0] == "Metal2")
     length = sum(elements[index].length for net in ordered for index in ordered[net] if elements[index].link)
-    return Negotiation(ordered, access, done, settled, metal2, length)
+    return Negotiation(ordered, done, settled, metal2, length)
 
 
 # ------------------------------------------------------------------
