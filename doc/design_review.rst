@@ -96,10 +96,10 @@ second-release tdc_dly_4.
    cell's drc comes with issue 12"
    "GR-2", "An unhinted model covered 91 to 93 of the flop's 96 Metal2 nodes, leaving no router pin an
    access point.", "high", "Every router pin takes an access node whose Metal2 and jog to a block track
-   no other net touches, and the Metal2 nodes are capped at PathFinder's count where it
-   settled.", "tests/test_grid.py checks that every access option reserves the Metal2 above it and a jog
-   clear of other nets' fixed Metal2; tests/test_route.py checks the routed jog and the cap, which stand
-   as listed misses on the flop and latch cases while those do not route (doc/generator.rst)"
+   no other net touches, and the Metal2 nodes are capped at PathFinder's count where it settled or a
+   repair found a routing.", "tests/test_grid.py checks that every access option reserves the Metal2 above it and a jog
+   clear of other nets' fixed Metal2; tests/test_route.py checks the routed jog and the cap on the latch
+   case, and they stand as listed misses on the flop case while it does not place (doc/generator.rst)"
    "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
    neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
    dropped.", "tests/test_grid.py: no column within the edge margin; abutment in every flip comes with

@@ -20,7 +20,7 @@ The stages and their modules are given in the next table.
    "Placement", "place.py", "gate columns in order with the orientation of every finger"
    "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
    "Routing", "route.py", "the elements of every net and the access node of every router pin"
-   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit, and OPTIMAL or an error"
+   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for placement, repair and routing, and OPTIMAL or an error"
 
 2 Placement
 -----------
@@ -30,6 +30,14 @@ alone, whose empty half is a diffusion gap. The solver chooses the pairs. Every 
 orientations is a node of a CP-SAT circuit through the cell edge, and an arc costs one slot where the
 facing diffusions of the two columns differ in a row that both use. The model minimises the width in
 slots and then maximises the paired columns, and it must end OPTIMAL, which proves the width least.
+
+The placement also bounds the signal nets across the cell. A net spans the half steps from its first
+place to its last, where a diffusion counts at its contact slot and a gate at its column's centre, and
+no half step may have more such nets than the routing rows less two. Straps and poly contacts close
+most Metal1 rows to a wire along the cell, so those nets pass in Metal2, and the two rows kept back
+carry the vertical runs. With six rows the bound is four. Each column's first slot follows from the
+arc that leads to it, and a reified comparison with each net's first and last place counts the nets
+across each half step.
 
 A cell that owns the bitline track BL is split at the track's column, because Metal2 cannot cross a
 full-height Metal2 wire. Each column is given a side, no arc leads back from the right side to the left,
@@ -78,34 +86,55 @@ rest. When no element is shared PathFinder has settled.
 The deciding CP-SAT model gives every net one tree by a single-commodity flow from its first terminal
 group. Elements closer than their space carry one net, a near pair of one net must be joined, no metal
 dangles, every router pin takes one access node whose reservation no other net touches, and the total
-wire is at most twice PathFinder's. Where PathFinder settled, the Metal2 nodes are capped at its count,
-and a capped model that is infeasible is solved again without the cap. PathFinder's routes, pruned to
-a tree, with their flows, are the model's hint. OPTIMAL passes, INFEASIBLE is a proof that the nets do
-not fit the cell's width, and any other end fails naming the cell and the model.
+wire is at most twice PathFinder's. An access node that is also a terminal node may stand without a
+link, since the strap under it already joins it. PathFinder's routes, pruned to trees, with their
+flows, are the model's hint, and every variable is hinted. The access nodes of a router pin are
+alternatives that no shape joins, so a hinted tree may end at them but never pass through from one to
+another.
+
+The hinted trees are then checked against the rules that PathFinder does not weigh, which are the
+spaces between nets, the links that close a near pair, the reservations of the chosen access nodes
+and the tree of each net. Where a rule is broken, a repair model reroutes the nets that break it. It
+is the deciding model with every other net held on its hinted tree and the Metal2 nodes capped at
+PathFinder's count. A step proved infeasible also frees the nets whose routes come within two
+columns of the freed ones, two more at each further step, for four steps at the most. The repair's solution, every variable of it, becomes the hint of
+the deciding model. A repair that ends any other way leaves the decision to the deciding model with
+PathFinder's hint.
+
+Where PathFinder settled or the repair found a routing, the deciding model's Metal2 nodes are capped at
+PathFinder's count, and a capped model that is infeasible is solved again without the cap. OPTIMAL
+passes, INFEASIBLE is a proof that the nets do not fit the cell's width, and any other end fails naming
+the cell and the model.
 
 5 Solver figures
 ----------------
 
 The figures below were measured by one run of tests/bench_generator.py on one core (taskset -c 0) at
-21 sites. Work is CP-SAT deterministic time in seconds, and wall time includes building the models.
+21 sites. Work is CP-SAT deterministic time in seconds, cut is the most signal nets across a half
+step, and wall time includes building the models.
 
 .. csv-table::
-   :header: "Case", "Slots", "Pairs", "Placement work", "Placement wall (s)", "Routing", "Routing work", "Routing wall (s)"
-   :widths: 16, 7, 7, 11, 11, 12, 11, 11
+   :header: "Case", "Slots", "Pairs", "Cut", "Placement work", "Placement wall (s)", "Routing", "Repair work", "Routing work", "Routing wall (s)"
+   :widths: 16, 6, 6, 5, 10, 10, 10, 9, 9, 9
 
-   "tdc_dly_1", "14", "4", "0.56", "1.9", "OPTIMAL", "1.25", "12.7"
-   "tristate_latch", "11", "5", "6.14", "16.5", "UNKNOWN", "6.00", "38.2"
-   "tg_flop", "15", "10", "14.34", "31.2", "UNKNOWN", "6.00", "29.2"
+   "tdc_dly_1", "14", "4", "3", "4.82", "13.6", "OPTIMAL", "none", "0.59", "3.4"
+   "tristate_latch", "11", "5", "4", "26.99", "59.6", "OPTIMAL", "0.61", "0.86", "7.2"
+   "tg_flop", "", "", "", "108.00", "", "not run", "", "", ""
 
-That run still had a routing work limit of 6 deterministic seconds. The work limit of each model is
-four times the largest use on a case that ends OPTIMAL, rounded up to a whole second, which gives 58
-for placement (the flop case) and 5 for routing (tdc_dly_1). In that run PathFinder did not settle on
-tdc_dly_1 in its 30 rounds, and the deciding model still ended OPTIMAL from the pruned hint.
+PathFinder settled on both routed cases. The latch's hinted trees still broke rules of the deciding
+model, and one repair step that freed D, G, RE and gn mended them. The unit test that narrows
+tdc_dly_1 to 19 sites, one column fewer than the 20 at which it routes, proves the routing INFEASIBLE
+in 8.40 deterministic seconds (measured in a separate run of that layout on this machine).
 
-The latch and flop cases do not route yet, and they stand as listed misses in tests/test_route.py and
-on the pending list. A run of PathFinder alone on each of them left nodes shared by two nets after its
-30 rounds, and each of those nets found no path at all once the other nets' routes were taken out. The channel rows
-that are free of straps also carry the poly contacts, and each contact keeps Metal1 off the column on
-either side, so Metal2 takes most of the routes and the via stacks on every strap split its rows. For
-comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide, and sg13g2_dlhq_1 with sg13g2_ebufn_2 is 27
-sites, against the provisional 21 sites of these cases.
+The work limit of each model is four times the largest use so measured, rounded up to a whole second.
+This gives 108 for placement (the latch case), 3 for repair (the latch case) and 34 for routing (the
+INFEASIBLE proof of the narrowed delay stage).
+
+The flop case does not place within its work limit and stands as a listed miss in tests/test_route.py
+and on the pending list. Its placement with at most four nets across a half step ended UNKNOWN, and
+with five it ended UNKNOWN after 200 deterministic seconds. With seven it proved 15 slots and 10 pairs
+in 53 deterministic seconds with six nets across, and that placement's routing ended UNKNOWN at the
+routing work limit, as did those of two placements with five and six nets across found by a search
+for the fewest. Before the cut limit, the latch case placed with seven nets across was proved
+unroutable at 21 sites, and with five its routing ended UNKNOWN after 60 deterministic seconds. For
+comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these cases.

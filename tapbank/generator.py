@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError
-from tapbank.grid import POWER, Geometry, RoutingGrid, grid_columns
+from tapbank.grid import POWER, Geometry, RoutingGrid, grid_columns, grid_rows
 from tapbank.netlist import read_subcircuit
 from tapbank.place import Split, fingers_of, place
 from tapbank.route import route
@@ -15,6 +15,12 @@ from tapbank.route import route
 # between the diffusions' straps, two of which are left once the channel row
 # holds its poly contacts.
 BITLINE_CROSSINGS = 2
+
+# Straps and poly contacts close most Metal1 rows to a wire along the cell, so
+# the nets across a gap between columns pass in Metal2. The placement keeps
+# them this many below the count of rows, which leaves rows for the vertical
+# runs. The latch case placed with seven such nets was proved unroutable.
+CUT_MARGIN = 2
 
 
 @dataclass
@@ -55,7 +61,8 @@ def placement_of(name, netlist, rules, spec, width_sites, pins, work_limit=None,
     if bitline:
         track = columns.index(owned_x)
         split = Split(track, len(columns) - 1 - track, bitline[0], BITLINE_CROSSINGS)
-    return place(name, fingers, len(columns) - 1, work_limit, split)
+    cut_limit = len(grid_rows(geometry, spec)) - CUT_MARGIN
+    return place(name, fingers, len(columns) - 1, work_limit, split, cut_limit)
 
 
 def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):

@@ -299,6 +299,14 @@ def grid_columns(name, geometry, spec, pins):
     return list(range(first, geometry.width - geometry.margin + 1, pitch)), (anchor if owned else None)
 
 
+def grid_rows(geometry, spec):
+    """Rows one pitch apart between the rails, laid from track T2 so that the line's landings sit on a row."""
+    low  = geometry.vss_rail[1] + geometry.m1_space + geometry.m1_pad_height // 2
+    high = geometry.vdd_rail[0] - geometry.m1_space - geometry.m1_pad_height // 2
+    anchor_y = to_dbu(spec.track["T2"].y)
+    start = anchor_y - (anchor_y - low) // geometry.row_pitch * geometry.row_pitch
+    return list(range(start, high + 1, geometry.row_pitch))
+
 
 class RoutingGrid:
     """Nodes, links, fixed shapes and terminals of one placed cell."""
@@ -318,12 +326,7 @@ class RoutingGrid:
         # ------------------------------------------------------------------
         self.columns, self.owned_x = grid_columns(name, geometry, spec, pins)
 
-        # Rows are laid from track T2 so that the line's landings sit on a row.
-        low  = geometry.vss_rail[1] + geometry.m1_space + geometry.m1_pad_height // 2
-        high = geometry.vdd_rail[0] - geometry.m1_space - geometry.m1_pad_height // 2
-        anchor_y = to_dbu(spec.track["T2"].y)
-        start = anchor_y - (anchor_y - low) // geometry.row_pitch * geometry.row_pitch
-        self.rows = list(range(start, high + 1, geometry.row_pitch))
+        self.rows = grid_rows(geometry, spec)
         if len(self.columns) < 2 or len(self.rows) < 2:
             raise DrawError(f"{name}: the grid has {len(self.columns)} columns and {len(self.rows)} rows")
 

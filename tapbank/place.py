@@ -91,6 +91,18 @@ class Placement:
         return sorted((placed for column in self.columns for placed in column.fingers),
                       key=lambda placed: (placed.finger.row, placed.slot))
 
+    @property
+    def cut(self):
+        """The most signal nets across any half step of the placement."""
+        places = defaultdict(list)
+        for placed in self.fingers:
+            places[placed.finger.gate].append(placed.gate_step)
+            places[placed.left_net].append(2 * placed.slot)
+            places[placed.right_net].append(2 * placed.right_slot)
+        spans = [(min(steps), max(steps)) for net, steps in places.items() if net not in POWER]
+        return max((sum(1 for low, high in spans if low <= step < high) for step in range(2 * self.slots)),
+                   default=0)
+
 
 def fingers_of(subcircuit, half_step, contact_reach, width_of):
     """Split each device into fingers and give each its span in contact slots.
@@ -168,11 +180,12 @@ def break_between(left, right):
 # model
 # ------------------------------------------------------------------
 
-def place(cell, fingers, max_slots, work_limit=None, split=None):
+def place(cell, fingers, max_slots, work_limit=None, split=None, cut_limit=None):
     """Gate columns in order, at the least width, then with the most pairs.
 
     With a split, the columns fall on two sides of a full-height Metal2
-    track, and the fewest nets with devices on both sides come first.
+    track, and at most split.crossings nets have devices on both sides.
+    With a cut limit, no half step of the cell has more signal nets across it.
     """
     if not fingers:
         raise DrawError(f"{cell}: nothing to place")
@@ -215,6 +228,8 @@ def place(cell, fingers, max_slots, work_limit=None, split=None):
     width = model.NewIntVar(1, max_slots, "width")
     model.Add(width == spans + sum(breaks))
     pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
+    if cut_limit is not None:
+        _cuts(model, nodes, visit, arcs, max_slots, cut_limit)
     if split is not None:
         right, crossing = _split(model, nodes, visit, arcs, breaks, width, split)
         model.Add(sum(crossing.values()) <= split.crossings)
@@ -250,6 +265,57 @@ def place(cell, fingers, max_slots, work_limit=None, split=None):
         placement.track_slot = slots - solver.Value(right)
         placement.crossing = tuple(net for net, flag in sorted(crossing.items()) if solver.Value(flag))
     return placement
+
+
+def _cuts(model, nodes, visit, arcs, max_slots, limit):
+    """At most limit signal nets across each half step of the cell.
+
+    Each column's first contact slot follows from the arc that leads to it,
+    and a net spans the half steps from its first place to its last.
+    """
+    start = [model.NewIntVar(0, max_slots, f"start_{index}") for index in range(len(nodes))]
+    for tail, head, literal in arcs:
+        if tail == head or head == 0:
+            continue
+        if tail == 0:
+            model.Add(start[head - 1] == 0).OnlyEnforceIf(literal)
+            continue
+        left, right = nodes[tail - 1], nodes[head - 1]
+        model.Add(start[head - 1] == start[tail - 1] + left.span + break_between(left, right)).OnlyEnforceIf(literal)
+
+    # places of each net in half steps, from the column's first slot
+    places = defaultdict(list)
+    for index, node in enumerate(nodes):
+        for row in ROWS:
+            ends = node.ends(row)
+            if ends is not None:
+                places[ends[0]].append((index, 0))
+                places[ends[1]].append((index, 2 * node.span))
+        places[node.fingers[0].gate].append((index, node.span))
+
+    first, last = {}, {}
+    for net, found in sorted(places.items()):
+        if net in POWER:
+            continue
+        first[net] = model.NewIntVar(0, 2 * max_slots, f"first_{net}")
+        last[net]  = model.NewIntVar(0, 2 * max_slots, f"last_{net}")
+        for index, offset in found:
+            model.Add(first[net] <= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
+            model.Add(last[net] >= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
+
+    for step in range(2 * max_slots):
+        across = []
+        for net in sorted(first):
+            begun = model.NewBoolVar(f"begun_{net}_{step}")
+            model.Add(first[net] <= step).OnlyEnforceIf(begun)
+            model.Add(first[net] > step).OnlyEnforceIf(begun.Not())
+            unfinished = model.NewBoolVar(f"unfinished_{net}_{step}")
+            model.Add(last[net] > step).OnlyEnforceIf(unfinished)
+            model.Add(last[net] <= step).OnlyEnforceIf(unfinished.Not())
+            crossing = model.NewBoolVar(f"across_{net}_{step}")
+            model.AddBoolOr([begun.Not(), unfinished.Not(), crossing])
+            across.append(crossing)
+        model.Add(sum(across) <= limit)
 
 
 def _split(model, nodes, visit, arcs, breaks, width, split):

@@ -31,6 +31,11 @@ STUB_COST    = 30
 # PathFinder routes' length.
 WIRE_FACTOR = 2
 
+# A repair frees the nets whose hinted trees break a rule, and each step that
+# is proved infeasible also frees the nets within REPAIR_REACH more columns.
+REPAIR_STEPS = 4
+REPAIR_REACH = 2
+
 
 @dataclass
 class Negotiation:
@@ -39,6 +44,13 @@ class Negotiation:
     settled: bool
     metal2:  int            # Metal2 nodes its routes use
     length:  int
+
+
+@dataclass
+class Repair:
+    freed:   list           # nets rerouted at each step
+    work:    list           # deterministic seconds of each step
+    solved:  bool
 
 
 @dataclass
@@ -51,6 +63,7 @@ class Routing:
     capped:       bool
     metal2:       int
     negotiation:  Negotiation
+    repair:       Repair = None
 
 
 def _element_cost(element):
@@ -180,6 +193,67 @@ def negotiate(grid, rounds=ROUNDS):
     return Negotiation(ordered, done, settled, metal2, length)
 
 
+def _hints(grid, negotiation):
+    """Each net's PathFinder route cut to its tree, or None where it is not one."""
+    return {net: tree_hint(grid, net, negotiation.routes.get(net, ())) for net in routed_nets(grid)}
+
+
+def violations(grid, hints):
+    """Nets whose hinted trees break a rule of the deciding model.
+
+    These are nets on a shared element or on elements closer than their
+    space, nets of a near pair or fixed shape left without its closing link,
+    router pins with no access node free of other nets, and nets whose routes
+    make no tree.
+    """
+    owners = defaultdict(set)
+    found = set()
+    for net, hint in hints.items():
+        if hint is None:
+            found.add(net)
+            continue
+        for index in hint[0]:
+            owners[index].add(net)
+    for index, nets in owners.items():
+        if len(nets) > 1:
+            found |= nets
+    for a, b in grid.conflicts:
+        if owners.get(a) and owners.get(b) and owners[a] != owners[b]:
+            found |= owners[a] | owners[b]
+    for a, b, closing in grid.near:
+        if owners.get(a) and owners.get(b) and not any(owners.get(c) for c in closing):
+            found |= owners[a] | owners[b]
+    for index, closing in grid.fixed_closing:
+        if owners.get(index) and not any(owners.get(c) for c in closing):
+            found |= owners[index]
+    for net, options in sorted(grid.access.items()):
+        if hints.get(net) is None:
+            continue
+        last = len(_sinks(grid, net)) - 1
+        for node, _, reserved in options:
+            if hints[net][2].get((last, node), 0) > 0:
+                blocking = set().union(*(owners.get(index, set()) for index in reserved)) - {net}
+                if blocking:
+                    found |= blocking | {net}
+    return sorted(found)
+
+
+def _neighbours(grid, routes, nets, reach):
+    """The nets whose routes come within reach of those of nets."""
+    spans = {}
+    for net, indexes in routes.items():
+        xs = [grid.elements[index].at[0] for index in indexes if grid.elements[index].at]
+        if xs:
+            spans[net] = (min(xs), max(xs))
+    found = set(nets)
+    for net in nets:
+        if net not in spans:
+            continue
+        low, high = spans[net]
+        found |= {other for other, (a, b) in spans.items() if a <= high + reach and b >= low - reach}
+    return sorted(found)
+
+
 # ------------------------------------------------------------------
 # hint of the deciding model
 # ------------------------------------------------------------------
@@ -204,11 +278,15 @@ def tree_hint(grid, net, route):
             a, b = element.ends
             adjacent[a].append((index, b))
             adjacent[b].append((index, a))
+    # The access nodes of a router pin are alternatives that no shape joins,
+    # so the tree may end at their hub but never pass through it.
+    access = len(groups) - 1 if net in grid.access else None
     for number, nodes in enumerate(groups):
         hub = ("group", number)
         for node in nodes:
             if node in members:
-                adjacent[hub].append((("member", number, node), node))
+                if number != access:
+                    adjacent[hub].append((("member", number, node), node))
                 adjacent[node].append((("member", number, node), hub))
 
     root = ("group", 0)
@@ -248,7 +326,7 @@ def tree_hint(grid, net, route):
 # the deciding model
 # ------------------------------------------------------------------
 
-def _model(grid, negotiation, metal2_cap):
+def _model(grid, negotiation, metal2_cap, values=None):
     elements = grid.elements
     nets = routed_nets(grid)
     model = cp_model.CpModel()
@@ -348,7 +426,9 @@ def _model(grid, negotiation, metal2_cap):
             if element.link or (element.index, net) not in use:
                 continue
             degree = sum(use[(link, net)] for link in incident[element.index] if (link, net) in use)
-            if element.index in terminal:
+            if element.index in terminal and (net, element.index) in access:
+                model.Add(degree >= use[(element.index, net)] - access[(net, element.index)])
+            elif element.index in terminal:
                 model.Add(degree >= use[(element.index, net)])
             elif (net, element.index) in access:
                 model.Add(degree >= 2 * use[(element.index, net)] - 2 * access[(net, element.index)])
@@ -401,25 +481,85 @@ def _model(grid, negotiation, metal2_cap):
         for (owner, node), variable in access.items():
             if owner == net:
                 model.AddHint(variable, exchange.get((last, node), 0) > 0)
+
+    # every element's use
+    hinted = defaultdict(set)
+    for net in nets:
+        hint = tree_hint(grid, net, negotiation.routes.get(net, ()))
+        for index in hint[0] if hint else ():
+            hinted[index].add(net)
+    for element in elements:
+        model.AddHint(used[element.index], bool(hinted[element.index] & set(element.nets)))
+
+    # a repaired routing replaces the hint with every value it found
+    if values is not None:
+        model.ClearHints()
+        for index, value in enumerate(values):
+            model.AddHint(model.GetIntVarFromProtoIndex(index), value)
     return model, use, access, metal2_nodes
 
 
-def route(grid, work_limit=None, rounds=ROUNDS):
+# ------------------------------------------------------------------
+# repair of a broken hint
+# ------------------------------------------------------------------
+
+def repair(grid, negotiation, work_limit=None):
+    """Every value of a legal routing, rerouting only the nets that break a rule.
+
+    Each step holds every other net on its PathFinder tree and widens the
+    freed nets where the step is proved infeasible. Returns no values where no
+    step finds a routing, which leaves the decision to the whole-cell model.
+    """
+    hints = _hints(grid, negotiation)
+    freed = violations(grid, hints)
+    steps, works = [], []
+    for step in range(REPAIR_STEPS):
+        model, use, _, _ = _model(grid, negotiation, negotiation.metal2)
+        for net in routed_nets(grid):
+            if net in freed:
+                continue
+            kept = hints[net][0]
+            for (index, owner), variable in sorted(use.items()):
+                if owner == net:
+                    model.Add(variable == int(index in kept))
+        steps.append(freed)
+        try:
+            result = solve(model, grid.name, "repair", work_limit)
+        except Infeasible as error:
+            works.append(error.work)
+            reach = REPAIR_REACH * (step + 1) * grid.geometry.column_pitch
+            freed = _neighbours(grid, negotiation.routes, freed, reach)
+            continue
+        except SolverError as error:
+            works.append(error.work)
+            break
+        works.append(result.work)
+        values = [result.solver.Value(model.GetIntVarFromProtoIndex(index))
+                  for index in range(len(model.Proto().variables))]
+        return values, Repair(steps, works, True)
+    return None, Repair(steps, works, False)
+
+
+def route(grid, work_limit=None, rounds=ROUNDS, repair_limit=None):
     """Routes of every net; OPTIMAL or an error naming the cell and model."""
     negotiation = negotiate(grid, rounds)
-    cap = negotiation.metal2 if negotiation.settled else None
+    values, repaired = None, None
+    if violations(grid, _hints(grid, negotiation)):
+        values, repaired = repair(grid, negotiation, repair_limit)
+    cap = negotiation.metal2 if negotiation.settled or values is not None else None
 
     # A capped model that is infeasible is solved again without the cap, so that
     # INFEASIBLE is only ever reported for the uncapped model.
     while True:
-        model, use, access, metal2_nodes = _model(grid, negotiation, cap)
+        model, use, access, metal2_nodes = _model(grid, negotiation, cap, values)
         try:
             result = solve(model, grid.name, "routing", work_limit)
             break
-        except Infeasible:
+        except Infeasible as error:
             if cap is None:
                 raise Infeasible(f"{grid.name}: routing is INFEASIBLE without the Metal2 cap, a proof that the "
-                                 f"nets do not fit the cell's width of {grid.geometry.width} nm on this grid") from None
+                                 f"nets do not fit the cell's width of {grid.geometry.width} nm on this grid",
+                                 error.work) from None
             cap = None
     solver = result.solver
 
@@ -436,4 +576,4 @@ def route(grid, work_limit=None, rounds=ROUNDS):
         raise SolverError(f"{grid.name}: routing left a router pin without an access node")
     metal2 = sum(solver.Value(variable) for variable in metal2_nodes)
     return Routing(dict(routes), chosen, result.status, result.work, result.wall,
-                   cap is not None, metal2, negotiation)
+                   cap is not None, metal2, negotiation, repaired)

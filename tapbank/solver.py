@@ -13,13 +13,16 @@ SEED = 1
 # on every cell and generator case that ends OPTIMAL, rounded up to a whole
 # second (doc/generator.rst, section 5).
 WORK_LIMITS = {
-    "placement": 58.0,
-    "routing":   5.0,
+    "placement": 108.0,
+    "repair":    3.0,
+    "routing":   34.0,
 }
 
 
 class SolverError(TapbankError):
-    pass
+    def __init__(self, message, work=None):
+        super().__init__(message)
+        self.work = work
 
 
 class Infeasible(SolverError):
@@ -55,10 +58,10 @@ def solve(model, cell, stage, work_limit=None, **parameters):
     name = solver.StatusName(status)
     if status == cp_model.INFEASIBLE:
         raise Infeasible(f"{cell}: {stage} ended INFEASIBLE after {solver.deterministic_time:.3f} "
-                         f"deterministic seconds, a proof that no solution exists")
+                         f"deterministic seconds, a proof that no solution exists", solver.deterministic_time)
     if status != cp_model.OPTIMAL:
         raise SolverError(
             f"{cell}: {stage} ended {name} after {solver.deterministic_time:.3f} of "
-            f"{solver.parameters.max_deterministic_time} deterministic seconds; only OPTIMAL is accepted"
-        )
+            f"{solver.parameters.max_deterministic_time} deterministic seconds; only OPTIMAL is accepted",
+            solver.deterministic_time)
     return SolveResult(solver, name, solver.deterministic_time, solver.wall_time)

@@ -19,21 +19,26 @@ from tapbank.spec import load_spec                           # noqa: E402
 
 def main(names):
     rules, spec = load_rules(), load_spec()
-    print(f"{'case':16} {'slots':>5} {'pairs':>5} {'place work':>10} {'place s':>8} "
-          f"{'routing':>10} {'route work':>10} {'settled':>7} {'route s':>8}")
+    print(f"{'case':16} {'slots':>5} {'pairs':>5} {'cut':>3} {'place work':>10} {'place s':>8} "
+          f"{'routing':>10} {'route work':>10} {'settled':>7} {'repair work':>11} {'route s':>8}")
     for name in names or sorted(LAYOUTS):
         netlist, pins = LAYOUTS[name]
         start = time.monotonic()
-        placement = placement_of(name, netlist, rules, spec, WIDTH_SITES, pins)
+        try:
+            placement = placement_of(name, netlist, rules, spec, WIDTH_SITES, pins)
+        except TapbankError as error:
+            print(f"{name:16} {error}")
+            continue
         placed = time.monotonic()
         grid = RoutingGrid(name, rules, spec, WIDTH_SITES, placement, pins)
         try:
             routing = route(grid)
-            outcome = f"{routing.status:>10} {routing.work:10.2f} {str(routing.negotiation.settled):>7}"
+            repair = " ".join(f"{work:.2f}" for work in routing.repair.work) if routing.repair else "-"
+            outcome = f"{routing.status:>10} {routing.work:10.2f} {str(routing.negotiation.settled):>7} {repair:>11}"
         except TapbankError as error:
             status = next((word for word in ("INFEASIBLE", "UNKNOWN", "FEASIBLE") if word in str(error)), "error")
-            outcome = f"{status:>10} {'':>10} {'':>7}"
-        print(f"{name:16} {placement.slots:5} {placement.paired:5} {placement.work:10.2f} "
+            outcome = f"{status:>10} {'':>10} {'':>7} {'':>11}"
+        print(f"{name:16} {placement.slots:5} {placement.paired:5} {placement.cut:3} {placement.work:10.2f} "
               f"{placed - start:8.1f} {outcome} {time.monotonic() - placed:8.1f}")
 
 

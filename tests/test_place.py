@@ -50,6 +50,23 @@ def recount(placement):
     return len(columns), width - sum(span for _, span in columns), width
 
 
+def cut_by_hand(placement):
+    """The most signal nets across any half step, from each net's first and last place."""
+    extent = {}
+    for placed in placement.fingers:
+        finger = placed.finger
+        for net, step in ((finger.gate, 2 * placed.slot + finger.span),
+                          (placed.left_net, 2 * placed.slot), (placed.right_net, 2 * placed.right_slot)):
+            low, high = extent.get(net, (step, step))
+            extent[net] = (min(low, step), max(high, step))
+    counts = [0] * (2 * placement.slots)
+    for net, (low, high) in extent.items():
+        if net not in ("VDD", "VSS"):
+            for step in range(low, high):
+                counts[step] += 1
+    return max(counts)
+
+
 def best_by_enumeration(all_fingers):
     """The least width and then the most pairs, over every column order and flip."""
     upper = [f for f in all_fingers if f.row == "P"]
@@ -175,6 +192,28 @@ def test_one_slot_short_of_the_least_width_fails():
 def test_work_limit_just_too_small_fails():
     with pytest.raises(SolverError, match="inverter_pair: placement ended"):
         place("inverter_pair", fingers("inverter_pair"), max_slots=18, work_limit=1e-9)
+
+
+# ------------------------------------------------------------------
+# nets across the cell
+# ------------------------------------------------------------------
+
+def test_cut_limit_reorders_at_the_same_width():
+    free    = place("inverter_chain", fingers("inverter_chain"), max_slots=18)
+    limited = place("inverter_chain", fingers("inverter_chain"), max_slots=18, cut_limit=1)
+    assert (free.cut, cut_by_hand(free)) == (2, 2)
+    assert (limited.cut, cut_by_hand(limited)) == (1, 1)
+    assert (limited.slots, limited.paired) == (free.slots, free.paired)
+
+
+def test_cut_limit_at_the_least_cut_passes():
+    placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
+    assert placement.status == "OPTIMAL" and cut_by_hand(placement) == 2
+
+
+def test_cut_limit_one_below_the_least_cut_fails():
+    with pytest.raises(SolverError, match="cross_coupled: placement ended INFEASIBLE"):
+        place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=1)
 
 
 # ------------------------------------------------------------------
