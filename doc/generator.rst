@@ -131,10 +131,15 @@ This gives 108 for placement (the latch case), 3 for repair (the latch case) and
 INFEASIBLE proof of the narrowed delay stage).
 
 The flop case does not place within its work limit and stands as a listed miss in tests/test_route.py
-and on the pending list. Its placement with at most four nets across a half step ended UNKNOWN, and
-with five it ended UNKNOWN after 200 deterministic seconds. With seven it proved 15 slots and 10 pairs
+and on the pending list. Its placement with at most four nets across a half step ended UNKNOWN at the
+limit, and with five it ended UNKNOWN after 200 deterministic seconds. With seven it proved 15 slots and 10 pairs
 in 53 deterministic seconds with six nets across, and that placement's routing ended UNKNOWN at the
 routing work limit, as did those of two placements with five and six nets across found by a search
-for the fewest. Before the cut limit, the latch case placed with seven nets across was proved
-unroutable at 21 sites, and with five its routing ended UNKNOWN after 60 deterministic seconds. For
-comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these cases.
+for the fewest. A trial that counted the nets only at the contact slots placed the flop at 15 slots
+and 10 pairs with five nets across in 109 deterministic seconds. The routing of that placement ended
+UNKNOWN at the routing work limit after 30, 80 and 150 PathFinder rounds, and that of its mirror image
+after 30 and 150. In that placement the input D has its gate 3.3 um from the TD track it must reach,
+because the placer does not know where the cell's own track lies. Before the cut limit, the latch case
+placed with seven nets across was proved unroutable at 21 sites, and with five its routing ended
+UNKNOWN after 60 deterministic seconds. For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide
+against the provisional 21 sites of these cases.
