@@ -182,16 +182,14 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
     assert violations(chain.grid, with_elements(hints, "c", [blocker])) == ["a", "c"]
 
 
-def test_access_hub_ends_the_tree(routed):
-    for name in sorted(LAYOUTS):
-        result = routed[name]
-        if isinstance(result, Exception):
-            continue
-        for net in sorted(result.grid.access):
-            last = len(result.grid.terminals[net])
-            _, _, taken = tree_hint(result.grid, net, result.routing.routes[net])
-            exchanged = sorted(amount for (number, _), amount in taken.items() if number == last)
-            assert exchanged == [1], f"{name} {net}"
+@pytest.mark.parametrize("name", cases())
+def test_access_hub_ends_the_tree(routed, name):
+    result = layout_of(routed, name)
+    for net in sorted(result.grid.access):
+        last = len(result.grid.terminals[net])
+        _, _, taken = tree_hint(result.grid, net, result.routing.routes[net])
+        exchanged = sorted(amount for (number, _), amount in taken.items() if number == last)
+        assert exchanged == [1], net
 
 
 def test_repair_reroutes_a_net_left_without_route(chain):
