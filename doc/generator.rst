@@ -124,22 +124,28 @@ step, and wall time includes building the models.
 PathFinder settled on both routed cases. The latch's hinted trees still broke rules of the deciding
 model, and one repair step that freed D, G, RE and gn mended them. The unit test that narrows
 tdc_dly_1 to 19 sites, one column fewer than the 20 at which it routes, proves the routing INFEASIBLE
-in 8.40 deterministic seconds (measured in a separate run of that layout on this machine).
+in 8.40 deterministic seconds (measured in a separate run of that layout on this machine). Which of
+the tied narrowest placements the solver returns matters. In two trials that encoded the same cut
+limit differently, tdc_dly_1 placed at 14 slots and 4 pairs with four nets across was proved
+unroutable at 21 sites.
 
 The work limit of each model is four times the largest use so measured, rounded up to a whole second.
 This gives 108 for placement (the latch case), 3 for repair (the latch case) and 34 for routing (the
 INFEASIBLE proof of the narrowed delay stage).
 
-The flop case does not place within its work limit and stands as a listed miss in tests/test_route.py
-and on the pending list. Its placement with at most four nets across a half step ended UNKNOWN at the
-limit, and with five it ended UNKNOWN after 200 deterministic seconds. With seven it proved 15 slots and 10 pairs
-in 53 deterministic seconds with six nets across, and that placement's routing ended UNKNOWN at the
-routing work limit, as did those of two placements with five and six nets across found by a search
-for the fewest. A trial that counted the nets only at the contact slots placed the flop at 15 slots
-and 10 pairs with five nets across in 109 deterministic seconds. The routing of that placement ended
-UNKNOWN at the routing work limit after 30, 80 and 150 PathFinder rounds, and that of its mirror image
-after 30 and 150. In that placement the input D has its gate 3.3 um from the TD track it must reach,
-because the placer does not know where the cell's own track lies. Before the cut limit, the latch case
-placed with seven nets across was proved unroutable at 21 sites, and with five its routing ended
-UNKNOWN after 60 deterministic seconds. For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide
-against the provisional 21 sites of these cases.
+The flop case does not place within its work limit and stands as a listed miss in
+tests/test_route.py and on the pending list. Its placement with at most four nets across a half step
+ended UNKNOWN at the limit, and with five it ended UNKNOWN after 200 deterministic seconds. With
+seven it proved 15 slots and 10 pairs in 53 deterministic seconds with six nets across, and that
+placement's routing ended UNKNOWN at the routing work limit, as did those of two placements with
+five and six nets across found by a search for the fewest, after 30 PathFinder rounds. After 150
+rounds the one with five, at 15 slots and 9 pairs with D's gate 1.3 um from TD, routed to OPTIMAL in
+1.15 deterministic seconds after one repair step of 2.31 that freed CLK, Q, clkn, clkp and m2, so
+the flop case fits 21 sites. A trial that counted the nets only at the contact slots placed the flop
+at 15 slots and 10 pairs with five nets across in 109 deterministic seconds. The routing of that
+placement ended UNKNOWN at the routing work limit after 30, 80 and 150 PathFinder rounds, and that
+of its mirror image after 30 and 150. In that placement the input D has its gate 3.3 um from the TD
+track it must reach, because the placer does not know where the cell's own track lies. Before the
+cut limit, the latch case placed with seven nets across was proved unroutable at 21 sites, and with
+five its routing ended UNKNOWN after 60 deterministic seconds. For comparison, the kit's
+sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these cases.
