@@ -125,9 +125,9 @@ PathFinder settled on both routed cases. The latch's hinted trees still broke ru
 model, and one repair step that freed D, G, RE and gn mended them. The unit test that narrows
 tdc_dly_1 to 19 sites, one column fewer than the 20 at which it routes, proves the routing INFEASIBLE
 in 8.40 deterministic seconds (measured in a separate run of that layout on this machine). Which of
-the tied narrowest placements the solver returns matters. In two trials that encoded the same cut
-limit differently, tdc_dly_1 placed at 14 slots and 4 pairs with four nets across was proved
-unroutable at 21 sites.
+the tied narrowest placements the solver returns matters. In a trial that encoded the same cut limit
+with exact minimum and maximum constraints, tdc_dly_1 placed at 14 slots and 4 pairs with four nets
+across was proved unroutable at 21 sites.
 
 The work limit of each model is four times the largest use so measured, rounded up to a whole second.
 This gives 108 for placement (the latch case), 3 for repair (the latch case) and 34 for routing (the
