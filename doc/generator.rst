@@ -97,9 +97,9 @@ spaces between nets, the links that close a near pair, the reservations of the c
 and the tree of each net. Where a rule is broken, a repair model reroutes the nets that break it. It
 is the deciding model with every other net held on its hinted tree and the Metal2 nodes capped at
 PathFinder's count. A step proved infeasible also frees the nets whose routes come within two
-columns of the freed ones, two more at each further step, for four steps at the most. The repair's solution, every variable of it, becomes the hint of
-the deciding model. A repair that ends any other way leaves the decision to the deciding model with
-PathFinder's hint.
+columns of the freed ones, two more at each further step, for four steps at the most. The repair's
+solution, every variable of it, becomes the hint of the deciding model. A repair that ends any other
+way leaves the decision to the deciding model with PathFinder's hint.
 
 Where PathFinder settled or the repair found a routing, the deciding model's Metal2 nodes are capped at
 PathFinder's count, and a capped model that is infeasible is solved again without the cap. OPTIMAL

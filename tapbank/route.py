@@ -461,12 +461,20 @@ def _model(grid, negotiation, metal2_cap, values=None):
     model.Add(sum(lengths) <= WIRE_FACTOR * max(negotiation.length, 1))
 
     # ------------------------------------------------------------------
-    # the PathFinder routes as a complete hint
+    # hint, every value of a repaired routing or PathFinder's trees
     # ------------------------------------------------------------------
+    if values is not None:
+        for index, value in enumerate(values):
+            model.AddHint(model.GetIntVarFromProtoIndex(index), value)
+        return model, use, access, metal2_nodes
+
+    hints = _hints(grid, negotiation)
+    hinted = defaultdict(set)
     for net in nets:
-        hint = tree_hint(grid, net, negotiation.routes.get(net, ()))
-        kept, flow, exchange = hint if hint else (set(), {}, {})
+        kept, flow, exchange = hints[net] or (set(), {}, {})
         last = len(_sinks(grid, net)) - 1
+        for index in kept:
+            hinted[index].add(net)
         for (index, owner), variable in use.items():
             if owner == net:
                 model.AddHint(variable, index in kept)
@@ -481,21 +489,8 @@ def _model(grid, negotiation, metal2_cap, values=None):
         for (owner, node), variable in access.items():
             if owner == net:
                 model.AddHint(variable, exchange.get((last, node), 0) > 0)
-
-    # every element's use
-    hinted = defaultdict(set)
-    for net in nets:
-        hint = tree_hint(grid, net, negotiation.routes.get(net, ()))
-        for index in hint[0] if hint else ():
-            hinted[index].add(net)
     for element in elements:
         model.AddHint(used[element.index], bool(hinted[element.index] & set(element.nets)))
-
-    # a repaired routing replaces the hint with every value it found
-    if values is not None:
-        model.ClearHints()
-        for index, value in enumerate(values):
-            model.AddHint(model.GetIntVarFromProtoIndex(index), value)
     return model, use, access, metal2_nodes
 
 
@@ -508,20 +503,19 @@ def repair(grid, negotiation, work_limit=None):
 
     Each step holds every other net on its PathFinder tree and widens the
     freed nets where the step is proved infeasible. Returns no values where no
-    step finds a routing, which leaves the decision to the whole-cell model.
+    step finds a routing, which leaves the decision to the whole-cell model,
+    and no record either where the hint breaks no rule.
     """
     hints = _hints(grid, negotiation)
     freed = violations(grid, hints)
+    if not freed:
+        return None, None
     steps, works = [], []
     for step in range(REPAIR_STEPS):
         model, use, _, _ = _model(grid, negotiation, negotiation.metal2)
-        for net in routed_nets(grid):
-            if net in freed:
-                continue
-            kept = hints[net][0]
-            for (index, owner), variable in sorted(use.items()):
-                if owner == net:
-                    model.Add(variable == int(index in kept))
+        for (index, net), variable in sorted(use.items()):
+            if net not in freed:
+                model.Add(variable == int(index in hints[net][0]))
         steps.append(freed)
         try:
             result = solve(model, grid.name, "repair", work_limit)
@@ -543,9 +537,7 @@ def repair(grid, negotiation, work_limit=None):
 def route(grid, work_limit=None, rounds=ROUNDS, repair_limit=None):
     """Routes of every net; OPTIMAL or an error naming the cell and model."""
     negotiation = negotiate(grid, rounds)
-    values, repaired = None, None
-    if violations(grid, _hints(grid, negotiation)):
-        values, repaired = repair(grid, negotiation, repair_limit)
+    values, repaired = repair(grid, negotiation, repair_limit)
     cap = negotiation.metal2 if negotiation.settled or values is not None else None
 
     # A capped model that is infeasible is solved again without the cap, so that

@@ -10,8 +10,8 @@ from tapbank.errors import TapbankError
 SEED = 1
 
 # Deterministic CP-SAT time of each model, four times the largest use measured
-# on every cell and generator case that ends OPTIMAL, rounded up to a whole
-# second (doc/generator.rst, section 5).
+# on every cell and generator case that ends OPTIMAL or INFEASIBLE, rounded up
+# to a whole second (doc/generator.rst, section 5).
 WORK_LIMITS = {
     "placement": 108.0,
     "repair":    3.0,
