@@ -99,7 +99,7 @@ second-release tdc_dly_4.
    no other net touches, and the Metal2 nodes are capped at PathFinder's count where it settled or a
    repair found a routing.", "tests/test_grid.py checks that every access option reserves the Metal2 above it and a jog
    clear of other nets' fixed Metal2; tests/test_route.py checks the routed jog and the cap on the latch
-   case, and they stand as listed misses on the flop case while it does not place (doc/generator.rst)"
+   and flop cases"
    "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
    neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
    dropped.", "tests/test_grid.py: no column within the edge margin; abutment in every flip comes with

@@ -20,7 +20,7 @@ The stages and their modules are given in the next table.
    "Placement", "place.py", "gate columns in order with the orientation of every finger"
    "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
    "Routing", "route.py", "the elements of every net and the access node of every router pin"
-   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for placement, repair and routing, and OPTIMAL or an error"
+   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for width, placement, repair and routing, and OPTIMAL or an error"
 
 2 Placement
 -----------
@@ -33,11 +33,26 @@ slots and then maximises the paired columns, and it must end OPTIMAL, which prov
 
 The placement also bounds the signal nets across the cell. A net spans the half steps from its first
 place to its last, where a diffusion counts at its contact slot and a gate at its column's centre, and
-no half step may have more such nets than the routing rows less two. Straps and poly contacts close
-most Metal1 rows to a wire along the cell, so those nets pass in Metal2, and the two rows kept back
-carry the vertical runs. With six rows the bound is four. Each column's first slot follows from the
-arc that leads to it, and a reified comparison with each net's first and last place counts the nets
-across each half step.
+no half step may have more such nets than the routing rows less a margin. Straps and poly contacts
+close most Metal1 rows to a wire along the cell, so those nets pass in Metal2, and the rows kept back
+carry the vertical runs. The margin is one row, or two in a cell split by the bitline, whose Metal2
+stops at the track. With six rows the bound is five, or four with the bitline. In trials made before
+the bitline's net was held to reach its track, none of five placements of the latch case routed with
+a margin of one row. With two, the flop case did not place within the placement work limit. Each column's first slot
+follows from the arc that leads to it, and the spans of all nets are intervals of one cumulative
+constraint whose capacity is the bound. In a split cell the span of the bitline's net also reaches the
+track's column.
+
+The bound leaves the width too hard to prove in one model, so the placer solves two. The first
+minimises the width without the bound and proves it least. The second fixes the width at that value,
+keeps the bound and maximises the paired columns. Where the second is proved infeasible, the width
+grows by one slot and the second model is solved again. A least width found without the bound is also
+least with it, so the result is the least width under the bound with the most pairs at that width.
+
+A placement that does not route gives way to another of equal width and pairs. Its model is the second
+one with every earlier column order forbidden, so that each must lose one of its arcs. It maximises
+the pairs rather than fixing them, because the solver then proves an order with far less work, and it
+fails where the most pairs left are fewer. The generator tries three placements at the most.
 
 A cell that owns the bitline track BL is split at the track's column, because Metal2 cannot cross a
 full-height Metal2 wire. Each column is given a side, no arc leads back from the right side to the left,
@@ -79,7 +94,7 @@ from it to the nearest block Metal2 track that no track of the slice spec holds.
 ---------
 
 PathFinder routes each net as a tree of two-terminal pieces, each the cheapest path by OR-Tools
-min-cost flow, over 30 rounds at the most. Metal2 and vias cost more than Metal1, an element shared
+min-cost flow, over 150 rounds at the most. Metal2 and vias cost more than Metal1, an element shared
 with another net costs more each round, and an element shared in a round keeps a higher cost for the
 rest. When no element is shared PathFinder has settled.
 
@@ -109,43 +124,32 @@ the cell and the model.
 5 Solver figures
 ----------------
 
-The figures below were measured by one run of tests/bench_generator.py on one core (taskset -c 0) at
-21 sites. Work is CP-SAT deterministic time in seconds, cut is the most signal nets across a half
-step, and wall time includes building the models.
+The figures below were measured by tests/bench_generator.py on one core at 21 sites, the flop case in
+one run on core 0 and the other two in one run on core 1. Work is CP-SAT deterministic time in
+seconds, cut is the most signal nets across a half step, and the wall time covers every placement
+and routing that the case took.
 
 .. csv-table::
-   :header: "Case", "Slots", "Pairs", "Cut", "Placement work", "Placement wall (s)", "Routing", "Repair work", "Routing work", "Routing wall (s)"
-   :widths: 16, 6, 6, 5, 10, 10, 10, 9, 9, 9
+   :header: "Case", "Tries", "Slots", "Pairs", "Cut", "Width work", "Placement work", "Repair work", "Routing work", "Wall (s)"
+   :widths: 16, 6, 6, 6, 5, 9, 10, 9, 9, 9
 
-   "tdc_dly_1", "14", "4", "3", "4.82", "13.6", "OPTIMAL", "none", "0.59", "3.4"
-   "tristate_latch", "11", "5", "4", "26.99", "59.6", "OPTIMAL", "0.61", "0.86", "7.2"
-   "tg_flop", "", "", "", "108.00", "", "not run", "", "", ""
+   "tdc_dly_1", "1", "14", "4", "4", "0.53", "1.77", "none", "0.70", "7.1"
+   "tristate_latch", "1", "11", "5", "4", "7.76", "15.32", "0.16", "0.62", "45.8"
+   "tg_flop", "3", "15", "10", "5", "5.73", "73.80", "0.51", "1.48", "571.3"
 
-PathFinder settled on both routed cases. The latch's hinted trees still broke rules of the deciding
-model, and one repair step that freed D, G, RE and gn mended them. The unit test that narrows
-tdc_dly_1 to 19 sites, one column fewer than the 20 at which it routes, proves the routing INFEASIBLE
-in 8.40 deterministic seconds (measured in a separate run of that layout on this machine). Which of
-the tied narrowest placements the solver returns matters. In a trial that encoded the same cut limit
-with exact minimum and maximum constraints, tdc_dly_1 placed at 14 slots and 4 pairs with four nets
-across was proved unroutable at 21 sites.
+All three routed to OPTIMAL, and PathFinder settled on each. The placement work is that of the
+placement that routed. The flop's first two placements did not route, since their deciding models
+ended UNKNOWN at the routing work limit. The third differs only in the flip of one edge finger from a
+placement whose routing ended UNKNOWN in a trial, so which tied placement the solver returns still
+decides whether a cell routes.
+
+The narrowest width at which tdc_dly_1 places is 17 sites, with 15 columns for its 14 slots. There
+the routing of its first two placements is proved INFEASIBLE, in 8.17 and 11.90 deterministic seconds,
+and the third routes. At 16 sites the width model is infeasible. These were measured in one run of
+that layout on core 1.
 
 The work limit of each model is four times the largest use so measured, rounded up to a whole second.
-This gives 108 for placement (the latch case), 3 for repair (the latch case) and 34 for routing (the
-INFEASIBLE proof of the narrowed delay stage).
-
-The flop case does not place within its work limit and stands as a listed miss in
-tests/test_route.py and on the pending list. Its placement with at most four nets across a half step
-ended UNKNOWN at the limit, and with five it ended UNKNOWN after 200 deterministic seconds. With
-seven it proved 15 slots and 10 pairs in 53 deterministic seconds with six nets across, and that
-placement's routing ended UNKNOWN at the routing work limit, as did those of two placements with
-five and six nets across found by a search for the fewest, after 30 PathFinder rounds. After 150
-rounds the one with five, at 15 slots and 9 pairs with D's gate 1.3 um from TD, routed to OPTIMAL in
-1.15 deterministic seconds after one repair step of 2.31 that freed CLK, Q, clkn, clkp and m2, so
-the flop case fits 21 sites. A trial that counted the nets only at the contact slots placed the flop
-at 15 slots and 10 pairs with five nets across in 109 deterministic seconds. The routing of that
-placement ended UNKNOWN at the routing work limit after 30, 80 and 150 PathFinder rounds, and that
-of its mirror image after 30 and 150. In that placement the input D has its gate 3.3 um from the TD
-track it must reach, because the placer does not know where the cell's own track lies. Before the
-cut limit, the latch case placed with seven nets across was proved unroutable at 21 sites, and with
-five its routing ended UNKNOWN after 60 deterministic seconds. For comparison, the kit's
-sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these cases.
+This gives 32 for the width (the latch case), 296 for the placement (the flop's third placement), 3 for
+repair (the flop case) and 48 for routing (the second INFEASIBLE proof of the narrowest delay stage).
+For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these
+cases.

@@ -8,14 +8,10 @@ from dataclasses import dataclass
 from ortools.sat.python import cp_model
 
 from tapbank.errors import DrawError
-from tapbank.solver import solve
+from tapbank.solver import Infeasible, solve
 
 ROWS  = ("P", "N")
 POWER = ("VDD", "VSS")
-
-# One slot of width outweighs every paired column a cell can have, so the
-# width is minimised first and pairing only breaks ties.
-PAIR_WEIGHT = 1000
 
 
 @dataclass(frozen=True)
@@ -83,6 +79,8 @@ class Placement:
     paired:     int
     work:       float
     status:     str
+    solves:     tuple = ()  # (model, slots, deterministic seconds) of each solve so far
+    order:      tuple = ()  # candidate columns from left to right
     track_slot: int = None  # contact slot on the track's column, for a split placement
     crossing:   tuple = ()  # nets with devices on both sides of the track
 
@@ -96,7 +94,7 @@ class Placement:
         """The most signal nets across any half step of the placement."""
         places = defaultdict(list)
         for placed in self.fingers:
-            places[placed.finger.gate].append(placed.gate_step)
+            places[placed.finger.gate].append(2 * placed.slot + placed.finger.span)
             places[placed.left_net].append(2 * placed.slot)
             places[placed.right_net].append(2 * placed.right_slot)
         spans = [(min(steps), max(steps)) for net, steps in places.items() if net not in POWER]
@@ -180,13 +178,7 @@ def break_between(left, right):
 # model
 # ------------------------------------------------------------------
 
-def place(cell, fingers, max_slots, work_limit=None, split=None, cut_limit=None):
-    """Gate columns in order, at the least width, then with the most pairs.
-
-    With a split, the columns fall on two sides of a full-height Metal2
-    track, and at most split.crossings nets have devices on both sides.
-    With a cut limit, no half step of the cell has more signal nets across it.
-    """
+def _check(cell, fingers, max_slots):
     if not fingers:
         raise DrawError(f"{cell}: nothing to place")
     names = [finger.name for finger in fingers]
@@ -198,80 +190,149 @@ def place(cell, fingers, max_slots, work_limit=None, split=None, cut_limit=None)
         if finger.span > max_slots:
             raise DrawError(f"{cell}: {finger.name} needs {finger.span} slots of {max_slots}")
 
+
+def place(cell, fingers, max_slots, work_limit=None, split=None, cut_limit=None):
+    """Gate columns in order, at the least width, then with the most pairs.
+
+    With a split, the columns fall on two sides of a full-height Metal2
+    track, and at most split.crossings nets have devices on both sides.
+    With a cut limit, no half step of the cell has more signal nets across it.
+    """
+    _check(cell, fingers, max_slots)
     nodes = candidates(fingers)
-    model = cp_model.CpModel()
-    visit = [model.NewBoolVar(f"visit_{index}") for index in range(len(nodes))]
 
-    # each finger in exactly one visited column
-    for finger in fingers:
-        model.AddExactlyOne(visit[index] for index, node in enumerate(nodes) if finger in node.fingers)
+    # The cut limit leaves the width too hard to prove, so the least width is
+    # proved without it, which bounds the width under the limit from below.
+    chain = _Chain(cell, nodes, fingers, max_slots, split)
+    chain.model.Minimize(chain.width)
+    result = solve(chain.model, cell, "width", work_limit, linearization_level=2)
+    least = result.solver.Value(chain.width)
+    solves = [("width", least, result.work)]
 
-    # the order of the columns, a circuit through the cell edge node 0
-    arcs = []
-    breaks = []
-    for index, node in enumerate(nodes, start=1):
-        arcs.append((index, index, visit[index - 1].Not()))
-        arcs.append((0, index, model.NewBoolVar(f"first_{index}")))
-        arcs.append((index, 0, model.NewBoolVar(f"last_{index}")))
-    for index, left in enumerate(nodes, start=1):
-        for other, right in enumerate(nodes, start=1):
-            if index == other or set(left.fingers) & set(right.fingers):
-                continue
-            arc = model.NewBoolVar(f"arc_{index}_{other}")
-            arcs.append((index, other, arc))
-            if break_between(left, right):
-                breaks.append(arc)
-    model.AddCircuit(arcs)
+    # the most pairs at the least width that keeps the cut limit
+    for slots in range(least, max_slots + 1):
+        chain = _Chain(cell, nodes, fingers, max_slots, split, cut_limit)
+        chain.model.Add(chain.width == slots)
+        chain.model.Maximize(chain.pairs)
+        try:
+            result = solve(chain.model, cell, "placement", work_limit, linearization_level=2)
+        except Infeasible as error:
+            solves.append(("placement", slots, error.work))
+            continue
+        solves.append(("placement", slots, result.work))
+        return chain.placement(result, solves)
+    work = sum(work for _, _, work in solves[1:])
+    raise Infeasible(f"{cell}: placement ended INFEASIBLE at every width from {least} to {max_slots} slots "
+                     f"after {work:.3f} deterministic seconds in all, a proof that no solution exists", work)
 
-    # width and pairs
-    spans = sum(node.span * visit[index] for index, node in enumerate(nodes))
-    width = model.NewIntVar(1, max_slots, "width")
-    model.Add(width == spans + sum(breaks))
-    pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
-    if cut_limit is not None:
-        _cuts(model, nodes, visit, arcs, max_slots, cut_limit)
-    if split is not None:
-        right, crossing = _split(model, nodes, visit, arcs, breaks, width, split)
-        model.Add(sum(crossing.values()) <= split.crossings)
-    model.Minimize(PAIR_WEIGHT * width - pairs)
 
-    # The second linearization level gives the circuit a tighter bound, which
-    # proves the flop case with about a quarter less work than the default.
-    result = solve(model, cell, "placement", work_limit, linearization_level=2)
-    solver = result.solver
+def place_again(cell, fingers, max_slots, earlier, work_limit=None, split=None, cut_limit=None):
+    """A placement of the same width and pairs as the earlier ones, in another column order.
 
-    successor = {tail: head for tail, head, literal in arcs if tail != head and solver.Value(literal)}
-    order = []
-    current = successor[0]
-    while current != 0:
-        order.append(nodes[current - 1])
-        current = successor[current]
+    The pairs are maximised rather than fixed, which the solver proves with
+    far less work than it takes to find an order with the count fixed.
+    """
+    _check(cell, fingers, max_slots)
+    first = earlier[0]
+    chain = _Chain(cell, candidates(fingers), fingers, max_slots, split, cut_limit)
+    chain.model.Add(chain.width == first.slots)
+    chain.model.Maximize(chain.pairs)
 
-    columns = []
-    slot = 0
-    previous = None
-    for node in order:
-        if previous is not None:
-            slot += previous.span + break_between(previous, node)
-        placed = tuple(PlacedFinger(finger, slot, flip) for finger, flip in zip(node.fingers, node.flips))
-        columns.append(Column(slot, node.span, node.fingers[0].gate, placed))
-        previous = node
-    slots = slot + previous.span
-    if slots != solver.Value(width):
-        raise DrawError(f"{cell}: placement width {slots} differs from the model's {solver.Value(width)}")
-    placement = Placement(columns, slots, sum(solver.Value(arc) for arc in breaks),
-                          sum(column.paired for column in columns), result.work, result.status)
-    if split is not None:
-        placement.track_slot = slots - solver.Value(right)
-        placement.crossing = tuple(net for net, flag in sorted(crossing.items()) if solver.Value(flag))
+    # each earlier order loses at least one of its arcs
+    index = {node: position for position, node in enumerate(chain.nodes, start=1)}
+    literal = {(tail, head): variable for tail, head, variable in chain.arcs if tail != head}
+    for placement in earlier:
+        path = [0] + [index[node] for node in placement.order] + [0]
+        chain.model.AddBoolOr([literal[step].Not() for step in zip(path, path[1:])])
+
+    result = solve(chain.model, cell, "placement", work_limit, linearization_level=2)
+    placement = chain.placement(result, [*earlier[-1].solves, ("placement", first.slots, result.work)])
+    if placement.paired < first.paired:
+        raise Infeasible(f"{cell}: placement has no other order of {first.slots} slots with {first.paired} pairs, "
+                         f"the most being {placement.paired}", result.work)
     return placement
 
 
-def _cuts(model, nodes, visit, arcs, max_slots, limit):
+class _Chain:
+    """The circuit of candidate columns, its width and its count of pairs."""
+
+    def __init__(self, cell, nodes, fingers, max_slots, split, cut_limit=None):
+        self.cell  = cell
+        self.nodes = nodes
+        self.split = split
+        model = self.model = cp_model.CpModel()
+        visit = self.visit = [model.NewBoolVar(f"visit_{index}") for index in range(len(nodes))]
+
+        # each finger in exactly one visited column
+        for finger in fingers:
+            model.AddExactlyOne(visit[index] for index, node in enumerate(nodes) if finger in node.fingers)
+
+        # the order of the columns, a circuit through the cell edge node 0
+        arcs = self.arcs = []
+        breaks = self.breaks = []
+        for index, node in enumerate(nodes, start=1):
+            arcs.append((index, index, visit[index - 1].Not()))
+            arcs.append((0, index, model.NewBoolVar(f"first_{index}")))
+            arcs.append((index, 0, model.NewBoolVar(f"last_{index}")))
+        for index, left in enumerate(nodes, start=1):
+            for other, right in enumerate(nodes, start=1):
+                if index == other or set(left.fingers) & set(right.fingers):
+                    continue
+                arc = model.NewBoolVar(f"arc_{index}_{other}")
+                arcs.append((index, other, arc))
+                if break_between(left, right):
+                    breaks.append(arc)
+        model.AddCircuit(arcs)
+
+        # width and pairs
+        spans = sum(node.span * visit[index] for index, node in enumerate(nodes))
+        self.width = model.NewIntVar(1, max_slots, "width")
+        model.Add(self.width == spans + sum(breaks))
+        self.pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
+        if split is not None:
+            self.right, self.crossing = _split(model, nodes, visit, arcs, breaks, self.width, split)
+            model.Add(sum(self.crossing.values()) <= split.crossings)
+        if cut_limit is not None:
+            anchor = None if split is None else (split.owner, 2 * (self.width - self.right))
+            _cuts(model, nodes, visit, arcs, max_slots, cut_limit, anchor)
+
+    def placement(self, result, solves):
+        solver = result.solver
+        successor = {tail: head for tail, head, literal in self.arcs if tail != head and solver.Value(literal)}
+        order = []
+        current = successor[0]
+        while current != 0:
+            order.append(self.nodes[current - 1])
+            current = successor[current]
+
+        columns = []
+        slot = 0
+        previous = None
+        for node in order:
+            if previous is not None:
+                slot += previous.span + break_between(previous, node)
+            placed = tuple(PlacedFinger(finger, slot, flip) for finger, flip in zip(node.fingers, node.flips))
+            columns.append(Column(slot, node.span, node.fingers[0].gate, placed))
+            previous = node
+        slots = slot + previous.span
+        if slots != solver.Value(self.width):
+            raise DrawError(f"{self.cell}: placement width {slots} differs from the model's {solver.Value(self.width)}")
+        placement = Placement(columns, slots, sum(solver.Value(arc) for arc in self.breaks),
+                              sum(column.paired for column in columns), sum(work for _, _, work in solves),
+                              result.status, tuple(solves), tuple(order))
+        if self.split is not None:
+            placement.track_slot = slots - solver.Value(self.right)
+            placement.crossing = tuple(net for net, flag in sorted(self.crossing.items()) if solver.Value(flag))
+        return placement
+
+
+def _cuts(model, nodes, visit, arcs, max_slots, limit, anchor=None):
     """At most limit signal nets across each half step of the cell.
 
-    Each column's first contact slot follows from the arc that leads to it,
-    and a net spans the half steps from its first place to its last.
+    Each column's first contact slot follows from the arc that leads to it.
+    A net spans the half steps from its first place to its last, and the
+    spans of all nets share a cumulative of capacity limit. An anchor is a
+    net and the half step of the track it owns, which its span must reach.
     """
     start = [model.NewIntVar(0, max_slots, f"start_{index}") for index in range(len(nodes))]
     for tail, head, literal in arcs:
@@ -302,20 +363,16 @@ def _cuts(model, nodes, visit, arcs, max_slots, limit):
         for index, offset in found:
             model.Add(first[net] <= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
             model.Add(last[net] >= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
+    if anchor is not None:
+        net, step = anchor
+        model.Add(first[net] <= step)
+        model.Add(last[net] >= step)
 
-    for step in range(2 * max_slots):
-        across = []
-        for net in sorted(first):
-            begun = model.NewBoolVar(f"begun_{net}_{step}")
-            model.Add(first[net] <= step).OnlyEnforceIf(begun)
-            model.Add(first[net] > step).OnlyEnforceIf(begun.Not())
-            unfinished = model.NewBoolVar(f"unfinished_{net}_{step}")
-            model.Add(last[net] > step).OnlyEnforceIf(unfinished)
-            model.Add(last[net] <= step).OnlyEnforceIf(unfinished.Not())
-            crossing = model.NewBoolVar(f"across_{net}_{step}")
-            model.AddBoolOr([begun.Not(), unfinished.Not(), crossing])
-            across.append(crossing)
-        model.Add(sum(across) <= limit)
+    intervals = []
+    for net in sorted(first):
+        length = model.NewIntVar(0, 2 * max_slots, f"length_{net}")
+        intervals.append(model.NewIntervalVar(first[net], length, last[net], f"span_{net}"))
+    model.AddCumulative(intervals, [1] * len(intervals), limit)
 
 
 def _split(model, nodes, visit, arcs, breaks, width, split):

@@ -13,7 +13,7 @@ from tapbank.solver import Infeasible, SolverError, solve
 # ------------------------------------------------------------------
 # PathFinder costs
 # ------------------------------------------------------------------
-ROUNDS          = 30        # negotiation rounds, a fixed count
+ROUNDS          = 150       # negotiation rounds, a fixed count
 PRESENT_START   = 2.0       # weight of another net on an element, first round
 PRESENT_GROWTH  = 1.6       # its growth from round to round
 PRESENT_LIMIT   = 1000.0    # its ceiling, which keeps costs within 64 bits
@@ -541,17 +541,20 @@ def route(grid, work_limit=None, rounds=ROUNDS, repair_limit=None):
     cap = negotiation.metal2 if negotiation.settled or values is not None else None
 
     # A capped model that is infeasible is solved again without the cap, so that
-    # INFEASIBLE is only ever reported for the uncapped model.
+    # INFEASIBLE is only ever reported for the uncapped model. Its error carries
+    # the larger work of the two.
+    spent = 0.0
     while True:
         model, use, access, metal2_nodes = _model(grid, negotiation, cap, values)
         try:
             result = solve(model, grid.name, "routing", work_limit)
             break
         except Infeasible as error:
+            spent = max(spent, error.work)
             if cap is None:
                 raise Infeasible(f"{grid.name}: routing is INFEASIBLE without the Metal2 cap, a proof that the "
                                  f"nets do not fit the cell's width of {grid.geometry.width} nm on this grid",
-                                 error.work) from None
+                                 spent) from None
             cap = None
     solver = result.solver
 

@@ -13,9 +13,10 @@ SEED = 1
 # on every cell and generator case that ends OPTIMAL or INFEASIBLE, rounded up
 # to a whole second (doc/generator.rst, section 5).
 WORK_LIMITS = {
-    "placement": 108.0,
+    "width":     32.0,
+    "placement": 296.0,
     "repair":    3.0,
-    "routing":   34.0,
+    "routing":   48.0,
 }
 
 

@@ -12,7 +12,7 @@ from tapbank.errors import DrawError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
 from tapbank.netlist import NetlistError, read_subcircuit
-from tapbank.place import Split, fingers_of, place
+from tapbank.place import Column, Finger, PlacedFinger, Placement, Split, fingers_of, place, place_again
 from tapbank.rules import load_rules
 from tapbank.solver import SolverError
 from tapbank.spec import load_spec
@@ -50,9 +50,9 @@ def recount(placement):
     return len(columns), width - sum(span for _, span in columns), width
 
 
-def cut_by_hand(placement):
+def cut_by_hand(placement, anchor=None):
     """The most signal nets across any half step, from each net's first and last place."""
-    extent = {}
+    extent = {} if anchor is None else {anchor[0]: (anchor[1], anchor[1])}
     for placed in placement.fingers:
         finger = placed.finger
         for net, step in ((finger.gate, 2 * placed.slot + finger.span),
@@ -179,31 +179,61 @@ def test_same_netlist_same_placement():
 
 
 def test_too_few_slots_fails():
-    with pytest.raises(SolverError, match="placement ended INFEASIBLE"):
+    with pytest.raises(SolverError, match="inverter_pair: width ended INFEASIBLE"):
         place("inverter_pair", fingers("inverter_pair"), max_slots=1)
 
 
 def test_one_slot_short_of_the_least_width_fails():
     least = place("nand_inverter", fingers("nand_inverter"), max_slots=18).slots
-    with pytest.raises(SolverError, match="placement ended INFEASIBLE"):
+    with pytest.raises(SolverError, match="nand_inverter: width ended INFEASIBLE"):
         place("nand_inverter", fingers("nand_inverter"), max_slots=least - 1)
 
 
 def test_work_limit_just_too_small_fails():
-    with pytest.raises(SolverError, match="inverter_pair: placement ended"):
+    with pytest.raises(SolverError, match="inverter_pair: width ended UNKNOWN"):
         place("inverter_pair", fingers("inverter_pair"), max_slots=18, work_limit=1e-9)
+
+
+def test_another_placement_keeps_width_and_pairs_in_a_new_order():
+    first  = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
+    second = place_again("nand_inverter", fingers("nand_inverter"), 18, [first])
+    assert (second.slots, second.paired) == (first.slots, first.paired)
+    assert second.order != first.order
+    assert [model for model, _, _ in second.solves] == ["width", "placement", "placement"]
+
+
+def test_no_order_left_fails_as_infeasible():
+    lone = [Finger("p", "p", "P", "a", "VDD", "z", 500, 130, 1)]
+    first  = place("lone_finger", lone, max_slots=4)
+    second = place_again("lone_finger", lone, 4, [first])
+    assert second.order != first.order
+    with pytest.raises(SolverError, match="lone_finger: placement ended INFEASIBLE"):
+        place_again("lone_finger", lone, 4, [first, second])
 
 
 # ------------------------------------------------------------------
 # nets across the cell
 # ------------------------------------------------------------------
 
-def test_cut_limit_reorders_at_the_same_width():
+def test_cut_limit_keeps_the_least_width():
     free    = place("inverter_chain", fingers("inverter_chain"), max_slots=18)
     limited = place("inverter_chain", fingers("inverter_chain"), max_slots=18, cut_limit=1)
-    assert (free.cut, cut_by_hand(free)) == (2, 2)
+    assert free.cut == cut_by_hand(free)
     assert (limited.cut, cut_by_hand(limited)) == (1, 1)
     assert (limited.slots, limited.paired) == (free.slots, free.paired)
+
+
+def test_cut_counts_a_gate_between_its_contacts():
+    finger = Finger("f", "f", "P", "B", "C", "B", 500, 130, 1)
+    column = Column(0, 1, "B", (PlacedFinger(finger, 0, False),))
+    placement = Placement([column], 1, 0, 0, 0.0, "OPTIMAL")
+    assert (placement.cut, cut_by_hand(placement)) == (1, 1)
+
+
+def test_width_is_proved_before_the_cut_limit():
+    placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
+    assert [model for model, _, _ in placement.solves] == ["width", "placement"]
+    assert placement.solves[0][1] == placement.slots
 
 
 def test_cut_limit_at_the_least_cut_passes():
@@ -230,7 +260,13 @@ def test_split_keeps_other_nets_off_the_track_column():
     assert on_track <= {"BL", "VDD", "VSS"}
 
 
+def test_bitline_span_reaches_its_track_under_the_cut_limit():
+    split = Split(left=10, right=7, owner="BL", crossings=2)
+    placement = place("tristate_latch", fingers("tristate_latch"), max_slots=17, split=split, cut_limit=4)
+    assert cut_by_hand(placement, ("BL", 2 * placement.track_slot)) <= 4
+
+
 def test_split_with_too_little_room_on_both_sides_fails():
     split = Split(left=4, right=4, owner="BL", crossings=2)
-    with pytest.raises(SolverError, match="placement ended INFEASIBLE"):
+    with pytest.raises(SolverError, match="tristate_latch: width ended INFEASIBLE"):
         place("tristate_latch", fingers("tristate_latch"), max_slots=8, split=split)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from tapbank import ROOT, dly
+from tapbank import ROOT, dly, generator
 from tapbank.errors import TapbankError
 from tapbank.generator import layout
 from tapbank.grid import Geometry, PinPlan, gap, grid_columns
@@ -33,9 +33,7 @@ LAYOUTS = {
 WIDTH_SITES = 21
 
 # Listed misses: cases that do not route yet, which stay in and do not fail CI.
-MISSES = {
-    "tg_flop": "placement with at most four nets across a half step does not end OPTIMAL within its work limit",
-}
+MISSES = {}
 
 
 def lay_out(name, width=WIDTH_SITES, **options):
@@ -93,8 +91,7 @@ def test_case_routes_to_optimal(routed, name):
 
 @pytest.mark.parametrize("name, pins, width", [
     ("cross_coupled",  ("q", "qb"),           4),
-    pytest.param("inverter_chain", ("a", "b", "c", "d"), 6, marks=pytest.mark.xfail(
-        reason="the placement with the cut limit orders the stages a, c, b, and its routing ends UNKNOWN at 6 sites")),
+    ("inverter_chain", ("a", "b", "c", "d"), 6),
 ])
 def test_small_case_routes_at_its_least_width(name, pins, width):
     plans = {pin: PinPlan("INPUT") for pin in pins}
@@ -109,18 +106,27 @@ def test_inverter_chain_routes_with_one_free_column_more(chain):
     assert len(chain.grid.columns) == chain.placement.slots + 2
 
 
-def test_delay_stage_routes_at_twenty_sites():
-    result = lay_out("tdc_dly_1", width=20)
+def test_narrowest_delay_stage_routes_after_two_unroutable_placements():
+    result = lay_out("tdc_dly_1", width=17)
     assert result.routing.status == "OPTIMAL"
+    assert [type(miss) for miss in result.misses] == [Infeasible, Infeasible]
+    for miss in result.misses:
+        assert "routing is INFEASIBLE without the Metal2 cap, a proof that the nets do not fit the cell's " \
+               "width of 8160 nm" in str(miss)
+
+
+def test_placements_that_all_fail_to_route_fail_as_infeasible(monkeypatch):
+    monkeypatch.setattr(generator, "PLACEMENT_TRIES", 2)
+    with pytest.raises(Infeasible, match="tdc_dly_1: none of 2 placements of 14 slots and 4 pairs routes"):
+        lay_out("tdc_dly_1", width=17)
 
 
 def test_one_column_narrower_fails_as_infeasible():
     rules, spec = load_rules(), load_spec()
-    counts = [len(grid_columns("tdc_dly_1", Geometry(rules, spec, width), spec, dly.PINS)[0]) for width in (19, 20)]
+    counts = [len(grid_columns("tdc_dly_1", Geometry(rules, spec, width), spec, dly.PINS)[0]) for width in (16, 17)]
     assert counts[0] == counts[1] - 1
-    with pytest.raises(Infeasible, match="tdc_dly_1: routing is INFEASIBLE without the Metal2 cap, a proof "
-                                         "that the nets do not fit the cell's width of 9120 nm"):
-        lay_out("tdc_dly_1", width=19)
+    with pytest.raises(Infeasible, match="tdc_dly_1: width ended INFEASIBLE"):
+        lay_out("tdc_dly_1", width=16)
 
 
 def test_work_limit_just_too_small_fails(routed):
