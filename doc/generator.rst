@@ -35,13 +35,14 @@ The placement also bounds the signal nets across the cell. A net spans the half 
 place to its last, where a diffusion counts at its contact slot and a gate at its column's centre, and
 no half step may have more such nets than the routing rows less a margin. Straps and poly contacts
 close most Metal1 rows to a wire along the cell, so those nets pass in Metal2, and the rows kept back
-carry the vertical runs. The margin is one row, or two in a cell split by the bitline, whose Metal2
-stops at the track. With six rows the bound is five, or four with the bitline. In trials made before
-the bitline's net was held to reach its track, none of five placements of the latch case routed with
-a margin of one row. With two, the flop case did not place within the placement work limit. Each column's first slot
-follows from the arc that leads to it, and the spans of all nets are intervals of one cumulative
-constraint whose capacity is the bound. In a split cell the span of the bitline's net also reaches the
-track's column.
+carry the vertical runs. Each column's first slot follows from the arc that leads to it, and the spans
+of all nets are intervals of one cumulative constraint whose capacity is the bound. In a split cell
+the span of the bitline's net also reaches the track's column.
+
+The margin is one row, or two in a cell split by the bitline, whose Metal2 stops at the track. With
+six rows the bound is five, or four with the bitline. In trials made before the bitline's net was held
+to reach its track, none of five placements of the latch case routed with a margin of one row. With a
+margin of two, the flop case did not place within the placement work limit.
 
 The bound leaves the width too hard to prove in one model, so the placer solves two. The first
 minimises the width without the bound and proves it least. The second fixes the width at that value,
