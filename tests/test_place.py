@@ -230,15 +230,11 @@ def test_cut_counts_a_gate_between_its_contacts():
     assert (placement.cut, cut_by_hand(placement)) == (1, 1)
 
 
-def test_width_is_proved_before_the_cut_limit():
-    placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
-    assert [model for model, _, _ in placement.solves] == ["width", "placement"]
-    assert placement.solves[0][1] == placement.slots
-
-
-def test_cut_limit_at_the_least_cut_passes():
+def test_cut_limit_at_the_least_cut_passes_after_the_width_is_proved():
     placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
     assert placement.status == "OPTIMAL" and cut_by_hand(placement) == 2
+    assert [model for model, _, _ in placement.solves] == ["width", "placement"]
+    assert placement.solves[0][1] == placement.slots
 
 
 def test_cut_limit_one_below_the_least_cut_fails():
