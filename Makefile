@@ -6,7 +6,7 @@ PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/tapbank.toml
 
-CELLS   := tdc_cap
+CELLS   := tdc_cap tdc_dly_1
 SOURCES := $(wildcard tapbank/*.py)
 INPUTS  := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 

@@ -68,8 +68,9 @@ The ten findings are listed below with the test or run that answers each one.
    routing is a feasibility model, the work limit is four times the largest use on every cell and fault
    variant, the D and CLK swap solves nothing again, and ortools is pinned (section 6).", "ortools pinned
    in requirements.txt; tests/test_place.py proves the placer's least width and fails a work limit too
-   small, and tests/test_route.py fails a routing work limit too small; the limits of doc/generator.rst
-   are measured on the cases that end OPTIMAL"
+   small, and tests/test_route.py fails a routing work limit too small; the limits of tapbank layout
+   generator section 6 are measured on the cases, tdc_dly_1 and its halved-spacing variant, and
+   tests/test_draw.py builds that variant to OPTIMAL"
    "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
    Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
    x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own
@@ -81,8 +82,10 @@ The ten findings are listed below with the test or run that answers each one.
 
 The review of the revised layout generator, design review section 3.1, reports five findings GR-1 to
 GR-5. The first four are answered by the chaining placer, the routing grid and the router, with the
-tests below. GR-5 stands with the spec's farthest diffusion of a 4P cell (issue 12) and the
-second-release tdc_dly_4.
+tests below. For GR-5 the slice spec now computes the farthest diffusion of a 4P cell between two
+caps, 20.22 um at P = 21 sites, and the 0.445 um band around its middle that must hold no Activ
+(tests/test_spec.py checks both by hand). The band stands on the pending list until the
+second-release tdc_dly_4 keeps it.
 
 .. csv-table::
    :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
@@ -92,8 +95,9 @@ second-release tdc_dly_4.
    beside BL falls 0.205 um from it against M2.b = 0.21 um.", "high", "Each cell's columns pass through
    the Metal2 track it owns, and TD, BL and the Via2 landings on T1 and T2 are fixed shapes whose near
    nodes carry only their own net.", "tests/test_grid.py: the owned track is a column, T2 is a row,
-   Metal2 within M2.b of a track shape carries its net only, and the Metal3 landings keep M3.b; the drawn
-   cell's drc comes with issue 12"
+   Metal2 within M2.b of a track shape carries its net only, and the Metal3 landings keep M3.b;
+   signoff drc and abutment pass on the drawn tdc_dly_1, whose TD wire is drawn at the Metal2 width to
+   the edge"
    "GR-2", "An unhinted model covered 91 to 93 of the flop's 96 Metal2 nodes, leaving no router pin an
    access point.", "high", "Every router pin takes an access node whose Metal2 and jog to a block track
    no other net touches, and the Metal2 nodes are capped at PathFinder's count where it settled or a
@@ -102,8 +106,9 @@ second-release tdc_dly_4.
    and flop cases"
    "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
    neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
-   dropped.", "tests/test_grid.py: no column within the edge margin; abutment in every flip comes with
-   issue 12"
+   dropped.", "tests/test_grid.py: no column within the edge margin; tests/test_draw.py abuts the drawn
+   tdc_dly_1 with itself in all 16 pairs of flips and finds every metal space kept, and signoff abutment
+   judges it beside tdc_cap and the kit's neighbours"
    "GR-4", "The Metal2 row pitch needs M2.c1, which only the kit's maximal deck states.", "medium", "The
    rule script reads M2.c1 and M3.c1 from the maximal deck's rule text, and the generator fails on a
    rule the table lacks.", "tests/test_rules.py reads both from the deck and fails a deck without them;

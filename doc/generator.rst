@@ -8,7 +8,8 @@ The generator turns a cell's schematic netlist into a placed and routed transist
 stages, each a module of the tapbank package. The netlist reader splits every device into fingers. The
 placer orders gate columns with CP-SAT. The routing grid lays nodes, links, fixed shapes and terminals
 over the placed cell, and the router first negotiates routes with PathFinder and then lets a CP-SAT
-feasibility model decide. Every length comes from the rule table and the slice spec.
+feasibility model decide. The drawing stage turns the devices and routes into shapes and writes GDS
+and LEF. Every length comes from the rule table and the slice spec.
 
 The stages and their modules are given in the next table.
 
@@ -20,6 +21,7 @@ The stages and their modules are given in the next table.
    "Placement", "place.py", "gate columns in order with the orientation of every finger"
    "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
    "Routing", "route.py", "the elements of every net and the access node of every router pin"
+   "Drawing", "draw.py", "the cell's shapes, pins, rails, wells and ties, written as GDS and LEF"
    "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for width, placement, repair and routing, and OPTIMAL or an error"
 
 2 Placement
@@ -86,7 +88,8 @@ landings on T1 and T2 are fixed shapes, and a node or edge closer to one than it
 carry only that shape's net, with a link that closes the gap. A poly contact sits on a gate column at
 a row where its pad keeps Gat.d from every diffusion, its contact keeps Cnt.e from diffusion and Cnt.b
 from every diffusion contact, and its poly keeps Gat.b from every other gate. It joins the Metal1 node
-on either side by a stub and keeps every other net off both.
+on either side by a stub and keeps every other net off both. Its Metal1 reaches past the contact by
+M1.c1 along the stub's line, which section 5 explains.
 
 Every router pin on Metal1 has access nodes. An access node reserves the Metal2 above it and the jog
 from it to the nearest block Metal2 track that no track of the slice spec holds.
@@ -122,35 +125,84 @@ PathFinder's count, and a capped model that is infeasible is solved again withou
 passes, INFEASIBLE is a proof that the nets do not fit the cell's width, and any other end fails naming
 the cell and the model.
 
-5 Solver figures
+5 Drawing
+---------
+
+A placement and its routes are drawn only where both models ended OPTIMAL, so a build that fails
+writes neither GDS nor LEF. The drawing takes the diffusion, gates, diffusion contacts and straps of
+the placement, the fixed track shapes and every element of every routed net, merges the pieces of
+each net on each layer and writes them as rectangles. The frame adds the rails, NWell, the pSD bands,
+which run past both cell edges, and the tie diffusion under both rails with one contact a site.
+
+Three details keep the kit's rules where the grid alone does not. A poly contact's Metal1 runs past
+the contact by the Metal1 endcap on both sides in x, in line with its stub, so that M1.c1 holds
+without a notch. A piece of Metal1 or Metal2 smaller than its layer's least area, such as a lone via
+landing, grows about its centre to a pad tall enough for the area, or wide enough where a net above
+or below leaves no room, and the build fails where neither fits. The TD and BL tracks are drawn at the
+Metal2 width up to the cell edge, with a full pad only where a via lands, because the track of a
+flipped neighbour lies one 0.48 um pitch away.
+
+Pins lie on the tracks of the slice spec, as the next table shows.
+
+.. csv-table::
+   :header: "Pin", "Layer", "Shape"
+   :widths: 14, 12, 60
+
+   "A, Z", "Metal3", "track T2 from the left edge, or to the right edge, to the net's Via2 landing"
+   "VCTRL", "Metal3", "track T1 from edge to edge"
+   "TP", "Metal2", "track TD from the top routing row to the VDD edge"
+   "BL", "Metal2", "track BL from edge to edge"
+   "router pins", "Metal1", "every Metal1 shape of the net"
+   "VDD, VSS", "Metal1", "the rails with the straps that join them"
+
+6 Solver figures
 ----------------
 
-The figures below were measured by tests/bench_generator.py on one core at 21 sites, the flop case in
-one run on core 0 and the other two in one run on core 1. Work is CP-SAT deterministic time in
-seconds, cut is the most signal nets across a half step, and the wall time covers every placement
-and routing that the case took.
+The figures below were measured by tests/bench_generator.py on one core at 21 sites, with each row a
+run of its own and at most two runs at a time, one a core. The halved-spacing row is tdc_dly_1 built
+from the rule table of that fault (option --rules). Work is CP-SAT deterministic time in seconds, cut
+is the most signal nets across a half step, and the wall time covers every placement and routing
+that the case took.
 
 .. csv-table::
    :header: "Case", "Tries", "Slots", "Pairs", "Cut", "Width work", "Placement work", "Repair work", "Routing work", "Wall (s)"
    :widths: 16, 6, 6, 6, 5, 9, 10, 9, 9, 9
 
-   "tdc_dly_1", "1", "14", "4", "4", "0.53", "1.77", "none", "0.70", "7.1"
-   "tristate_latch", "1", "11", "5", "4", "7.76", "15.32", "0.16", "0.62", "45.8"
-   "tg_flop", "3", "15", "10", "5", "5.73", "73.80", "0.51", "1.48", "571.3"
+   "tdc_dly_1", "1", "14", "4", "4", "0.53", "1.77", "none", "0.70", "6.9"
+   "tdc_dly_1, halved spacing", "1", "14", "4", "4", "0.53", "1.77", "none", "0.65", "6.9"
+   "tristate_latch", "1", "11", "5", "4", "7.76", "15.32", "0.15", "0.63", "37.1"
+   "tg_flop", "2", "15", "10", "5", "5.73", "41.00", "2.34", "1.40", "354.0"
 
-All three routed to OPTIMAL, and PathFinder settled on each. The placement work is that of the
-placement that routed. The flop's first two placements did not route, since their deciding models
-ended UNKNOWN at the routing work limit. The third differs only in the flip of one edge finger from a
-placement whose routing ended UNKNOWN in a trial, so which tied placement the solver returns still
-decides whether a cell routes.
+All four routed to OPTIMAL, and PathFinder settled on each. The placement work is that of the
+placement that routed. The flop's first placement did not route, since its deciding model ended
+UNKNOWN at the routing work limit, so which tied placement the solver returns still decides whether
+a cell routes.
 
 The narrowest width at which tdc_dly_1 places is 17 sites, with 15 columns for its 14 slots. There
-the routing of its first two placements is proved INFEASIBLE, in 8.17 and 11.90 deterministic seconds,
-and the third routes. At 16 sites the width model is infeasible. These were measured in one run of
-that layout on core 1.
+the routing of its first two placements is proved INFEASIBLE, in 8.44 and 15.53 deterministic
+seconds, and the third routes. At 16 sites the width model is infeasible. These were measured in one
+run of that layout on core 1.
 
 The work limit of each model is four times the largest use so measured, rounded up to a whole second.
-This gives 32 for the width (the latch case), 296 for the placement (the flop's third placement), 3 for
-repair (the flop case) and 48 for routing (the second INFEASIBLE proof of the narrowest delay stage).
-For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide against the provisional 21 sites of these
-cases.
+This gives 32 for the width (the latch case), 164 for the placement (the flop's second placement), 10
+for repair (the flop case) and 63 for routing (the second INFEASIBLE proof of the narrowest delay
+stage). The flop's row above was measured with these limits.
+
+7 tdc_dly_1 against the kit
+---------------------------
+
+The delay stage is drawn at the provisional slice pitch P of 21 sites. The next table compares its
+widths with the kit's nearest cell, sg13g2_dlygate4sd1_1, whose width is that of its LEF.
+
+.. csv-table::
+   :header: "Cell", "Devices", "Width (sites)", "Width (um)"
+   :widths: 30, 10, 12, 12
+
+   "tdc_dly_1 at P", "10", "21", "10.08"
+   "tdc_dly_1, narrowest that routes", "10", "17", "8.16"
+   "sg13g2_dlygate4sd1_1", "8", "8", "3.84"
+
+The stage's ten devices, with two fingers in each starving device, take 14 contact slots on the
+grid's 0.51 um column pitch, and the four sites left free at P are routing room. The kit cell has eight
+single-finger devices and no tap buffer. For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide
+against the provisional 21 sites of these cases.

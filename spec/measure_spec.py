@@ -15,7 +15,7 @@ from tapbank.errors import KitError, SpecError, TapbankError
 from tapbank.files import check_or_replace
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_file
 from tapbank.rules import RULE_TABLE, load_rules
-from tapbank.spec import SLICE_SPEC, farthest_distance, max_slices
+from tapbank.spec import SLICE_SPEC, clear_band, farthest_distance, max_slices
 from tapbank.toml_out import dumps
 
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -27,6 +27,7 @@ SITE_NAME      = "CoreSite"
 REFERENCE_CELL = "sg13g2_fill_1"
 ABUTTING_CELLS = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_fill_1")
 PITCH_SITES    = 21
+WIDE_STAGE     = 4
 
 # kit layer names
 DRAWN_LAYERS = {
@@ -602,8 +603,12 @@ def slice_section(pitch_sites, pitch, nwell, ties, rules, units):
     limits = {"LU.a": (rules.value("LU.a"), rise_a), "LU.b": (rules.value("LU.b"), rise_b)}
     count = max_slices(pitch_um, inset, limits)
 
-    def distance(slices, rise):
-        return round(farthest_distance(slices, pitch_um, inset, rise), 6)
+    def distance(slices, rise, width=pitch_um):
+        return round(farthest_distance(slices, width, inset, rise), 6)
+
+    # The x4 delay stage is WIDE_STAGE pitches wide and stands alone between two caps.
+    wide = units.um(WIDE_STAGE * pitch)
+    band = clear_band(wide, limits)
 
     return {
         "pitch_sites":             pitch_sites,
@@ -617,6 +622,11 @@ def slice_section(pitch_sites, pitch, nwell, ties, rules, units):
         "lu_b_distance":           distance(count, rise_b),
         "lu_a_distance_past":      distance(count + 1, rise_a),
         "lu_b_distance_past":      distance(count + 1, rise_b),
+        "wide_stage_pitches":      WIDE_STAGE,
+        "wide_stage_width":        wide,
+        "wide_lu_a_distance":      distance(1, rise_a, wide),
+        "wide_lu_b_distance":      distance(1, rise_b, wide),
+        "wide_clear_band":         _round_up(band, rules.grid),
     }
 
 

@@ -22,7 +22,7 @@ BITLINE_CROSSINGS = 2
 # them below the count of rows by a margin, which leaves rows for the vertical
 # runs. A cell split by the bitline keeps two rows, since its Metal2 stops at
 # the bitline. The margins follow trials on the generator cases
-# (doc/generator.rst, section 2).
+# (tapbank layout generator, section 2).
 CUT_MARGIN       = 1
 SPLIT_CUT_MARGIN = 2
 

@@ -66,12 +66,14 @@ class Geometry:
         # metals and vias
         self.m1_space   = rule("M1.b")
         self.m2_space   = rule("M2.b")
+        self.m2_width   = rule("M2.a")
         self.via1       = rule("V1.a")
         self.via1_space = rule("V1.b")
         self.via2       = rule("V2.a")
         self.m3_width   = rule("M3.a")
         self.strap      = max(rule("M1.a"), self.cont + 2 * rule("M1.c"))
         self.strap_end  = rule("M1.c1")
+        self.contact_m1 = self.cont + 2 * self.strap_end
         self.m1_pad     = _up(max(rule("M1.a"), self.cont + 2 * rule("M1.c1"),
                                   self.via1 + 2 * rule("V1.c1")), pad_step)
         self.m1_pad_height = max(self.m1_pad, _up(math.ceil(rules.value("M1.d") / self.m1_pad * 1e6), pad_step))
@@ -451,15 +453,19 @@ class RoutingGrid:
             if plan.router:
                 continue
             track = self.spec.track[plan.track]
+            # A track's wire keeps the width of a block track up to the cell edge,
+            # where a flipped neighbour's track lies one pitch away.
             if plan.track == "TD":
                 x = to_dbu(track.x)
-                shapes.append(Fixed("Metal2", Box(x - geometry.m2_pad // 2, self.rows[-1] - geometry.m2_pad // 2,
-                                                  x - geometry.m2_pad // 2 + geometry.m2_pad, geometry.height),
-                                    net, "TD"))
+                shapes += [Fixed("Metal2", centred(x, self.rows[-1], geometry.m2_pad), net, "TD"),
+                           Fixed("Metal2", Box(x - geometry.m2_width // 2, self.rows[-1],
+                                               x - geometry.m2_width // 2 + geometry.m2_width, geometry.height),
+                                 net, "TD")]
             elif plan.track == "BL":
                 x = to_dbu(track.x)
-                shapes.append(Fixed("Metal2", Box(x - geometry.m2_pad // 2, 0, x - geometry.m2_pad // 2 + geometry.m2_pad,
-                                                  geometry.height), net, "BL"))
+                shapes.append(Fixed("Metal2", Box(x - geometry.m2_width // 2, 0,
+                                                  x - geometry.m2_width // 2 + geometry.m2_width, geometry.height),
+                                    net, "BL"))
             elif plan.track in ("T1", "T2"):
                 landings[net] = plan
             else:
@@ -543,7 +549,9 @@ class RoutingGrid:
                        for other_index, (_, other, _) in devices.gates.items() if other_index != index):
                     continue
                 shapes = [("GatPoly", shape) for shape in poly]
-                shapes += [("Cont", cont), ("Metal1", centred(x, y, geometry.strap))]
+                # The Metal1 runs past the contact by the endcap on both sides in x,
+                # in line with the stub, so M1.c1 holds without a notch above or below.
+                shapes += [("Cont", cont), ("Metal1", centred(x, y, geometry.contact_m1, geometry.strap))]
                 contact = self._add("contact", shapes, at=(x, y))
                 sites[index].append(contact)
                 for column_x in self.columns:
@@ -707,6 +715,11 @@ class RoutingGrid:
     # ------------------------------------------------------------------
     # pin access
     # ------------------------------------------------------------------
+    def access_region(self, x, y, track):
+        """Metal2 that an access node at (x, y) keeps free up to its block track."""
+        half = self.geometry.m2_pad // 2
+        return Box(min(x, track) - half, y - half, max(x, track) + half, y + half)
+
     def _access(self):
         """For each router pin, its Metal1 nodes and the Metal2 each one reserves.
 
@@ -726,8 +739,7 @@ class RoutingGrid:
                 if layer != "Metal1" or net not in self.elements[node].nets:
                     continue
                 track = min(block_tracks, key=lambda t: (abs(t - x), t))
-                half = geometry.m2_pad // 2
-                region = Box(min(x, track) - half, y - half, max(x, track) + half, y + half)
+                region = self.access_region(x, y, track)
                 if any(gap(region, fixed.box) < geometry.m2_space for fixed in self.fixed
                        if fixed.layer == "Metal2" and fixed.net != net):
                     continue

@@ -10,13 +10,13 @@ from tapbank.errors import TapbankError
 SEED = 1
 
 # Deterministic CP-SAT time of each model, four times the largest use measured
-# on every cell and generator case that ends OPTIMAL or INFEASIBLE, rounded up
-# to a whole second (doc/generator.rst, section 5).
+# on every cell, fault variant and generator case that ends OPTIMAL or
+# INFEASIBLE, rounded up to a whole second (tapbank layout generator, section 6).
 WORK_LIMITS = {
     "width":     32.0,
-    "placement": 296.0,
-    "repair":    3.0,
-    "routing":   48.0,
+    "placement": 164.0,
+    "repair":    10.0,
+    "routing":   63.0,
 }
 
 

@@ -125,3 +125,30 @@ def max_slices(pitch, inset, limits):
         rules = ", ".join(broken(1))
         raise SpecError(f"not even one slice of {float(pitch)} um fits between tap columns under {rules}")
     return count
+
+
+# ------------------------------------------------------------------
+# a wide cell alone between two tap columns
+# ------------------------------------------------------------------
+
+def clear_band(width, limits):
+    """Width in um of the band around a cell's middle that must hold no Activ, 0 where none is needed.
+
+    The cell stands alone between two caps, so a diffusion at x lies min(x,
+    width - x) from the nearer cap. limits maps a rule name to (limit, rise),
+    as for max_slices, and the widest band of all rules decides.
+    """
+    width = _exact(width, "cell width")
+    if width <= 0:
+        raise SpecError(f"a cell {float(width)} um wide has no middle")
+    if not limits:
+        raise SpecError("no latch-up rule given for the wide cell's band")
+    band = Fraction(0)
+    for rule, (limit, rise) in limits.items():
+        limit = _exact(limit, f"{rule} limit")
+        rise  = _exact(rise, f"{rule} rise")
+        if limit <= 0 or rise < 0 or rise >= limit:
+            raise SpecError(f"{rule}: limit {float(limit)} um and rise {float(rise)} um cannot bound a cell")
+        reach = math.sqrt(limit * limit - rise * rise)
+        band = max(band, Fraction(width) - 2 * Fraction(reach))
+    return float(band)

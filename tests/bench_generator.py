@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # bench_generator.py   solver figures of the generator cases
 # ------------------------------------------------------------------
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -15,15 +16,22 @@ from tapbank.rules import load_rules                         # noqa: E402
 from tapbank.spec import load_spec                           # noqa: E402
 
 
-def main(names):
-    rules, spec = load_rules(), load_spec()
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python tests/bench_generator.py")
+    parser.add_argument("names", nargs="*")
+    parser.add_argument("--rules", help="another rule table, such as a fault's")
+    parser.add_argument("--width", type=int, default=WIDTH_SITES)
+    options = parser.parse_args(arguments)
+    rules = load_rules(options.rules) if options.rules else load_rules()
+    spec = load_spec()
+    names = options.names
     print(f"{'case':16} {'tries':>5} {'slots':>5} {'pairs':>5} {'cut':>3} {'width work':>10} {'place work':>10} "
           f"{'routing':>10} {'route work':>10} {'settled':>7} {'repair work':>11} {'seconds':>8}")
     for name in names or sorted(LAYOUTS):
         netlist, pins = LAYOUTS[name]
         start = time.monotonic()
         try:
-            result = layout(name, netlist, rules, spec, WIDTH_SITES, pins)
+            result = layout(name, netlist, rules, spec, options.width, pins)
         except TapbankError as error:
             print(f"{name:16} {error}")
             continue

@@ -12,7 +12,7 @@ import pytest
 from tapbank import ROOT
 from tapbank.errors import SpecError
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_root
-from tapbank.spec import SLICE_SPEC, farthest_distance, load_spec, max_slices
+from tapbank.spec import SLICE_SPEC, clear_band, farthest_distance, load_spec, max_slices
 
 CASES       = ROOT / "tests" / "cases"
 SMALL_RULES = CASES / "rule_table_small.toml"
@@ -316,6 +316,50 @@ def test_count_failures():
         max_slices(10.08, 0.105, {"LU.a": (20.0, 1.0), "LU.b": (4.0, 1.0)})
     with pytest.raises(SpecError, match="no latch-up rule"):
         max_slices(10.08, 0.105, {})
+
+
+# ------------------------------------------------------------------
+# the x4 stage alone between two caps
+# ------------------------------------------------------------------
+
+def test_wide_stage_band_by_hand():
+    spec = load_spec()
+    rise_a, rise_b = spec.slice.lu_a_rise, spec.slice.lu_b_rise
+    width = 4 * spec.slice.pitch
+    assert spec.slice.wide_stage_width == pytest.approx(width)
+    assert spec.slice.wide_lu_a_distance == pytest.approx(math.hypot(width / 2, rise_a), abs=1e-6)
+    assert spec.slice.wide_lu_a_distance > 20.0
+    # 40.32 - 2 sqrt(20^2 - 1.57^2) = 0.4434 um, up to the 5 nm grid
+    assert width - 2 * math.sqrt(400 - rise_a ** 2) == pytest.approx(0.4434, abs=1e-4)
+    assert spec.slice.wide_clear_band == 0.445
+
+
+def test_wide_cell_just_inside_the_limit_needs_no_band():
+    rise = 1.5
+    fits = 2 * math.sqrt(400 - rise ** 2)
+    assert clear_band(round(fits - 0.001, 3), {"LU.a": (20.0, rise)}) == 0
+    assert clear_band(round(fits + 0.001, 3), {"LU.a": (20.0, rise)}) > 0
+
+
+@pytest.mark.parametrize("order", ("a first", "b first"))
+def test_widest_band_decides(order):
+    limits = [("LU.a", (20.0, 1.57)), ("LU.b", (20.0, 1.29))]
+    if order == "b first":
+        limits.reverse()
+    band = clear_band(40.32, dict(limits))
+    assert band == pytest.approx(40.32 - 2 * math.sqrt(400 - 1.57 ** 2))
+    assert band > clear_band(40.32, {"LU.b": (20.0, 1.29)})
+
+
+def test_band_failures():
+    with pytest.raises(SpecError, match="cell width is not a number"):
+        clear_band("wide", {"LU.a": (20.0, 1.5)})
+    with pytest.raises(SpecError, match="no latch-up rule"):
+        clear_band(40.32, {})
+    with pytest.raises(SpecError, match="LU.b: limit 1.0 um and rise 1.5 um cannot bound a cell"):
+        clear_band(40.32, {"LU.a": (20.0, 1.5), "LU.b": (1.0, 1.5)})
+    with pytest.raises(SpecError, match="has no middle"):
+        clear_band(0.0, {"LU.a": (20.0, 1.5)})
 
 
 # ------------------------------------------------------------------

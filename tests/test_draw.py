@@ -1,0 +1,300 @@
+# ------------------------------------------------------------------
+# test_draw.py   tdc_dly_1 drawn from its placement and routes
+# ------------------------------------------------------------------
+import os
+import shutil
+import subprocess
+import sys
+from collections import defaultdict
+from types import SimpleNamespace
+
+import klayout.db as kdb
+import pytest
+
+from tapbank import ROOT, build, dly, solver
+from tapbank.draw import _meet_area, draw, net_shapes
+from tapbank.generator import layout
+from tapbank.grid import PinPlan
+from tapbank.drawing import Box, to_dbu
+from tapbank.errors import DrawError
+from tapbank.rules import RULE_TABLE, load_rules
+from tapbank.spec import SLICE_SPEC, load_spec
+
+SEEDS = ("1", "2")
+CASES = ROOT / "tests" / "cases"
+
+# (layer, number) of the metals whose space the flipped neighbours must keep
+METALS = {"Metal1": ((8, 0), "M1.b"), "Metal2": ((10, 0), "M2.b"), "Metal3": ((30, 0), "M3.b")}
+
+
+@pytest.fixture(scope="module")
+def builds(tmp_path_factory):
+    """tdc_dly_1 built in two processes side by side, one hash seed each."""
+    folder = tmp_path_factory.mktemp("builds")
+    runs = {}
+    for seed in SEEDS:
+        environment = dict(os.environ, PYTHONHASHSEED=seed)
+        command = [sys.executable, "-m", "tapbank.build", dly.NAME,
+                   "--gds-dir", str(folder / seed / "gds"), "--lef-dir", str(folder / seed / "lef")]
+        runs[seed] = subprocess.Popen(command, cwd=ROOT, env=environment, text=True,
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    for seed, run in runs.items():
+        _, stderr = run.communicate()
+        assert run.returncode == 0, stderr
+    return folder
+
+
+def read_cell(path):
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+# ------------------------------------------------------------------
+# views
+# ------------------------------------------------------------------
+
+def test_same_netlist_gives_same_bytes_under_two_hash_seeds(builds):
+    for view in (f"gds/{dly.NAME}.gds", f"lef/{dly.NAME}.lef"):
+        assert (builds / "1" / view).read_bytes() == (builds / "2" / view).read_bytes()
+
+
+def pin_boxes(lef_text, pin):
+    block = lef_text.split(f"  PIN {pin}\n")[1].split(f"  END {pin}\n")[0]
+    layers = defaultdict(list)
+    layer = None
+    for line in block.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            layers[layer].append(Box(*(to_dbu(float(word)) for word in words[1:5])))
+    return layers
+
+
+def test_pins_lie_on_their_tracks(builds):
+    spec = load_spec()
+    width, height = to_dbu(spec.slice.pitch), to_dbu(spec.row.height)
+    text = (builds / "1" / "lef" / f"{dly.NAME}.lef").read_text()
+
+    t1, t2, td = to_dbu(spec.track.T1.y), to_dbu(spec.track.T2.y), to_dbu(spec.track.TD.x)
+    (a,) = pin_boxes(text, "A")["Metal3"]
+    (z,) = pin_boxes(text, "Z")["Metal3"]
+    (vctrl,) = pin_boxes(text, "VCTRL")["Metal3"]
+    assert a.left == 0 and a.bottom < t2 < a.top
+    assert z.right == width and z.bottom < t2 < z.top
+    assert a.right < z.left
+    assert (vctrl.left, vctrl.right) == (0, width) and vctrl.bottom < t1 < vctrl.top
+
+    tap = pin_boxes(text, "TP")["Metal2"]
+    edge = [box for box in tap if box.top == height]
+    assert len(edge) == 1 and edge[0].left + edge[0].right == 2 * td
+
+
+def test_gds_has_every_device_layer(builds):
+    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+    for layer in ((1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (31, 0)):
+        assert not top.shapes(layout.layer(*layer)).is_empty(), layer
+
+
+# ------------------------------------------------------------------
+# the cell beside itself in every flip
+# ------------------------------------------------------------------
+
+def flips(width, height):
+    """Placements of two copies that abut, as (name, first Trans, second Trans).
+
+    A normal row holds R0 and MY, a flipped row MX and R180 raised by one
+    row, and rows meet at the VDD rail or at the VSS rail.
+    """
+    normal  = {"R0": kdb.Trans(0, 0), "MY": kdb.Trans(kdb.Trans.M90, width, 0)}
+    flipped = {"MX": kdb.Trans(kdb.Trans.M0, 0, 2 * height), "R180": kdb.Trans(kdb.Trans.R180, width, 2 * height)}
+    pairs = []
+    for row in (normal, flipped):
+        for first, one in row.items():
+            for second, other in row.items():
+                pairs.append((f"{first}|{second}", one, kdb.Trans(width, 0) * other))
+    for below, one in normal.items():
+        for above, other in flipped.items():
+            pairs.append((f"{below}/{above} at VDD", one, other))
+            pairs.append((f"{above}/{below} at VSS", kdb.Trans(0, -2 * height) * other, one))
+    return pairs
+
+
+def spacing_errors(layout, top, first, second):
+    rules = load_rules()
+    found = []
+    for layer, (number, rule) in METALS.items():
+        region = kdb.Region()
+        for trans in (first, second):
+            region += kdb.Region(top.begin_shapes_rec(layout.layer(*number))).transformed(trans)
+        errors = region.merged().space_check(to_dbu(rules.value(rule)))
+        found += [(rule, str(pair.first)) for pair in errors.each()]
+    return found
+
+
+def test_flipped_copies_keep_every_metal_space(builds):
+    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+    spec = load_spec()
+    pairs = flips(to_dbu(spec.slice.pitch), to_dbu(spec.row.height))
+    assert len(pairs) == 16
+    for name, first, second in pairs:
+        assert spacing_errors(layout, top, first, second) == [], name
+
+
+@pytest.mark.parametrize("inset, caught", [(100, True), (105, False)])
+def test_flip_check_finds_metal2_closer_than_its_space(builds, inset, caught):
+    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+    spec = load_spec()
+    width, height = to_dbu(spec.slice.pitch), to_dbu(spec.row.height)
+
+    # A wire inset from the right edge meets its mirror image at twice the inset.
+    top.shapes(layout.layer(10, 0)).insert(kdb.Box(width - inset - 200, 3350, width - inset, 3550))
+    (pair,) = [(first, second) for name, first, second in flips(width, height) if name == "R0|MY"]
+    errors = spacing_errors(layout, top, *pair)
+    assert any(rule == "M2.b" for rule, _ in errors) == caught
+
+
+# ------------------------------------------------------------------
+# build outcomes
+# ------------------------------------------------------------------
+
+def test_unplaceable_width_writes_no_gds(tmp_path):
+    text = SLICE_SPEC.read_text().replace("pitch_sites             = 21", "pitch_sites             = 16")
+    assert text != SLICE_SPEC.read_text()
+    spec_path = tmp_path / "slice_spec.toml"
+    spec_path.write_text(text)
+    code = build.main([dly.NAME, "--spec", str(spec_path),
+                       "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")])
+    assert code == 1
+    assert not (tmp_path / "gds" / f"{dly.NAME}.gds").exists()
+    assert not (tmp_path / "lef" / f"{dly.NAME}.lef").exists()
+
+
+def test_placement_short_of_its_limit_writes_no_gds(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(solver.WORK_LIMITS, "placement", 1e-6)
+    code = build.main([dly.NAME, "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")])
+    assert code == 1
+    assert "tdc_dly_1: placement ended UNKNOWN" in capsys.readouterr().err
+    assert not (tmp_path / "gds" / f"{dly.NAME}.gds").exists()
+
+
+def test_result_short_of_optimal_is_not_drawn():
+    result = SimpleNamespace(name="probe", grid=None, placement=SimpleNamespace(status="OPTIMAL"),
+                             routing=SimpleNamespace(status="FEASIBLE"))
+    with pytest.raises(DrawError, match="probe: placement ended OPTIMAL and routing FEASIBLE"):
+        draw(result, load_rules(), load_spec())
+
+
+def test_halved_spacing_build_still_reaches_optimal(tmp_path):
+    shutil.copy(RULE_TABLE, tmp_path / "rule_table.toml")
+    patch = ROOT / "tests" / "faults" / "halved_spacing.patch"
+    subprocess.run(["patch", "-s", "-p2", "-d", str(tmp_path), "-i", str(patch)], check=True)
+    rules = load_rules(tmp_path / "rule_table.toml")
+    assert rules.value("Cnt.b") == pytest.approx(load_rules().value("Cnt.b") / 2)
+    cell = dly.draw(rules, load_spec())
+    assert cell.name == dly.NAME
+
+
+# ------------------------------------------------------------------
+# router pins
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def chain():
+    plans = {pin: PinPlan("INPUT") for pin in ("a", "b", "c", "d")}
+    result = layout("inverter_chain", CASES / "inverter_chain.spice", load_rules(), load_spec(), 7, plans)
+    return result, draw(result, load_rules(), load_spec())
+
+
+def test_router_pins_are_metal1_over_their_access_nodes(chain):
+    result, cell = chain
+    assert sorted(cell.pins) == ["VDD", "VSS", "a", "b", "c", "d"]
+    for net, (node, _, _) in result.routing.access.items():
+        shapes = cell.pins[net].shapes
+        assert {layer for layer, _ in shapes} == {"Metal1"}
+        (pad,) = result.grid.elements[node].on("Metal1")
+        assert any(box.left <= pad.left and box.right >= pad.right and box.bottom <= pad.bottom
+                   and box.top >= pad.top for _, box in shapes), net
+
+
+def test_access_to_a_block_track_stays_clear_in_the_drawing(chain):
+    result, cell = chain
+    space = to_dbu(load_rules().value("M2.b"))
+    metal2 = kdb.Region()
+    for layer, box in cell.shapes:
+        if layer == "Metal2":
+            metal2.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
+    metal2.merge()
+    routed = net_shapes(result)
+    assert result.routing.access
+    for net, (node, track, _) in result.routing.access.items():
+        own = kdb.Region()
+        for box in routed.get(("Metal2", net), []):
+            own.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
+        others = metal2.not_interacting(own)
+        x, y = result.grid.elements[node].at
+        region = result.grid.access_region(x, y, track)
+        reach = kdb.Region(kdb.Box(region.left, region.bottom, region.right, region.top)).sized(space - 1)
+        assert (reach & others).is_empty(), net
+
+
+# ------------------------------------------------------------------
+# least metal area at one-node landings
+# ------------------------------------------------------------------
+
+LANDING = 500
+SPACE   = 210
+
+
+def lone_node(others=()):
+    shapes = defaultdict(list)
+    shapes[("Metal2", "a")].append(Box(0, 0, 290, 290))
+    for box in others:
+        shapes[("Metal2", "b")].append(box)
+    return shapes
+
+
+def test_lone_node_grows_to_the_landing_height():
+    shapes = lone_node()
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)
+
+
+def test_lone_node_grows_along_x_where_a_net_lies_above():
+    shapes = lone_node([Box(0, 395 + SPACE - 5, 290, 1000)])
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    assert shapes[("Metal2", "a")][-1] == Box(-105, 0, 395, 290)
+
+
+def test_lone_node_with_a_net_at_its_space_above_grows_up():
+    shapes = lone_node([Box(0, 395 + SPACE, 290, 1000)])
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)
+
+
+def test_lone_node_hemmed_in_fails():
+    shapes = lone_node([Box(0, 395 + SPACE - 5, 290, 1000), Box(395 + SPACE - 5, 0, 1000, 290)])
+    with pytest.raises(DrawError, match="probe: a Metal2 piece of a at .* has no room to grow"):
+        _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+
+
+def test_piece_at_its_least_area_is_left_alone():
+    shapes = defaultdict(list)
+    shapes[("Metal2", "a")].append(Box(0, 0, 288, 500))
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    assert shapes[("Metal2", "a")] == [Box(0, 0, 288, 500)]
+
+
+def test_lone_node_keeps_out_of_another_pins_access():
+    shapes = lone_node()
+    reserved = {"b": [Box(0, 395 + SPACE - 5, 290, 1000)]}
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, reserved)
+    assert shapes[("Metal2", "a")][-1] == Box(-105, 0, 395, 290)
+
+
+def test_lone_node_may_grow_into_its_own_access():
+    shapes = lone_node()
+    reserved = {"a": [Box(0, 395 + SPACE - 5, 290, 1000)]}
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, reserved)
+    assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)

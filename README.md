@@ -22,12 +22,12 @@ failed stands in signoff/pending with its reason.
 
 ## 2 Cells
 
-The first release holds four central cells. Only tdc_cap is drawn so far.
+The first release holds four central cells. tdc_cap and tdc_dly_1 are drawn so far.
 
 | Cell | Function | State |
 |------|----------|-------|
 | tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn checks |
-| tdc_dly_1 | current-starved delay stage with its tap buffer | placed and routed by the generator, drawing pending |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn checks |
 | tdc_dff_1 | sampling D flip-flop bit | pending |
 | tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | pending |
 
@@ -53,7 +53,7 @@ together with its LEF.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec and the script that measures it |
-| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, cell generators, loaders |
+| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
 | block/tdc_bank16/ | the block's own track script |
