@@ -114,6 +114,35 @@ second-release tdc_dly_4 keeps it.
    rule the table lacks.", "tests/test_rules.py reads both from the deck and fails a deck without them;
    tests/test_grid.py fails the generator on a table without M2.c1"
 
+The review of the width search and the rule-weighing PathFinder, design review section 3.2, reports
+five more findings GR-6 to GR-10. GR-6, GR-7 and GR-10 belong to the generator and are listed below.
+GR-8 (the CI budget) and GR-9 (the frozen slice pitch) come with the issues that lay each cell out once
+a run and that set P.
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
+   :widths: 6, 30, 7, 31, 26
+
+   "GR-6", "A search that stops on a model ending UNKNOWN never reaches the placement that routes, and
+   one that steps past it lets a time-out choose the layout.", "high", "The routing model runs only
+   where PathFinder, weighing every rule, settled within its fixed rounds, a try that does not settle
+   moves the search on by count, and a routing model on a settled hint must end OPTIMAL.",
+   "tests/test_route.py: a case unsettled at its least width routes one slot wider, unsettled tries
+   carry no routing work, an unsettled negotiation is refused by the routing model, and PathFinder
+   weighing the reservations settles on the latch's first placement where it otherwise breaks rules;
+   tg_flop routes on its second try with a routing model of 1.40 deterministic seconds"
+   "GR-7", "The pairs objective under the cut limit fails at the least width of a 26-transistor flop
+   with a reset.", "high", "Every placement model of the search is a feasibility model, with pairs only
+   as a floor proved without the cut limit.", "open: the search's placement models still maximise the
+   pairs, since a feasibility model of tg_flop at 15 slots ended UNKNOWN at 100 deterministic seconds
+   where the pairs model ends OPTIMAL in 21.3; dff_reset and pdff_draft are proved to have no placement
+   at their least width of 15 slots, and their placement models at 16 slots end UNKNOWN, so both stand
+   as listed misses; the cut does not yet count a TD pin's run to its track"
+   "GR-10", "INFEASIBLE was read as a proof that the cell does not fit.", "low", "INFEASIBLE speaks of one
+   model, and only a spent search fails the build, naming every width and outcome.", "tests/test_route.py
+   checks the message of a spent search, word for word, and the message of a case too large for the
+   cell"
+
 4 Cases of the second review
 ----------------------------
 

@@ -22,7 +22,8 @@ The stages and their modules are given in the next table.
    "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
    "Routing", "route.py", "the elements of every net and the access node of every router pin"
    "Drawing", "draw.py", "the cell's shapes, pins, rails, wells and ties, written as GDS and LEF"
-   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for width, placement, repair and routing, and OPTIMAL or an error"
+   "Search", "generator.py", "widths and tries from the least width up, and the first placement that routes"
+   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for width, placement and routing, and OPTIMAL or an error"
 
 2 Placement
 -----------
@@ -30,8 +31,7 @@ The stages and their modules are given in the next table.
 A column holds a PMOS finger above an NMOS finger of the same gate net, span and length, or one finger
 alone, whose empty half is a diffusion gap. The solver chooses the pairs. Every column in each of its
 orientations is a node of a CP-SAT circuit through the cell edge, and an arc costs one slot where the
-facing diffusions of the two columns differ in a row that both use. The model minimises the width in
-slots and then maximises the paired columns, and it must end OPTIMAL, which proves the width least.
+facing diffusions of the two columns differ in a row that both use.
 
 The placement also bounds the signal nets across the cell. A net spans the half steps from its first
 place to its last, where a diffusion counts at its contact slot and a gate at its column's centre, and
@@ -46,16 +46,21 @@ six rows the bound is five, or four with the bitline. In trials made before the 
 to reach its track, none of five placements of the latch case routed with a margin of one row. With a
 margin of two, the flop case did not place within the placement work limit.
 
-The bound leaves the width too hard to prove in one model, so the placer solves two. The first
-minimises the width without the bound and proves it least. The second fixes the width at that value,
-keeps the bound and maximises the paired columns. Where the second is proved infeasible, the width
-grows by one slot and the second model is solved again. A least width found without the bound is also
-least with it, so the result is the least width under the bound with the most pairs at that width.
+The bound leaves the width too hard to prove in one model, so the placer solves two kinds. The width
+model minimises the width without the bound and proves it least, which bounds the width under the
+bound from below. A placement model fixes the width, keeps the bound and maximises the paired columns.
+It forbids every column order that an earlier try at that width took, so that each must lose one of
+its arcs, and it fails where the most pairs left are fewer than the first try's. It maximises the
+pairs rather than fixing them, because the solver then proves an order with far less work.
 
-A placement that does not route gives way to another of equal width and pairs. Its model is the second
-one with every earlier column order forbidden, so that each must lose one of its arcs. It maximises
-the pairs rather than fixing them, because the solver then proves an order with far less work, and it
-fails where the most pairs left are fewer. The generator tries three placements at the most.
+The width search starts at the least width and tries three placements at each width, up to the
+cell's column count. A try whose placement model is proved infeasible ends that width. A try whose
+PathFinder does not settle in its fixed rounds is recorded and passed by without a solve, and the
+first try that settles is decided by the routing model, which must end OPTIMAL. The search records
+every width, try and outcome with the work and wall time of its models. The cell fails where every
+width is spent, with a message that names each try, or where the search spends its budget of 278
+deterministic seconds over all its models or 1,012 PathFinder rounds. A placement or routing model
+that ends any other way than OPTIMAL or INFEASIBLE fails the build at once, naming the tries so far.
 
 A cell that owns the bitline track BL is split at the track's column, because Metal2 cannot cross a
 full-height Metal2 wire. Each column is given a side, no arc leads back from the right side to the left,
@@ -98,32 +103,25 @@ from it to the nearest block Metal2 track that no track of the slice spec holds.
 ---------
 
 PathFinder routes each net as a tree of two-terminal pieces, each the cheapest path by OR-Tools
-min-cost flow, over 150 rounds at the most. Metal2 and vias cost more than Metal1, an element shared
-with another net costs more each round, and an element shared in a round keeps a higher cost for the
-rest. When no element is shared PathFinder has settled.
+min-cost flow, over 150 rounds at the most. Metal2 and vias cost more than Metal1. An element costs
+more for each other net on it, on an element closer than its layer's space, or whose chosen access
+node reserves it, and a router pin's access node costs more for each other net on the Metal2 it
+reserves. The weight of another net grows each round. After each round the routes are pruned to
+trees, with a router pin's tree ending at the access node that its last piece started from, and
+checked against every rule of the deciding model. Every element of a broken rule keeps a higher cost
+for the rounds after. PathFinder has settled when no rule is broken.
 
 The deciding CP-SAT model gives every net one tree by a single-commodity flow from its first terminal
 group. Elements closer than their space carry one net, a near pair of one net must be joined, no metal
-dangles, every router pin takes one access node whose reservation no other net touches, and the total
-wire is at most twice PathFinder's. An access node that is also a terminal node may stand without a
-link, since the strap under it already joins it. PathFinder's routes, pruned to trees, with their
-flows, are the model's hint, and every variable is hinted. The access nodes of a router pin are
-alternatives that no shape joins, so a hinted tree may end at them but never pass through from one to
-another.
+dangles, every router pin takes one access node whose reservation no other net touches, the total
+wire is at most twice PathFinder's and the Metal2 nodes at most PathFinder's count. An access node
+that is also a terminal node may stand without a link, since the strap under it already joins it.
+The access nodes of a router pin are alternatives that no shape joins, so a tree may end at them but
+never pass through from one to another.
 
-The hinted trees are then checked against the rules that PathFinder does not weigh, which are the
-spaces between nets, the links that close a near pair, the reservations of the chosen access nodes
-and the tree of each net. Where a rule is broken, a repair model reroutes the nets that break it. It
-is the deciding model with every other net held on its hinted tree and the Metal2 nodes capped at
-PathFinder's count. A step proved infeasible also frees the nets whose routes come within two
-columns of the freed ones, two more at each further step, for four steps at the most. The repair's
-solution, every variable of it, becomes the hint of the deciding model. A repair that ends any other
-way leaves the decision to the deciding model with PathFinder's hint.
-
-Where PathFinder settled or the repair found a routing, the deciding model's Metal2 nodes are capped at
-PathFinder's count, and a capped model that is infeasible is solved again without the cap. OPTIMAL
-passes, INFEASIBLE is a proof that the nets do not fit the cell's width, and any other end fails naming
-the cell and the model.
+The model runs only on a settled PathFinder, whose trees, with their flows, are its hint and one of
+its solutions, so it must end OPTIMAL. Any other end, INFEASIBLE included, fails the build naming the
+cell and the model.
 
 5 Drawing
 ---------
@@ -158,35 +156,45 @@ Pins lie on the tracks of the slice spec, as the next table shows.
 6 Solver figures
 ----------------
 
-The figures below were measured by tests/bench_generator.py on one core at 21 sites, with each row a
-run of its own and at most two runs at a time, one a core. The halved-spacing row is tdc_dly_1 built
-from the rule table of that fault (option --rules). Work is CP-SAT deterministic time in seconds, cut
-is the most signal nets across a half step, and the wall time covers every placement and routing
-that the case took.
+The figures below come from the layouts of one unit-test session, in the process of the first hash
+seed, which ran on one core beside the second seed's process (taskset -c 0,1). Every case is laid out
+in a 21-site cell. Work is CP-SAT deterministic time in seconds and wall time is in seconds. The
+width model proves the least width, each try gives its placement model's work, and the routing model
+runs only on the try that settled. The wall time is that of the models and leaves PathFinder out. The
+halved-spacing row is tdc_dly_1 built by tests/bench_generator.py from that fault's rule table.
 
 .. csv-table::
-   :header: "Case", "Tries", "Slots", "Pairs", "Cut", "Width work", "Placement work", "Repair work", "Routing work", "Wall (s)"
-   :widths: 16, 6, 6, 6, 5, 9, 10, 9, 9, 9
+   :header: "Case", "Devices", "Least slots", "Width work", "Tries (slots, outcome, placement work, rounds)", "Routing work", "Model wall (s)"
+   :widths: 14, 7, 7, 7, 40, 8, 7
 
-   "tdc_dly_1", "1", "14", "4", "4", "0.53", "1.77", "none", "0.70", "6.9"
-   "tdc_dly_1, halved spacing", "1", "14", "4", "4", "0.53", "1.77", "none", "0.65", "6.9"
-   "tristate_latch", "1", "11", "5", "4", "7.76", "15.32", "0.15", "0.63", "37.1"
-   "tg_flop", "2", "15", "10", "5", "5.73", "41.00", "2.34", "1.40", "354.0"
+   "tdc_dly_1", "10", "14", "0.53", "14 routed 1.77 in 7 rounds", "0.70", "7.7"
+   "tdc_dly_1, halved spacing", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "6.4"
+   "tristate_latch", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "45.6"
+   "tg_flop", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "104.8"
+   "aoi21", "6", "3", "0.07", "3 routed 0.02 in 2 rounds", "0.36", "0.8"
+   "oai22", "8", "4", "0.25", "4 routed 0.06 in 4 rounds", "0.47", "1.9"
+   "aoi221", "10", "6", "0.52", "6 routed 0.43 in 3 rounds", "0.98", "3.2"
+   "aoi222", "12", "7", "0.89", "7 routed 1.06 in 5 rounds", "0.92", "4.9"
+   "tg_mux2", "12", "7", "1.70", "7 routed 1.36 in 43 rounds", "0.83", "8.2"
+   "xor2", "12", "7", "2.90", "7 routed 9.76 in 8 rounds", "0.65", "22.3"
+   "latch_en", "16", "10", "4.49", "10 routed 10.26 in 8 rounds", "0.74", "28.3"
+   "latwe_draft", "12", "8", "1.26", "8 routed 0.94 in 6 rounds", "0.51", "5.7"
+   "tdet_draft", "6", "3", "0.08", "3 routed 0.02 in 2 rounds", "0.21", "0.9"
+   "dff_reset", "26", "15", "5.80", "15 no placement 30.06, then 16 UNKNOWN at the limit", "", ""
+   "pdff_draft", "26", "15", "6.77", "15 no placement 50.85, then 16 UNKNOWN at the limit", "", ""
+   "inverter_chain16", "32", "", "6.74", "none, the width model is infeasible at 18 slots", "", ""
 
-All four routed to OPTIMAL, and PathFinder settled on each. The placement work is that of the
-placement that routed. The flop's first placement did not route, since its deciding model ended
-UNKNOWN at the routing work limit, so which tied placement the solver returns still decides whether
-a cell routes.
+Every case but the last three routed to OPTIMAL, and all but tg_flop on their first try. The flop's
+first placement did not settle in 150 rounds and was passed by without a solve, and its second
+settled and was confirmed in 1.40 deterministic seconds. dff_reset and pdff_draft have no placement
+at 15 slots under the cut limit, and their placement models at 16 slots end UNKNOWN at the work
+limit, so both are listed misses. inverter_chain16 needs more slots than a 21-site cell has.
 
-The narrowest width at which tdc_dly_1 places is 17 sites, with 15 columns for its 14 slots. There
-the routing of its first two placements is proved INFEASIBLE, in 8.44 and 15.53 deterministic
-seconds, and the third routes. At 16 sites the width model is infeasible. These were measured in one
-run of that layout on core 1.
-
-The work limit of each model is four times the largest use so measured, rounded up to a whole second.
-This gives 32 for the width (the latch case), 164 for the placement (the flop's second placement), 10
-for repair (the flop case) and 63 for routing (the second INFEASIBLE proof of the narrowest delay
-stage). The flop's row above was measured with these limits.
+The work limit of each model is four times the largest use that ended OPTIMAL or INFEASIBLE, rounded
+up to a whole second. This gives 32 for the width (the latch case), 204 for the placement (the proof
+that pdff_draft has no placement at 15 slots) and 6 for routing (the flop case). The search budget is
+four times the largest search that routed, the flop's 69.41 deterministic seconds and 253 rounds,
+which gives 278 seconds and 1,012 rounds.
 
 7 tdc_dly_1 against the kit
 ---------------------------

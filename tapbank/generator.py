@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------
 # generator.py   a transistor cell placed and routed from its netlist
 # ------------------------------------------------------------------
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from tapbank.drawing import to_dbu
-from tapbank.errors import DrawError
+from tapbank.errors import DrawError, TapbankError
 from tapbank.grid import POWER, Geometry, RoutingGrid, grid_columns, grid_rows
 from tapbank.netlist import read_subcircuit
-from tapbank.place import Split, fingers_of, place, place_again
-from tapbank.route import route
+from tapbank.place import Split, fingers_of, least_width, place_at
+from tapbank.route import ROUNDS, negotiate, route
 from tapbank.solver import Infeasible, SolverError
 
 
@@ -26,9 +26,58 @@ BITLINE_CROSSINGS = 2
 CUT_MARGIN       = 1
 SPLIT_CUT_MARGIN = 2
 
-# Placements of equal width and pairs that the router may try in turn, a
-# fixed count, since PathFinder's hint routes some orders and not others.
-PLACEMENT_TRIES = 3
+# placements tried at each width of the search, a fixed count
+TRIES_PER_WIDTH = 3
+
+# Work of the whole search of one cell, in deterministic seconds over all its
+# models and in PathFinder rounds, four times the largest use measured on
+# every cell, fault variant and generator case (tapbank layout generator,
+# section 6).
+SEARCH_BUDGET = {
+    "work":   278.0,
+    "rounds": 1012,
+}
+
+
+class SearchSpent(TapbankError):
+    """Every width and try of the search was passed by, or its budget ran out."""
+
+
+@dataclass(frozen=True)
+class Try:
+    slots:           int
+    number:          int
+    outcome:         str    # routed, unsettled, no placement or no grid
+    placement_work:  float  # deterministic seconds
+    placement_wall:  float  # seconds
+    rounds:          int   = 0
+    routing_work:    float = 0.0
+    routing_wall:    float = 0.0
+    detail:          str   = ""
+
+    @property
+    def work(self):
+        return self.placement_work + self.routing_work
+
+
+@dataclass
+class Search:
+    least:  int             # least width in slots without the cut limit
+    work:   float           # deterministic seconds of the width model
+    wall:   float
+    tries:  list = field(default_factory=list)
+
+    @property
+    def spent_work(self):
+        return self.work + sum(attempt.work for attempt in self.tries)
+
+    @property
+    def spent_rounds(self):
+        return sum(attempt.rounds for attempt in self.tries)
+
+    def outcomes(self):
+        return "; ".join(f"{attempt.slots} slots try {attempt.number + 1} {attempt.outcome}"
+                         + (f" ({attempt.detail})" if attempt.detail else "") for attempt in self.tries)
 
 
 @dataclass
@@ -37,7 +86,7 @@ class Layout:
     placement: object
     grid:      RoutingGrid
     routing:   object
-    misses:    tuple = ()   # the solver error of each earlier placement
+    search:    Search
 
 
 def check_devices(name, subcircuit, geometry):
@@ -54,60 +103,97 @@ def check_devices(name, subcircuit, geometry):
             raise DrawError(f"{name}: {device.name} has its gate on {device.gate}")
 
 
-def placement_of(name, netlist, rules, spec, width_sites, pins, work_limit=None, earlier=(), **grid_options):
-    """The cell's placement, split at the bitline for a cell that owns it.
+class _Problem:
+    """Fingers, track and cut limit of one cell at one cell width."""
 
-    With earlier placements, another of their width and pairs.
+    def __init__(self, name, netlist, rules, spec, width_sites, pins, grid_options):
+        subcircuit = read_subcircuit(netlist, name)
+        missing = sorted(set(pins) - set(subcircuit.ports))
+        if missing:
+            raise DrawError(f"{name}: pins {', '.join(missing)} are not ports of the netlist")
+        geometry = Geometry(rules, spec, width_sites, grid_options.get("column_pitch"), grid_options.get("row_pitch"))
+        check_devices(name, subcircuit, geometry)
+
+        self.fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
+        columns, owned_x = grid_columns(name, geometry, spec, pins)
+        self.max_slots = len(columns) - 1
+        self.split = None
+        margin = CUT_MARGIN
+        bitline = [net for net, plan in sorted(pins.items()) if plan.track == "BL"]
+        if bitline:
+            track = columns.index(owned_x)
+            self.split = Split(track, self.max_slots - track, bitline[0], BITLINE_CROSSINGS)
+            margin = SPLIT_CUT_MARGIN
+        self.cut_limit = len(grid_rows(geometry, spec)) - margin
+
+
+def _charge(name, search):
+    work, rounds = search.spent_work, search.spent_rounds
+    if work > SEARCH_BUDGET["work"] or rounds > SEARCH_BUDGET["rounds"]:
+        raise SearchSpent(f"{name}: the search spent its budget of {SEARCH_BUDGET['work']} deterministic seconds "
+                          f"and {SEARCH_BUDGET['rounds']} PathFinder rounds ({work:.2f} s, {rounds} rounds): "
+                          + search.outcomes())
+
+
+def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, rounds=ROUNDS, **grid_options):
+    """Placement, grid and routes of one cell, from the width search.
+
+    Widths run from the least up to the cell's column count, with a fixed
+    count of placements at each, and the first placement whose PathFinder
+    settles is decided by the routing model, which must end OPTIMAL. Any
+    failure names the cell.
     """
-    subcircuit = read_subcircuit(netlist, name)
-    missing = sorted(set(pins) - set(subcircuit.ports))
-    if missing:
-        raise DrawError(f"{name}: pins {', '.join(missing)} are not ports of the netlist")
-    geometry = Geometry(rules, spec, width_sites, grid_options.get("column_pitch"), grid_options.get("row_pitch"))
-    check_devices(name, subcircuit, geometry)
+    problem = _Problem(name, netlist, rules, spec, width_sites, pins, grid_options)
+    try:
+        bound = least_width(name, problem.fingers, problem.max_slots, work_limit, problem.split)
+    except Infeasible as error:
+        raise SearchSpent(f"{name}: no width up to the cell's {problem.max_slots} slots holds the fingers, "
+                          f"since {error}") from None
+    search = Search(bound.slots, bound.work, bound.wall)
+    _charge(name, search)
 
-    fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
-    columns, owned_x = grid_columns(name, geometry, spec, pins)
-    split = None
-    margin = CUT_MARGIN
-    bitline = [net for net, plan in sorted(pins.items()) if plan.track == "BL"]
-    if bitline:
-        track = columns.index(owned_x)
-        split = Split(track, len(columns) - 1 - track, bitline[0], BITLINE_CROSSINGS)
-        margin = SPLIT_CUT_MARGIN
-    cut_limit = len(grid_rows(geometry, spec)) - margin
-    arguments = (name, fingers, len(columns) - 1)
-    if earlier:
-        return place_again(*arguments, earlier, work_limit, split, cut_limit)
-    return place(*arguments, work_limit, split, cut_limit)
+    try:
+        for slots in range(bound.slots, problem.max_slots + 1):
+            result = _width(name, problem, rules, spec, width_sites, pins, slots, search, work_limit, rounds,
+                            grid_options)
+            if result is not None:
+                return result
+    except SolverError as error:
+        failure = SolverError(f"{error}; the search so far: {search.outcomes() or 'nothing'}", error.work, error.wall)
+        failure.search = search
+        raise failure from None
+    failure = SearchSpent(f"{name}: no placement from {bound.slots} to {problem.max_slots} slots settled in "
+                          f"PathFinder: " + search.outcomes())
+    failure.search = search
+    raise failure
 
 
-def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, **grid_options):
-    """Placement, grid and routes of one cell; any failure names the cell.
-
-    A placement that does not route gives way to another of equal width and
-    pairs, up to PLACEMENT_TRIES in all.
-    """
+def _width(name, problem, rules, spec, width_sites, pins, slots, search, work_limit, rounds, grid_options):
+    """The tries at one width; the layout of the first that settles, or None."""
     earlier = []
-    misses = []
-    proofs = True
-    while True:
+    for number in range(TRIES_PER_WIDTH):
         try:
-            placement = placement_of(name, netlist, rules, spec, width_sites, pins, work_limit, earlier,
-                                     **grid_options)
+            placement = place_at(name, problem.fingers, problem.max_slots, slots, earlier,
+                                 work_limit, problem.split, problem.cut_limit)
         except Infeasible as error:
-            if not earlier:
-                raise
-            raise SolverError(f"{name}: no other placement has the width and pairs of the first; "
-                              + "; ".join(map(str, misses)), error.work) from None
-        grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
+            search.tries.append(Try(slots, number, "no placement", error.work, error.wall))
+            _charge(name, search)
+            return None
+        earlier.append(placement)
         try:
-            return Layout(name, placement, grid, route(grid, work_limit), tuple(misses))
-        except SolverError as error:
-            earlier.append(placement)
-            misses.append(error)
-            proofs = proofs and isinstance(error, Infeasible)
-            if len(earlier) == PLACEMENT_TRIES:
-                failure = Infeasible if proofs else SolverError
-                raise failure(f"{name}: none of {PLACEMENT_TRIES} placements of {placement.slots} slots and "
-                              f"{placement.paired} pairs routes; " + "; ".join(map(str, misses)), error.work) from None
+            grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
+        except DrawError as error:
+            search.tries.append(Try(slots, number, "no grid", placement.work, placement.wall, detail=str(error)))
+            _charge(name, search)
+            continue
+        negotiation = negotiate(grid, rounds)
+        if not negotiation.settled:
+            search.tries.append(Try(slots, number, "unsettled", placement.work, placement.wall, negotiation.rounds))
+            _charge(name, search)
+            continue
+        routing = route(grid, negotiation, work_limit)
+        search.tries.append(Try(slots, number, "routed", placement.work, placement.wall, negotiation.rounds,
+                                routing.work, routing.wall))
+        _charge(name, search)
+        return Layout(name, placement, grid, routing, search)
+    return None

@@ -71,6 +71,13 @@ class Split:
     crossings: int          # the most nets with devices on both sides
 
 
+@dataclass(frozen=True)
+class Bound:
+    slots: int              # least width without the cut limit
+    work:  float
+    wall:  float
+
+
 @dataclass
 class Placement:
     columns:    list
@@ -83,6 +90,7 @@ class Placement:
     order:      tuple = ()  # candidate columns from left to right
     track_slot: int = None  # contact slot on the track's column, for a split placement
     crossing:   tuple = ()  # nets with devices on both sides of the track
+    wall:       float = 0.0 # seconds of the last solve
 
     @property
     def fingers(self):
@@ -191,65 +199,46 @@ def _check(cell, fingers, max_slots):
             raise DrawError(f"{cell}: {finger.name} needs {finger.span} slots of {max_slots}")
 
 
-def place(cell, fingers, max_slots, work_limit=None, split=None, cut_limit=None):
-    """Gate columns in order, at the least width, then with the most pairs.
+def least_width(cell, fingers, max_slots, work_limit=None, split=None):
+    """The least width without the cut limit.
 
-    With a split, the columns fall on two sides of a full-height Metal2
-    track, and at most split.crossings nets have devices on both sides.
-    With a cut limit, no half step of the cell has more signal nets across it.
+    The cut limit leaves the width too hard to prove, so the width is proved
+    without it, which bounds the width under the limit from below.
     """
     _check(cell, fingers, max_slots)
-    nodes = candidates(fingers)
-
-    # The cut limit leaves the width too hard to prove, so the least width is
-    # proved without it, which bounds the width under the limit from below.
-    chain = _Chain(cell, nodes, fingers, max_slots, split)
+    chain = _Chain(cell, candidates(fingers), fingers, max_slots, split)
     chain.model.Minimize(chain.width)
     result = solve(chain.model, cell, "width", work_limit, linearization_level=2)
-    least = result.solver.Value(chain.width)
-    solves = [("width", least, result.work)]
-
-    # the most pairs at the least width that keeps the cut limit
-    for slots in range(least, max_slots + 1):
-        chain = _Chain(cell, nodes, fingers, max_slots, split, cut_limit)
-        chain.model.Add(chain.width == slots)
-        chain.model.Maximize(chain.pairs)
-        try:
-            result = solve(chain.model, cell, "placement", work_limit, linearization_level=2)
-        except Infeasible as error:
-            solves.append(("placement", slots, error.work))
-            continue
-        solves.append(("placement", slots, result.work))
-        return chain.placement(result, solves)
-    work = sum(work for _, _, work in solves[1:])
-    raise Infeasible(f"{cell}: placement ended INFEASIBLE at every width from {least} to {max_slots} slots "
-                     f"after {work:.3f} deterministic seconds in all, a proof that no solution exists", work)
+    return Bound(result.solver.Value(chain.width), result.work, result.wall)
 
 
-def place_again(cell, fingers, max_slots, earlier, work_limit=None, split=None, cut_limit=None):
-    """A placement of the same width and pairs as the earlier ones, in another column order.
+def place_at(cell, fingers, max_slots, slots, earlier=(), work_limit=None, split=None, cut_limit=None):
+    """The most pairs at the given width under the cut limit, in an order no earlier placement took.
 
-    The pairs are maximised rather than fixed, which the solver proves with
-    far less work than it takes to find an order with the count fixed.
+    Every earlier placement has this width, and a later one must have as many
+    pairs as the first. The pairs are maximised rather than fixed, which the
+    solver proves with far less work than it takes to find an order with the
+    count fixed.
     """
     _check(cell, fingers, max_slots)
-    first = earlier[0]
     chain = _Chain(cell, candidates(fingers), fingers, max_slots, split, cut_limit)
-    chain.model.Add(chain.width == first.slots)
+    chain.model.Add(chain.width == slots)
     chain.model.Maximize(chain.pairs)
 
     # each earlier order loses at least one of its arcs
     index = {node: position for position, node in enumerate(chain.nodes, start=1)}
     literal = {(tail, head): variable for tail, head, variable in chain.arcs if tail != head}
     for placement in earlier:
+        if placement.slots != slots:
+            raise DrawError(f"{cell}: an earlier placement of {placement.slots} slots given at {slots}")
         path = [0] + [index[node] for node in placement.order] + [0]
         chain.model.AddBoolOr([literal[step].Not() for step in zip(path, path[1:])])
 
     result = solve(chain.model, cell, "placement", work_limit, linearization_level=2)
-    placement = chain.placement(result, [*earlier[-1].solves, ("placement", first.slots, result.work)])
-    if placement.paired < first.paired:
-        raise Infeasible(f"{cell}: placement has no other order of {first.slots} slots with {first.paired} pairs, "
-                         f"the most being {placement.paired}", result.work)
+    placement = chain.placement(result, (("placement", slots, result.work),))
+    if earlier and placement.paired < earlier[0].paired:
+        raise Infeasible(f"{cell}: placement has no other order of {slots} slots with {earlier[0].paired} pairs, "
+                         f"the most being {placement.paired}", result.work, result.wall)
     return placement
 
 
@@ -319,7 +308,7 @@ class _Chain:
             raise DrawError(f"{self.cell}: placement width {slots} differs from the model's {solver.Value(self.width)}")
         placement = Placement(columns, slots, sum(solver.Value(arc) for arc in self.breaks),
                               sum(column.paired for column in columns), sum(work for _, _, work in solves),
-                              result.status, tuple(solves), tuple(order))
+                              result.status, tuple(solves), tuple(order), wall=result.wall)
         if self.split is not None:
             placement.track_slot = slots - solver.Value(self.right)
             placement.crossing = tuple(net for net, flag in sorted(self.crossing.items()) if solver.Value(flag))

@@ -19,6 +19,7 @@ PRESENT_GROWTH  = 1.6       # its growth from round to round
 PRESENT_LIMIT   = 1000.0    # its ceiling, which keeps costs within 64 bits
 HISTORY_STEP    = 1.0       # added to an element's cost factor each round it is shared
 COST_SCALE      = 10        # min-cost flow takes whole costs
+RULE_WEIGHT     = 1.0       # weight of a reserved access node's Metal2 against a shared element
 
 # cost of a wire per 10 nm, of a node, a via, a poly contact and its stub
 LAYER_COST   = {"Metal1": 1, "Metal2": 3}
@@ -31,26 +32,15 @@ STUB_COST    = 30
 # PathFinder routes' length.
 WIRE_FACTOR = 2
 
-# A repair frees the nets whose hinted trees break a rule, and each step that
-# is proved infeasible also frees the nets within REPAIR_REACH more columns.
-REPAIR_STEPS = 4
-REPAIR_REACH = 2
-
 
 @dataclass
 class Negotiation:
     routes:  dict           # net -> sorted element indexes
     rounds:  int
-    settled: bool
+    settled: bool           # every rule of the deciding model holds on the routes' trees
     metal2:  int            # Metal2 nodes its routes use
     length:  int
-
-
-@dataclass
-class Repair:
-    freed:   list           # nets rerouted at each step
-    work:    list           # deterministic seconds of each step
-    solved:  bool
+    access:  dict = None    # router pin -> the access node its last piece starts at
 
 
 @dataclass
@@ -60,10 +50,8 @@ class Routing:
     status:       str
     work:         float
     wall:         float
-    capped:       bool
     metal2:       int
     negotiation:  Negotiation
-    repair:       Repair = None
 
 
 def _element_cost(element):
@@ -96,7 +84,13 @@ def routed_nets(grid):
 # ------------------------------------------------------------------
 
 def negotiate(grid, rounds=ROUNDS):
-    """Route every net piece by piece, raising the cost of shared elements."""
+    """Route every net piece by piece, weighing every rule of the deciding model.
+
+    Another net on an element, on an element closer than its space or on the
+    Metal2 that a chosen access node reserves raises an element's cost, and
+    every element of a broken rule keeps a higher cost for the rounds after.
+    PathFinder has settled when the routes' trees break no rule.
+    """
     elements = grid.elements
     count    = len(elements)
     partners = defaultdict(list)
@@ -106,22 +100,30 @@ def negotiate(grid, rounds=ROUNDS):
     base = [_element_cost(element) for element in elements]
     links = [element for element in elements if element.link]
     nets = sorted(routed_nets(grid), key=lambda net: (-len(_sinks(grid, net)), net))
+    reservations = {net: {node: reserved for node, _, reserved in grid.access[net]}
+                    for net in nets if net in grid.access}
 
-    history = [0.0] * count
-    owners  = [defaultdict(int) for _ in range(count)]
-    routes  = {net: set() for net in nets}
-    present = PRESENT_START
+    history   = [0.0] * count
+    owners    = [defaultdict(int) for _ in range(count)]
+    reserving = [set() for _ in range(count)]
+    routes    = {net: set() for net in nets}
+    chosen    = {}
+    present   = PRESENT_START
 
     def crowding(index, net):
         others = sum(n for owner, n in owners[index].items() if owner != net)
         others += sum(1 for partner in partners[index] for owner in owners[partner] if owner != net)
+        others += RULE_WEIGHT * sum(1 for pin in reserving[index] if pin != net)
         return others
 
-    def cost(index, net):
-        return int(COST_SCALE * base[index] * (1 + history[index]) * (1 + present * crowding(index, net)))
+    def blocking(net, node):
+        return RULE_WEIGHT * sum(1 for index in reservations[net][node] for owner in owners[index] if owner != net)
 
-    def piece(net, sources, tree):
-        """Cheapest path from any source node to any tree node."""
+    def cost(index, net, extra=0):
+        return int(COST_SCALE * base[index] * (1 + history[index]) * (1 + present * (crowding(index, net) + extra)))
+
+    def piece(net, sources, tree, access=False):
+        """Cheapest path from any source node to any tree node, and the source it starts at."""
         flow = min_cost_flow.SimpleMinCostFlow()
         source, sink = count, count + 1
         tails, heads, costs = [], [], []
@@ -138,7 +140,7 @@ def negotiate(grid, rounds=ROUNDS):
         for node in sources:
             tails.append(source)
             heads.append(node)
-            costs.append(cost(node, net))
+            costs.append(cost(node, net, blocking(net, node) if access else 0))
         for node in tree:
             tails.append(node)
             heads.append(sink)
@@ -147,12 +149,14 @@ def negotiate(grid, rounds=ROUNDS):
         flow.set_node_supply(source, 1)
         flow.set_node_supply(sink, -1)
         if flow.solve() != flow.OPTIMAL:
-            return None
-        used = set()
+            return None, None
+        used, start = set(), None
         for arc in range(flow.num_arcs()):
             if flow.flow(arc):
                 used.update(end for end in (flow.tail(arc), flow.head(arc)) if end < count)
-        return used
+                if flow.tail(arc) == source:
+                    start = flow.head(arc)
+        return used, start
 
     settled = False
     done = 0
@@ -165,24 +169,28 @@ def negotiate(grid, rounds=ROUNDS):
             groups = _sinks(grid, net)
             tree = set(groups[0])
             used = set()
-            for group in groups[1:]:
-                path = piece(net, group, sorted(tree))
+            for number, group in enumerate(groups[1:], start=1):
+                access = net in reservations and number == len(groups) - 1
+                path, start = piece(net, group, sorted(tree), access)
                 if path is None:
                     raise DrawError(f"{grid.name}: net {net} has no path at all between its terminals")
                 used |= path
                 tree |= path | set(group)
+                if access:
+                    for index in reservations[net].get(chosen.get(net), ()):
+                        reserving[index].discard(net)
+                    chosen[net] = start
+                    for index in reservations[net][start]:
+                        reserving[index].add(net)
             routes[net] = used
             for index in used:
                 owners[index][net] += 1
 
-        shared = [index for index in range(count)
-                  if len(owners[index]) > 1
-                  or any(owner not in owners[index] and owners[index]
-                         for partner in partners[index] for owner in owners[partner])]
-        if not shared:
+        broken, _ = breaches(grid, _trees(grid, routes, chosen))
+        if not broken:
             settled = True
             break
-        for index in shared:
+        for index in broken:
             history[index] += HISTORY_STEP
         present = min(present * PRESENT_GROWTH, PRESENT_LIMIT)
 
@@ -190,75 +198,74 @@ def negotiate(grid, rounds=ROUNDS):
     metal2 = sum(1 for net in ordered for index in ordered[net]
                  if elements[index].kind == "node" and elements[index].shapes[0][0] == "Metal2")
     length = sum(elements[index].length for net in ordered for index in ordered[net] if elements[index].link)
-    return Negotiation(ordered, done, settled, metal2, length)
+    return Negotiation(ordered, done, settled, metal2, length, dict(sorted(chosen.items())))
+
+
+def _trees(grid, routes, access=None):
+    access = access or {}
+    return {net: tree_hint(grid, net, routes.get(net, ()), access.get(net)) for net in routed_nets(grid)}
 
 
 def _hints(grid, negotiation):
     """Each net's PathFinder route cut to its tree, or None where it is not one."""
-    return {net: tree_hint(grid, net, negotiation.routes.get(net, ())) for net in routed_nets(grid)}
+    return _trees(grid, negotiation.routes, negotiation.access)
 
 
-def violations(grid, hints):
-    """Nets whose hinted trees break a rule of the deciding model.
+def breaches(grid, hints):
+    """Elements and nets of hinted trees that break a rule of the deciding model.
 
-    These are nets on a shared element or on elements closer than their
-    space, nets of a near pair or fixed shape left without its closing link,
-    router pins with no access node free of other nets, and nets whose routes
-    make no tree.
+    These are elements shared by two nets or closer than their space to
+    another net's, near pairs and fixed shapes of one net left without their
+    closing link, Metal2 that another net takes from a chosen access node,
+    and nets whose routes make no tree.
     """
     owners = defaultdict(set)
-    found = set()
+    elements, nets = set(), set()
     for net, hint in hints.items():
         if hint is None:
-            found.add(net)
+            nets.add(net)
             continue
         for index in hint[0]:
             owners[index].add(net)
-    for index, nets in owners.items():
-        if len(nets) > 1:
-            found |= nets
+    for index, found in owners.items():
+        if len(found) > 1:
+            elements.add(index)
+            nets |= found
     for a, b in grid.conflicts:
         if owners.get(a) and owners.get(b) and owners[a] != owners[b]:
-            found |= owners[a] | owners[b]
+            elements |= {a, b}
+            nets |= owners[a] | owners[b]
     for a, b, closing in grid.near:
         if owners.get(a) and owners.get(b) and not any(owners.get(c) for c in closing):
-            found |= owners[a] | owners[b]
+            elements |= {a, b}
+            nets |= owners[a] | owners[b]
     for index, closing in grid.fixed_closing:
         if owners.get(index) and not any(owners.get(c) for c in closing):
-            found |= owners[index]
+            elements.add(index)
+            nets |= owners[index]
     for net, options in sorted(grid.access.items()):
         if hints.get(net) is None:
             continue
         last = len(_sinks(grid, net)) - 1
         for node, _, reserved in options:
             if hints[net][2].get((last, node), 0) > 0:
-                blocking = set().union(*(owners.get(index, set()) for index in reserved)) - {net}
-                if blocking:
-                    found |= blocking | {net}
-    return sorted(found)
+                taken = [index for index in reserved if owners.get(index, set()) - {net}]
+                if taken:
+                    elements |= {node, *taken}
+                    nets |= {net}.union(*(owners[index] for index in taken))
+    return elements, nets
 
 
-def _neighbours(grid, routes, nets, reach):
-    """The nets whose routes come within reach of those of nets."""
-    spans = {}
-    for net, indexes in routes.items():
-        xs = [grid.elements[index].at[0] for index in indexes if grid.elements[index].at]
-        if xs:
-            spans[net] = (min(xs), max(xs))
-    found = set(nets)
-    for net in nets:
-        if net not in spans:
-            continue
-        low, high = spans[net]
-        found |= {other for other, (a, b) in spans.items() if a <= high + reach and b >= low - reach}
-    return sorted(found)
+def violations(grid, hints):
+    """Nets whose hinted trees break a rule of the deciding model."""
+    return sorted(breaches(grid, hints)[1])
 
 
 # ------------------------------------------------------------------
 # hint of the deciding model
 # ------------------------------------------------------------------
 
-def tree_hint(grid, net, route):
+def tree_hint(grid, net, route, access_node=None):
     """A net's PathFinder route as a tree from group 0, with its flows.
 
     Every group is a hub joined to its members, since the fixed shape of a
@@ -279,11 +286,14 @@ def tree_hint(grid, net, route):
             adjacent[a].append((index, b))
             adjacent[b].append((index, a))
     # The access nodes of a router pin are alternatives that no shape joins,
-    # so the tree may end at their hub but never pass through it.
+    # so the tree may end at their hub but never pass through it. Where
+    # PathFinder chose one, only that one joins the hub.
     access = len(groups) - 1 if net in grid.access else None
     for number, nodes in enumerate(groups):
         hub = ("group", number)
         for node in nodes:
+            if number == access and access_node is not None and node != access_node:
+                continue
             if node in members:
                 if number != access:
                     adjacent[hub].append((("member", number, node), node))
@@ -326,7 +336,7 @@ def tree_hint(grid, net, route):
 # the deciding model
 # ------------------------------------------------------------------
 
-def _model(grid, negotiation, metal2_cap, values=None):
+def _model(grid, negotiation, metal2_cap):
     elements = grid.elements
     nets = routed_nets(grid)
     model = cp_model.CpModel()
@@ -461,13 +471,8 @@ def _model(grid, negotiation, metal2_cap, values=None):
     model.Add(sum(lengths) <= WIRE_FACTOR * max(negotiation.length, 1))
 
     # ------------------------------------------------------------------
-    # hint, every value of a repaired routing or PathFinder's trees
+    # hint, PathFinder's trees
     # ------------------------------------------------------------------
-    if values is not None:
-        for index, value in enumerate(values):
-            model.AddHint(model.GetIntVarFromProtoIndex(index), value)
-        return model, use, access, metal2_nodes
-
     hints = _hints(grid, negotiation)
     hinted = defaultdict(set)
     for net in nets:
@@ -494,68 +499,23 @@ def _model(grid, negotiation, metal2_cap, values=None):
     return model, use, access, metal2_nodes
 
 
-# ------------------------------------------------------------------
-# repair of a broken hint
-# ------------------------------------------------------------------
+def route(grid, negotiation, work_limit=None):
+    """The deciding model on a settled negotiation's legal trees; OPTIMAL or an error.
 
-def repair(grid, negotiation, work_limit=None):
-    """Every value of a legal routing, rerouting only the nets that break a rule.
-
-    Each step holds every other net on its PathFinder tree and widens the
-    freed nets where the step is proved infeasible. Returns no values where no
-    step finds a routing, which leaves the decision to the whole-cell model,
-    and no record either where the hint breaks no rule.
+    The trees are a solution of the model, so any end but OPTIMAL fails the
+    build, INFEASIBLE included.
     """
-    hints = _hints(grid, negotiation)
-    freed = violations(grid, hints)
-    if not freed:
-        return None, None
-    steps, works = [], []
-    for step in range(REPAIR_STEPS):
-        model, use, _, _ = _model(grid, negotiation, negotiation.metal2)
-        for (index, net), variable in sorted(use.items()):
-            if net not in freed:
-                model.Add(variable == int(index in hints[net][0]))
-        steps.append(freed)
-        try:
-            result = solve(model, grid.name, "repair", work_limit)
-        except Infeasible as error:
-            works.append(error.work)
-            reach = REPAIR_REACH * (step + 1) * grid.geometry.column_pitch
-            freed = _neighbours(grid, negotiation.routes, freed, reach)
-            continue
-        except SolverError as error:
-            works.append(error.work)
-            break
-        works.append(result.work)
-        values = [result.solver.Value(model.GetIntVarFromProtoIndex(index))
-                  for index in range(len(model.Proto().variables))]
-        return values, Repair(steps, works, True)
-    return None, Repair(steps, works, False)
-
-
-def route(grid, work_limit=None, rounds=ROUNDS, repair_limit=None):
-    """Routes of every net; OPTIMAL or an error naming the cell and model."""
-    negotiation = negotiate(grid, rounds)
-    values, repaired = repair(grid, negotiation, repair_limit)
-    cap = negotiation.metal2 if negotiation.settled or values is not None else None
-
-    # A capped model that is infeasible is solved again without the cap, so that
-    # INFEASIBLE is only ever reported for the uncapped model. Its error carries
-    # the larger work of the two.
-    spent = 0.0
-    while True:
-        model, use, access, metal2_nodes = _model(grid, negotiation, cap, values)
-        try:
-            result = solve(model, grid.name, "routing", work_limit)
-            break
-        except Infeasible as error:
-            spent = max(spent, error.work)
-            if cap is None:
-                raise Infeasible(f"{grid.name}: routing is INFEASIBLE without the Metal2 cap, a proof that the "
-                                 f"nets do not fit the cell's width of {grid.geometry.width} nm on this grid",
-                                 spent) from None
-            cap = None
+    if not negotiation.settled:
+        raise DrawError(f"{grid.name}: PathFinder did not settle in {negotiation.rounds} rounds, "
+                        f"so no model decides its routes")
+    broken = violations(grid, _hints(grid, negotiation))
+    if broken:
+        raise DrawError(f"{grid.name}: settled routes break a rule on {', '.join(broken)}")
+    model, use, access, metal2_nodes = _model(grid, negotiation, negotiation.metal2)
+    try:
+        result = solve(model, grid.name, "routing", work_limit)
+    except Infeasible as error:
+        raise SolverError(f"{error}, although PathFinder's legal routes are one solution", error.work) from None
     solver = result.solver
 
     routes = defaultdict(list)
@@ -570,5 +530,4 @@ def route(grid, work_limit=None, rounds=ROUNDS, repair_limit=None):
     if set(chosen) != {net for net in grid.access if net in routed_nets(grid)}:
         raise SolverError(f"{grid.name}: routing left a router pin without an access node")
     metal2 = sum(solver.Value(variable) for variable in metal2_nodes)
-    return Routing(dict(routes), chosen, result.status, result.work, result.wall,
-                   cap is not None, metal2, negotiation, repaired)
+    return Routing(dict(routes), chosen, result.status, result.work, result.wall, metal2, negotiation)

@@ -14,16 +14,16 @@ SEED = 1
 # INFEASIBLE, rounded up to a whole second (tapbank layout generator, section 6).
 WORK_LIMITS = {
     "width":     32.0,
-    "placement": 164.0,
-    "repair":    10.0,
-    "routing":   63.0,
+    "placement": 204.0,
+    "routing":   6.0,
 }
 
 
 class SolverError(TapbankError):
-    def __init__(self, message, work=None):
+    def __init__(self, message, work=None, wall=0.0):
         super().__init__(message)
         self.work = work
+        self.wall = wall
 
 
 class Infeasible(SolverError):
@@ -59,10 +59,11 @@ def solve(model, cell, stage, work_limit=None, **parameters):
     name = solver.StatusName(status)
     if status == cp_model.INFEASIBLE:
         raise Infeasible(f"{cell}: {stage} ended INFEASIBLE after {solver.deterministic_time:.3f} "
-                         f"deterministic seconds, a proof that no solution exists", solver.deterministic_time)
+                         f"deterministic seconds, a proof that no solution exists", solver.deterministic_time,
+                         solver.wall_time)
     if status != cp_model.OPTIMAL:
         raise SolverError(
             f"{cell}: {stage} ended {name} after {solver.deterministic_time:.3f} of "
             f"{solver.parameters.max_deterministic_time} deterministic seconds; only OPTIMAL is accepted",
-            solver.deterministic_time)
+            solver.deterministic_time, solver.wall_time)
     return SolveResult(solver, name, solver.deterministic_time, solver.wall_time)

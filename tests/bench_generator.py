@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
 
-from test_route import LAYOUTS, WIDTH_SITES                  # noqa: E402
+from layout_cases import CASES, WIDTH_SITES                  # noqa: E402
 
 from tapbank.errors import TapbankError                      # noqa: E402
 from tapbank.generator import layout                         # noqa: E402
@@ -16,36 +16,40 @@ from tapbank.rules import load_rules                         # noqa: E402
 from tapbank.spec import load_spec                           # noqa: E402
 
 
+def report(name, result, seconds):
+    search = result.search
+    print(f"{name}: least {search.least} slots, width model {search.work:.2f} "
+          f"({search.wall:.1f} s)")
+    for attempt in search.tries:
+        print(f"  {attempt.slots} slots try {attempt.number + 1}: {attempt.outcome}, placement "
+              f"{attempt.placement_work:.2f} ({attempt.placement_wall:.1f} s), {attempt.rounds} rounds, routing "
+              f"{attempt.routing_work:.2f} ({attempt.routing_wall:.1f} s) {attempt.detail}")
+    print(f"  spent {search.spent_work:.2f} deterministic seconds and {search.spent_rounds} rounds, "
+          f"cut {result.placement.cut}, pairs {result.placement.paired}, {seconds:.1f} s wall")
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="python tests/bench_generator.py")
     parser.add_argument("names", nargs="*")
     parser.add_argument("--rules", help="another rule table, such as a fault's")
     parser.add_argument("--width", type=int, default=WIDTH_SITES)
+    parser.add_argument("--narrowest", action="store_true",
+                        help="lay each case out from 3 sites up to --width and stop at the first that routes")
     options = parser.parse_args(arguments)
     rules = load_rules(options.rules) if options.rules else load_rules()
     spec = load_spec()
-    names = options.names
-    print(f"{'case':16} {'tries':>5} {'slots':>5} {'pairs':>5} {'cut':>3} {'width work':>10} {'place work':>10} "
-          f"{'routing':>10} {'route work':>10} {'settled':>7} {'repair work':>11} {'seconds':>8}")
-    for name in names or sorted(LAYOUTS):
-        netlist, pins = LAYOUTS[name]
-        start = time.monotonic()
-        try:
-            result = layout(name, netlist, rules, spec, options.width, pins)
-        except TapbankError as error:
-            print(f"{name:16} {error}")
-            continue
-        placement, routing = result.placement, result.routing
-        width_work = max(work for model, _, work in placement.solves if model == "width")
-        place_work = placement.solves[-1][2]
-        repair = " ".join(f"{work:.2f}" for work in routing.repair.work) if routing.repair else "-"
-        print(f"{name:16} {len(result.misses) + 1:5} {placement.slots:5} {placement.paired:5} {placement.cut:3} "
-              f"{width_work:10.2f} {place_work:10.2f} {routing.status:>10} {routing.work:10.2f} "
-              f"{str(routing.negotiation.settled):>7} {repair:>11} {time.monotonic() - start:8.1f}")
-        for model, slots, work in placement.solves:
-            print(f"{'':16} {model} model at {slots} slots: {work:.2f}")
-        for miss in result.misses:
-            print(f"{'':16} miss after {miss.work:.2f}: {miss}")
+    for name in options.names or sorted(CASES):
+        netlist, pins = CASES[name][:2]
+        for width in range(3 if options.narrowest else options.width, options.width + 1):
+            start = time.monotonic()
+            try:
+                result = layout(name, netlist, rules, spec, width, pins)
+            except TapbankError as error:
+                print(f"{name} at {width} sites: {error} ({time.monotonic() - start:.1f} s wall)", flush=True)
+                continue
+            print(f"{name} routes at {width} sites")
+            report(name, result, time.monotonic() - start)
+            break
 
 
 if __name__ == "__main__":

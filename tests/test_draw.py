@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------
 # test_draw.py   tdc_dly_1 drawn from its placement and routes
 # ------------------------------------------------------------------
-import os
 import shutil
 import subprocess
 import sys
@@ -11,16 +10,16 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import pytest
 
+from layout_cases import under_each_seed
 from tapbank import ROOT, build, dly, solver
 from tapbank.draw import _meet_area, draw, net_shapes
-from tapbank.generator import layout
-from tapbank.grid import PinPlan
 from tapbank.drawing import Box, to_dbu
 from tapbank.errors import DrawError
+from tapbank.generator import layout
+from tapbank.grid import PinPlan
 from tapbank.rules import RULE_TABLE, load_rules
 from tapbank.spec import SLICE_SPEC, load_spec
 
-SEEDS = ("1", "2")
 CASES = ROOT / "tests" / "cases"
 
 # (layer, number) of the metals whose space the flipped neighbours must keep
@@ -31,16 +30,8 @@ METALS = {"Metal1": ((8, 0), "M1.b"), "Metal2": ((10, 0), "M2.b"), "Metal3": ((3
 def builds(tmp_path_factory):
     """tdc_dly_1 built in two processes side by side, one hash seed each."""
     folder = tmp_path_factory.mktemp("builds")
-    runs = {}
-    for seed in SEEDS:
-        environment = dict(os.environ, PYTHONHASHSEED=seed)
-        command = [sys.executable, "-m", "tapbank.build", dly.NAME,
-                   "--gds-dir", str(folder / seed / "gds"), "--lef-dir", str(folder / seed / "lef")]
-        runs[seed] = subprocess.Popen(command, cwd=ROOT, env=environment, text=True,
-                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-    for seed, run in runs.items():
-        _, stderr = run.communicate()
-        assert run.returncode == 0, stderr
+    under_each_seed(lambda seed: [sys.executable, "-m", "tapbank.build", dly.NAME,
+                                  "--gds-dir", str(folder / seed / "gds"), "--lef-dir", str(folder / seed / "lef")])
     return folder
 
 

@@ -10,7 +10,7 @@ from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError, RuleError
 from tapbank.grid import Geometry, RoutingGrid, gap, grid_columns
 from tapbank.netlist import read_subcircuit
-from tapbank.place import fingers_of, place
+from tapbank.place import fingers_of, least_width, place_at
 from tapbank.rules import load_rules
 from tapbank.spec import load_spec
 
@@ -33,7 +33,8 @@ def dly_grid(rules, spec):
     subcircuit = read_subcircuit(ROOT / "cells" / "tdc_dly_1.spice", dly.NAME)
     fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
     columns, _ = grid_columns(dly.NAME, geometry, spec, dly.PINS)
-    placement = place(dly.NAME, fingers, len(columns) - 1)
+    slots = least_width(dly.NAME, fingers, len(columns) - 1).slots
+    placement = place_at(dly.NAME, fingers, len(columns) - 1, slots)
     return RoutingGrid(dly.NAME, rules, spec, 21, placement, dly.PINS)
 
 
@@ -140,13 +141,8 @@ def test_two_owned_tracks_fail(rules, spec):
 # ------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def latch_grid(rules, spec):
-    from tapbank.generator import placement_of
-    from tapbank.grid import PinPlan
-
-    pins = {"D": PinPlan("INPUT"), "G": PinPlan("INPUT"), "RE": PinPlan("INPUT"), "BL": PinPlan("OUTPUT", "BL")}
-    placement = placement_of("tristate_latch", CASES / "tristate_latch.spice", rules, spec, 21, pins)
-    return RoutingGrid("tristate_latch", rules, spec, 21, placement, pins)
+def latch_grid(case_layouts):
+    return case_layouts["tristate_latch"].grid
 
 
 def test_every_router_pin_has_access_nodes(latch_grid):

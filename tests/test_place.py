@@ -12,9 +12,9 @@ from tapbank.errors import DrawError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
 from tapbank.netlist import NetlistError, read_subcircuit
-from tapbank.place import Column, Finger, PlacedFinger, Placement, Split, fingers_of, place, place_again
+from tapbank.place import Column, Finger, PlacedFinger, Placement, Split, fingers_of, least_width, place_at
 from tapbank.rules import load_rules
-from tapbank.solver import SolverError
+from tapbank.solver import Infeasible, SolverError
 from tapbank.spec import load_spec
 
 CASES = Path(__file__).parent / "cases"
@@ -25,6 +25,12 @@ REACH     = 190
 
 def fingers(name, folder=CASES):
     return fingers_of(read_subcircuit(folder / f"{name}.spice", name), HALF_STEP, REACH, to_dbu)
+
+
+def place(cell, all_fingers, max_slots, work_limit=None, split=None, cut_limit=None):
+    """The first placement of the width search, at the least width."""
+    bound = least_width(cell, all_fingers, max_slots, work_limit, split)
+    return place_at(cell, all_fingers, max_slots, bound.slots, (), work_limit, split, cut_limit)
 
 
 # ------------------------------------------------------------------
@@ -196,19 +202,38 @@ def test_work_limit_just_too_small_fails():
 
 def test_another_placement_keeps_width_and_pairs_in_a_new_order():
     first  = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
-    second = place_again("nand_inverter", fingers("nand_inverter"), 18, [first])
+    second = place_at("nand_inverter", fingers("nand_inverter"), 18, first.slots, [first])
     assert (second.slots, second.paired) == (first.slots, first.paired)
     assert second.order != first.order
-    assert [model for model, _, _ in second.solves] == ["width", "placement", "placement"]
+    assert second.solves == (("placement", first.slots, second.work),)
 
 
 def test_no_order_left_fails_as_infeasible():
     lone = [Finger("p", "p", "P", "a", "VDD", "z", 500, 130, 1)]
     first  = place("lone_finger", lone, max_slots=4)
-    second = place_again("lone_finger", lone, 4, [first])
+    second = place_at("lone_finger", lone, 4, first.slots, [first])
     assert second.order != first.order
-    with pytest.raises(SolverError, match="lone_finger: placement ended INFEASIBLE"):
-        place_again("lone_finger", lone, 4, [first, second])
+    with pytest.raises(Infeasible, match="lone_finger: placement ended INFEASIBLE"):
+        place_at("lone_finger", lone, 4, first.slots, [first, second])
+
+
+def test_earlier_placement_of_another_width_is_refused():
+    first = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
+    with pytest.raises(DrawError, match="an earlier placement of .* slots given at"):
+        place_at("nand_inverter", fingers("nand_inverter"), 18, first.slots + 1, [first])
+
+
+def test_fewer_pairs_than_the_first_placement_fails_as_infeasible():
+    three = [Finger("p1", "p1", "P", "a", "VDD", "z", 500, 130, 1), Finger("n1", "n1", "N", "a", "VSS", "z", 420, 130, 1),
+             Finger("n2", "n2", "N", "b", "VSS", "y", 420, 130, 1)]
+    earlier = [place_at("three", three, 4, 3)]
+    assert earlier[0].paired == 1
+    with pytest.raises(Infeasible) as failure:
+        for _ in range(40):
+            earlier.append(place_at("three", three, 4, 3, earlier))
+    assert all(placement.paired == 1 for placement in earlier)
+    assert len({placement.order for placement in earlier}) == len(earlier) > 1
+    assert "three: placement has no other order of 3 slots with 1 pairs, the most being 0" in str(failure.value)
 
 
 # ------------------------------------------------------------------
@@ -233,8 +258,7 @@ def test_cut_counts_a_gate_between_its_contacts():
 def test_cut_limit_at_the_least_cut_passes_after_the_width_is_proved():
     placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
     assert placement.status == "OPTIMAL" and cut_by_hand(placement) == 2
-    assert [model for model, _, _ in placement.solves] == ["width", "placement"]
-    assert placement.solves[0][1] == placement.slots
+    assert least_width("cross_coupled", fingers("cross_coupled"), 18).slots == placement.slots
 
 
 def test_cut_limit_one_below_the_least_cut_fails():

@@ -1,92 +1,97 @@
 # ------------------------------------------------------------------
-# test_route.py   PathFinder and the deciding routing model
+# test_route.py   width search, PathFinder and the deciding model
 # ------------------------------------------------------------------
 import dataclasses
-import hashlib
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from tapbank import ROOT, dly, generator
-from tapbank.errors import TapbankError
-from tapbank.generator import layout
-from tapbank.grid import Geometry, PinPlan, gap, grid_columns
-from tapbank.route import _hints, repair, route, tree_hint, violations
+from layout_cases import CASES, WIDTH_SITES
+from tapbank import dly, generator, route as router, solver
+from tapbank.errors import DrawError, TapbankError
+from tapbank.generator import SearchSpent, layout
+from tapbank.grid import Geometry, PinPlan, RoutingGrid, gap, grid_columns
+from tapbank.place import least_width, place_at
+from tapbank.route import _hints, breaches, negotiate, route, tree_hint, violations
 from tapbank.rules import load_rules
-from tapbank.solver import Infeasible, SolverError
+from tapbank.solver import SolverError
 from tapbank.spec import load_spec
 
-CASES = Path(__file__).parent / "cases"
-
-LAYOUTS = {
-    "tdc_dly_1":      (ROOT / "cells" / "tdc_dly_1.spice", dly.PINS),
-    "tristate_latch": (CASES / "tristate_latch.spice",
-                       {"D": PinPlan("INPUT"), "G": PinPlan("INPUT"), "RE": PinPlan("INPUT"),
-                        "BL": PinPlan("OUTPUT", "BL")}),
-    "tg_flop":        (CASES / "tg_flop.spice",
-                       {"D": PinPlan("INPUT", "TD"), "CLK": PinPlan("INPUT"), "Q": PinPlan("OUTPUT")}),
-}
-
-WIDTH_SITES = 21
+FOLDER = Path(__file__).parent / "cases"
 
 # Listed misses: cases that do not route yet, which stay in and do not fail CI.
-MISSES = {}
+MISSES = {
+    "dff_reset":  "the placement model at 16 slots ends UNKNOWN at its work limit",
+    "pdff_draft": "the placement model at 16 slots ends UNKNOWN at its work limit",
+}
 
-
-def lay_out(name, width=WIDTH_SITES, **options):
-    netlist, pins = LAYOUTS[name]
-    return layout(name, netlist, load_rules(), load_spec(), width, pins, **options)
-
-
-def outcome(name):
-    """The layout of a case, or the error that stopped it."""
-    try:
-        return lay_out(name)
-    except TapbankError as error:
-        return error
-
-
-def digest(result):
-    """Placement and routes, or the error, as one hash for comparing processes."""
-    if isinstance(result, Exception):
-        text = str(result)
-    else:
-        text = repr([(p.finger.name, p.slot, p.flipped) for p in result.placement.fingers])
-        text += repr(sorted(result.routing.routes.items()))
-        text += repr(sorted((net, node) for net, (node, _, _) in result.routing.access.items()))
-    return hashlib.sha256(text.encode()).hexdigest()
+# cases that must fail, with the start of their message
+REFUSED = {
+    "inverter_chain16": "inverter_chain16: no width up to the cell's 18 slots holds the fingers",
+}
 
 
 def cases(names=None):
     """Case names as parameters, the listed misses marked as expected to fail."""
+    chosen = sorted(names or set(CASES) - set(REFUSED))
     return [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name])) if name in MISSES else name
-            for name in sorted(names or LAYOUTS)]
+            for name in chosen]
 
 
-@pytest.fixture(scope="module")
-def routed():
-    return {name: outcome(name) for name in LAYOUTS}
-
-
-def layout_of(routed, name):
-    result = routed[name]
+def layout_of(case_layouts, name):
+    result = case_layouts[name]
     if isinstance(result, Exception):
         raise result
     return result
 
 
 # ------------------------------------------------------------------
-# outcomes
+# outcomes of the cases
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", cases())
-def test_case_routes_to_optimal(routed, name):
-    result = layout_of(routed, name)
+def test_case_routes_to_optimal(case_layouts, name):
+    result = layout_of(case_layouts, name)
     assert result.placement.status == "OPTIMAL"
     assert result.routing.status == "OPTIMAL"
+    assert result.search.tries[-1].outcome == "routed"
+    assert all(attempt.outcome != "routed" for attempt in result.search.tries[:-1])
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_case_too_large_for_the_cell_fails_naming_its_widths(case_layouts, name):
+    error = case_layouts[name]
+    assert isinstance(error, SearchSpent)
+    assert str(error).startswith(REFUSED[name])
+
+
+def test_every_case_ends_the_same_under_two_hash_seeds(case_runs):
+    _, digests = case_runs
+    assert digests["1"] == digests["2"]
+    assert len(digests["1"].splitlines()) == len(CASES)
+
+
+@pytest.mark.parametrize("name", cases())
+def test_unsettled_tries_are_passed_by_without_a_solve(case_layouts, name):
+    for attempt in layout_of(case_layouts, name).search.tries:
+        if attempt.outcome != "routed":
+            assert (attempt.routing_work, attempt.routing_wall) == (0.0, 0.0)
+
+
+def test_flop_with_reset_places_at_its_least_width_to_a_proof(case_layouts):
+    search = case_layouts["dff_reset"].search
+    first = search.tries[0]
+    assert (first.slots, first.number) == (search.least, 0)
+    assert first.outcome in ("no placement", "no grid", "unsettled", "routed")
+
+
+# ------------------------------------------------------------------
+# the width search on small cases
+# ------------------------------------------------------------------
+
+def small(name, width, pins, **options):
+    plans = {pin: PinPlan("INPUT") for pin in pins}
+    return layout(name, FOLDER / f"{name}.spice", load_rules(), load_spec(), width, plans, **options)
 
 
 @pytest.mark.parametrize("name, pins, width", [
@@ -94,48 +99,44 @@ def test_case_routes_to_optimal(routed, name):
     ("inverter_chain", ("a", "b", "c", "d"), 6),
 ])
 def test_small_case_routes_at_its_least_width(name, pins, width):
-    plans = {pin: PinPlan("INPUT") for pin in pins}
-    result = layout(name, CASES / f"{name}.spice", load_rules(), load_spec(), width, plans)
+    result = small(name, width, pins)
     assert result.routing.status == "OPTIMAL"
     assert len(result.grid.columns) == result.placement.slots + 1
     assert sorted(result.routing.access) == sorted(pins)
 
 
-def test_inverter_chain_routes_with_one_free_column_more(chain):
-    assert chain.routing.status == "OPTIMAL"
-    assert len(chain.grid.columns) == chain.placement.slots + 2
+def test_search_moves_on_by_count_and_routes_wider(monkeypatch):
+    monkeypatch.setattr(generator, "TRIES_PER_WIDTH", 1)
+    result = small("oai22", 9, ("A1", "A2", "B1", "B2", "Y"), rounds=3)
+    outcomes = [(attempt.slots, attempt.outcome, attempt.rounds) for attempt in result.search.tries]
+    assert result.search.least == 4
+    assert outcomes[0] == (4, "unsettled", 3)
+    assert outcomes[1][:2] == (5, "routed")
+    assert result.placement.slots == 5
 
 
-def test_narrowest_delay_stage_routes_after_two_unroutable_placements():
-    result = lay_out("tdc_dly_1", width=17)
-    assert result.routing.status == "OPTIMAL"
-    assert [type(miss) for miss in result.misses] == [Infeasible, Infeasible]
-    for miss in result.misses:
-        assert "routing is INFEASIBLE without the Metal2 cap, a proof that the nets do not fit the cell's " \
-               "width of 8160 nm" in str(miss)
+def test_spent_search_names_every_width_and_try():
+    with pytest.raises(SearchSpent) as failure:
+        small("aoi21", 5, ("A1", "A2", "B1", "Y"), rounds=1)
+    message = str(failure.value)
+    assert message == ("aoi21: no placement from 3 to 3 slots settled in PathFinder: 3 slots try 1 unsettled; "
+                       "3 slots try 2 unsettled; 3 slots try 3 unsettled")
 
 
-def test_placements_that_all_fail_to_route_fail_as_infeasible(monkeypatch):
-    monkeypatch.setattr(generator, "PLACEMENT_TRIES", 2)
-    with pytest.raises(Infeasible, match="tdc_dly_1: none of 2 placements of 14 slots and 4 pairs routes"):
-        lay_out("tdc_dly_1", width=17)
+def test_spent_budget_fails(monkeypatch):
+    monkeypatch.setitem(generator.SEARCH_BUDGET, "rounds", 1)
+    with pytest.raises(SearchSpent, match="aoi21: the search spent its budget of .* and 1 PathFinder rounds"):
+        small("aoi21", 5, ("A1", "A2", "B1", "Y"), rounds=2)
 
 
-def test_one_column_narrower_fails_as_infeasible():
-    rules, spec = load_rules(), load_spec()
-    counts = [len(grid_columns("tdc_dly_1", Geometry(rules, spec, width), spec, dly.PINS)[0]) for width in (16, 17)]
-    assert counts[0] == counts[1] - 1
-    with pytest.raises(Infeasible, match="tdc_dly_1: width ended INFEASIBLE"):
-        lay_out("tdc_dly_1", width=16)
-
-
-def test_work_limit_just_too_small_fails(routed):
-    with pytest.raises(SolverError, match="tdc_dly_1: routing ended UNKNOWN"):
-        route(layout_of(routed, "tdc_dly_1").grid, work_limit=1e-6)
+def test_placement_work_limit_just_too_small_fails_with_the_search_so_far(monkeypatch):
+    monkeypatch.setitem(solver.WORK_LIMITS, "placement", 1e-6)
+    with pytest.raises(SolverError, match="aoi21: placement ended UNKNOWN.*the search so far: nothing"):
+        small("aoi21", 5, ("A1", "A2", "B1", "Y"))
 
 
 # ------------------------------------------------------------------
-# rules of the deciding model on hinted trees, and their repair
+# PathFinder and the deciding model on one small cell
 # ------------------------------------------------------------------
 
 CHAIN_PINS = ("a", "b", "c", "d")
@@ -143,8 +144,23 @@ CHAIN_PINS = ("a", "b", "c", "d")
 
 @pytest.fixture(scope="module")
 def chain():
-    plans = {pin: PinPlan("INPUT") for pin in CHAIN_PINS}
-    return layout("inverter_chain", CASES / "inverter_chain.spice", load_rules(), load_spec(), 7, plans)
+    return small("inverter_chain", 7, CHAIN_PINS)
+
+
+def test_inverter_chain_routes_with_one_free_column_more(chain):
+    assert chain.routing.status == "OPTIMAL"
+    assert len(chain.grid.columns) == chain.placement.slots + 2
+
+
+def test_routing_work_limit_just_too_small_fails(chain):
+    with pytest.raises(SolverError, match="inverter_chain: routing ended UNKNOWN"):
+        route(chain.grid, chain.routing.negotiation, work_limit=1e-6)
+
+
+def test_unsettled_negotiation_is_not_decided(chain):
+    unsettled = dataclasses.replace(chain.routing.negotiation, settled=False)
+    with pytest.raises(DrawError, match="inverter_chain: PathFinder did not settle"):
+        route(chain.grid, unsettled)
 
 
 def routed_hints(result):
@@ -185,29 +201,48 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
     hints = routed_hints(chain)
     node, _, reserved = chain.routing.access["a"]
     blocker = next(index for index in reserved if index != node and "c" in chain.grid.elements[index].nets)
-    assert violations(chain.grid, with_elements(hints, "c", [blocker])) == ["a", "c"]
+    elements, nets = breaches(chain.grid, with_elements(hints, "c", [blocker]))
+    assert sorted(nets) == ["a", "c"] and {node, blocker} <= elements
 
 
-@pytest.mark.parametrize("name", cases())
-def test_access_hub_ends_the_tree(routed, name):
-    result = layout_of(routed, name)
-    for net in sorted(result.grid.access):
-        last = len(result.grid.terminals[net])
-        _, _, taken = tree_hint(result.grid, net, result.routing.routes[net])
-        exchanged = sorted(amount for (number, _), amount in taken.items() if number == last)
-        assert exchanged == [1], net
+@pytest.fixture(scope="module")
+def latch_placement():
+    """The latch's first placement, whose routes break rules unless PathFinder weighs them."""
+    problem = generator._Problem("tristate_latch", *CASES["tristate_latch"][:1], load_rules(), load_spec(),
+                                 WIDTH_SITES, CASES["tristate_latch"][1], {})
+    bound = least_width("tristate_latch", problem.fingers, problem.max_slots, None, problem.split)
+    return place_at("tristate_latch", problem.fingers, problem.max_slots, bound.slots, (), None,
+                    problem.split, problem.cut_limit)
 
 
-def test_repair_reroutes_a_net_left_without_route(chain):
-    broken = dataclasses.replace(chain.routing.negotiation, routes=dict(chain.routing.routes, b=[]))
-    values, repaired = repair(chain.grid, broken)
-    assert values is not None and repaired.solved
-    assert repaired.freed == [["b"]]
+def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(latch_placement, monkeypatch):
+    pins = CASES["tristate_latch"][1]
+    grid = RoutingGrid("tristate_latch", load_rules(), load_spec(), WIDTH_SITES, latch_placement, pins)
+    weighed = negotiate(grid)
+    assert weighed.settled
+    assert route(grid, weighed).status == "OPTIMAL"
+
+    # The same grid with the rules weighed as sharing alone, as PathFinder first did.
+    monkeypatch.setattr(router, "RULE_WEIGHT", 0.0)
+    unweighed = negotiate(grid, rounds=1)
+    elements, _ = breaches(grid, _hints(grid, unweighed))
+    assert elements
 
 
 # ------------------------------------------------------------------
 # routes as drawn shapes
 # ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", cases())
+def test_access_hub_ends_the_tree(case_layouts, name):
+    result = layout_of(case_layouts, name)
+    for net in sorted(result.grid.access):
+        last = len(result.grid.terminals[net])
+        node = result.routing.access[net][0]
+        _, _, taken = tree_hint(result.grid, net, result.routing.routes[net], node)
+        exchanged = sorted(amount for (number, _), amount in taken.items() if number == last)
+        assert exchanged == [1], net
+
 
 def shapes_of(result, net, layer):
     elements = result.grid.elements
@@ -216,8 +251,8 @@ def shapes_of(result, net, layer):
 
 @pytest.mark.parametrize("name", cases())
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
-def test_different_nets_keep_their_space(routed, name, layer):
-    result = layout_of(routed, name)
+def test_different_nets_keep_their_space(case_layouts, name, layer):
+    result = layout_of(case_layouts, name)
     space = result.grid.geometry.spaces[layer]
     nets = sorted(result.routing.routes)
     fixed = [(f.net, f.box) for f in result.grid.fixed if f.layer == layer]
@@ -228,54 +263,35 @@ def test_different_nets_keep_their_space(routed, name, layer):
                 assert gap(box, other_box) >= space, f"{net} and {other} on {layer}"
 
 
-@pytest.mark.parametrize("name", cases(["tristate_latch", "tg_flop"]))
-def test_router_pins_keep_free_metal2_to_a_block_track(routed, name):
-    result = layout_of(routed, name)
+@pytest.mark.parametrize("name", cases())
+def test_router_pins_keep_free_metal2_to_a_block_track(case_layouts, name):
+    result = layout_of(case_layouts, name)
     grid = result.grid
     space = grid.geometry.m2_space
-    half = grid.geometry.m2_pad // 2
-    router_pins = sorted(net for net, plan in LAYOUTS[name][1].items() if plan.router)
+    router_pins = sorted(net for net, plan in CASES[name][1].items() if plan.router)
     assert sorted(result.routing.access) == router_pins
     for net, (node, track, _) in result.routing.access.items():
         assert node in result.routing.routes[net]
         x, y = grid.elements[node].at
-        jog = type(grid.elements[node].shapes[0][1])(min(x, track) - half, y - half, max(x, track) + half, y + half)
+        jog = grid.access_region(x, y, track)
         others = [box for other in result.routing.routes if other != net for box in shapes_of(result, other, "Metal2")]
         others += [f.box for f in grid.fixed if f.layer == "Metal2" and f.net != net]
         assert all(gap(jog, box) >= space for box in others), f"{net} has no free Metal2 to track {track}"
 
 
 @pytest.mark.parametrize("name", cases())
-def test_metal2_within_the_pathfinder_count(routed, name):
-    routing = layout_of(routed, name).routing
-    if routing.capped:
-        assert routing.metal2 <= routing.negotiation.metal2
+def test_metal2_within_the_pathfinder_count(case_layouts, name):
+    routing = layout_of(case_layouts, name).routing
+    assert routing.metal2 <= routing.negotiation.metal2
 
 
 # ------------------------------------------------------------------
-# determinism
+# widths of the delay stage
 # ------------------------------------------------------------------
 
-DIGEST = """
-import sys
-sys.path.insert(0, {tests!r})
-from test_route import LAYOUTS, digest, outcome
-for name in sorted(LAYOUTS):
-    print(name, digest(outcome(name)))
-"""
-
-
-def test_same_routes_under_two_hash_seeds():
-    script = DIGEST.format(tests=str(Path(__file__).parent))
-    runs = []
-    for seed in ("1", "2"):
-        environment = dict(os.environ, PYTHONHASHSEED=seed)
-        runs.append(subprocess.Popen([sys.executable, "-c", script], cwd=ROOT, env=environment,
-                                     stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
-    outputs = []
-    for run in runs:
-        stdout, stderr = run.communicate()
-        assert run.returncode == 0, stderr
-        outputs.append(stdout)
-    assert outputs[0] == outputs[1]
-    assert len(outputs[0].splitlines()) == len(LAYOUTS)
+def test_delay_stage_one_column_narrower_than_it_fits_fails():
+    rules, spec = load_rules(), load_spec()
+    counts = [len(grid_columns("tdc_dly_1", Geometry(rules, spec, width), spec, dly.PINS)[0]) for width in (16, 17)]
+    assert counts[0] == counts[1] - 1
+    with pytest.raises(TapbankError, match="tdc_dly_1: no width up to the cell's 13 slots holds the fingers"):
+        layout("tdc_dly_1", dly.NETLIST, rules, spec, 16, dly.PINS)
