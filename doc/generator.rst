@@ -196,21 +196,38 @@ that pdff_draft has no placement at 15 slots) and 6 for routing (the flop case).
 four times the largest search that routed, the flop's 69.41 deterministic seconds and 253 rounds,
 which gives 278 seconds and 1,012 rounds.
 
-7 tdc_dly_1 against the kit
----------------------------
+7 Widths against the kit
+------------------------
 
-The delay stage is drawn at the provisional slice pitch P of 21 sites. The next table compares its
-widths with the kit's nearest cell, sg13g2_dlygate4sd1_1, whose width is that of its LEF.
+The next table gives the narrowest cell, in whole sites, in which each case routes, against the kit
+cell of the same function where the kit has one. It was measured by tests/bench_generator.py with
+option --narrowest on one core, which lays a case out from 3 sites upward and stops at the first
+width that routes. The tries are those at that width, each as its slots, outcome, placement work and
+PathFinder rounds, and the work is CP-SAT deterministic time in seconds.
 
 .. csv-table::
-   :header: "Cell", "Devices", "Width (sites)", "Width (um)"
-   :widths: 30, 10, 12, 12
+   :header: "Case", "Narrowest (sites)", "Kit cell", "Kit width (sites)", "Tries at the narrowest width", "Width, routing work"
+   :widths: 14, 9, 17, 8, 38, 12
 
-   "tdc_dly_1 at P", "10", "21", "10.08"
-   "tdc_dly_1, narrowest that routes", "10", "17", "8.16"
-   "sg13g2_dlygate4sd1_1", "8", "8", "3.84"
+   "aoi21", "5", "sg13g2_a21oi_1", "5", "3 routed 0.02 in 6 rounds", "0.02, 0.12"
+   "oai22", "6", "none (sg13g2_a22oi_1 is 6)", "", "4 routed 0.06 in 6 rounds", "0.05, 0.21"
+   "aoi221", "8", "sg13g2_a221oi_1", "8", "6 routed 0.52 in 5 rounds", "0.47, 0.48"
+   "aoi222", "9", "none", "", "7 routed 0.95 in 10 rounds", "0.62, 0.70"
+   "tg_mux2", "9", "sg13g2_mux2_1", "10", "7 routed 1.35 in 85 rounds", "1.19, 0.50"
+   "xor2", "9", "sg13g2_xor2_1", "8", "7 unsettled 4.03, 7 unsettled 4.16, 7 routed 4.10 in 103 rounds", "3.11, 0.26"
+   "tdet_draft", "5", "sg13g2_nor2b_1", "5", "3 routed 0.02 in 11 rounds", "0.02, 0.08"
+   "latwe_draft", "10", "sg13g2_dlhq_1", "17", "8 routed 0.91 in 2 rounds", "0.91, 0.32"
+   "latch_en", "12", "sg13g2_dlhq_1", "17", "10 routed 11.20 in 5 rounds", "3.42, 0.58"
+   "tdc_dly_1", "17", "sg13g2_dlygate4sd1_1", "8", "14 unsettled 1.18, 14 unsettled 1.05, 14 routed 1.13 in 53 rounds", "0.47, 0.46"
+   "tristate_latch", "16", "sg13g2_dlhq_1 and sg13g2_ebufn_2", "27", "11 no placement 148.80, 12 routed 27.72 in 5 rounds", "11.34, 0.63"
 
-The stage's ten devices, with two fingers in each starving device, take 14 contact slots on the
-grid's 0.51 um column pitch, and the four sites left free at P are routing room. The kit cell has eight
-single-finger devices and no tap buffer. For comparison, the kit's sg13g2_dfrbpq_1 is 27 sites wide
-against the provisional 21 sites of these cases.
+The complex gates and the transition detector route in the kit's own width or one site more, and the
+multiplexer in one site less. The two latch drafts, whose functions differ from sg13g2_dlhq_1's, are
+narrower than it. tdc_dly_1 is
+twice the width of the kit's delay cell, because its ten devices, with two fingers in each starving
+device, take 14 contact slots on the grid's 0.51 um column pitch, and it is drawn at the provisional
+slice pitch of 21 sites, which leaves four sites of routing room. At 16 sites no placement of the latch in
+11 slots meets the cut limit and the bitline split, which took 148.80 deterministic seconds to prove,
+and 12 slots route. tg_flop has no width at 16 and 17
+sites, and at 18 sites its first placement model, at 15 slots, ended UNKNOWN at the 204 second work
+limit, so its search failed there. Widths of 19 and 20 sites were not tried in this run.

@@ -298,7 +298,11 @@ def grid_columns(name, geometry, spec, pins):
     pitch  = geometry.column_pitch
     anchor = to_dbu(spec.track[owned[0]].x) if owned else geometry.margin
     first  = anchor - (anchor - geometry.margin) // pitch * pitch
-    return list(range(first, geometry.width - geometry.margin + 1, pitch)), (anchor if owned else None)
+    columns = list(range(first, geometry.width - geometry.margin + 1, pitch))
+    if owned and anchor not in columns:
+        raise DrawError(f"{name}: track {owned[0]} at x = {anchor} nm lies outside the columns of a "
+                        f"{geometry.width} nm cell")
+    return columns, (anchor if owned else None)
 
 
 def grid_rows(geometry, spec):

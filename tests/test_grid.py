@@ -8,7 +8,7 @@ import pytest
 from tapbank import ROOT, dly
 from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError, RuleError
-from tapbank.grid import Geometry, RoutingGrid, gap, grid_columns
+from tapbank.grid import Geometry, PinPlan, RoutingGrid, gap, grid_columns
 from tapbank.netlist import read_subcircuit
 from tapbank.place import fingers_of, least_width, place_at
 from tapbank.rules import load_rules
@@ -165,3 +165,10 @@ def test_access_reserves_the_metal2_above_and_a_free_jog(latch_grid, spec):
             for fixed in grid.fixed:
                 if fixed.layer == "Metal2" and fixed.net != net:
                     assert gap(jog, fixed.box) >= grid.geometry.m2_space
+
+
+def test_cell_too_narrow_for_its_own_track_fails(rules, spec):
+    pins = {"BL": PinPlan("OUTPUT", "BL")}
+    assert grid_columns("probe", Geometry(rules, spec, 13), spec, pins)[1] == 5760
+    with pytest.raises(DrawError, match="probe: track BL at x = 5760 nm lies outside the columns of a 5760 nm cell"):
+        grid_columns("probe", Geometry(rules, spec, 12), spec, pins)
