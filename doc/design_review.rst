@@ -128,9 +128,10 @@ a run and that set P.
    where PathFinder, weighing every rule, settled within its fixed rounds, a try that does not settle
    moves the search on by count, and a routing model on a settled hint must end OPTIMAL.",
    "tests/test_route.py: a case unsettled at its least width routes one slot wider, unsettled tries
-   carry no routing work, an unsettled negotiation is refused by the routing model, and PathFinder
-   weighing the reservations settles on the latch's first placement where it otherwise breaks rules;
-   tg_flop routes on its second try with a routing model of 1.40 deterministic seconds"
+   carry no routing work, and an unsettled negotiation is refused by the routing model; tg_flop routes
+   on its second try with a routing model of 1.40 deterministic seconds, and on that placement a
+   PathFinder that gives the reservations no weight still breaks rules after the 103 rounds in which
+   the weighed one settled"
    "GR-7", "The pairs objective under the cut limit fails at the least width of a 26-transistor flop
    with a reset.", "high", "Every placement model of the search is a feasibility model, with pairs only
    as a floor proved without the cut limit.", "open: the search's placement models still maximise the

@@ -67,6 +67,15 @@ class Search:
     wall:   float
     tries:  list = field(default_factory=list)
 
+    def add(self, name, attempt):
+        """Record a try; spending the budget fails the build."""
+        self.tries.append(attempt)
+        work, rounds = self.spent_work, self.spent_rounds
+        if work > SEARCH_BUDGET["work"] or rounds > SEARCH_BUDGET["rounds"]:
+            raise SearchSpent(f"{name}: the search spent its budget of {SEARCH_BUDGET['work']} deterministic "
+                              f"seconds and {SEARCH_BUDGET['rounds']} PathFinder rounds ({work:.2f} s, {rounds} "
+                              f"rounds): " + self.outcomes())
+
     @property
     def spent_work(self):
         return self.work + sum(attempt.work for attempt in self.tries)
@@ -127,14 +136,6 @@ class _Problem:
         self.cut_limit = len(grid_rows(geometry, spec)) - margin
 
 
-def _charge(name, search):
-    work, rounds = search.spent_work, search.spent_rounds
-    if work > SEARCH_BUDGET["work"] or rounds > SEARCH_BUDGET["rounds"]:
-        raise SearchSpent(f"{name}: the search spent its budget of {SEARCH_BUDGET['work']} deterministic seconds "
-                          f"and {SEARCH_BUDGET['rounds']} PathFinder rounds ({work:.2f} s, {rounds} rounds): "
-                          + search.outcomes())
-
-
 def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, rounds=ROUNDS, **grid_options):
     """Placement, grid and routes of one cell, from the width search.
 
@@ -150,7 +151,6 @@ def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, round
         raise SearchSpent(f"{name}: no width up to the cell's {problem.max_slots} slots holds the fingers, "
                           f"since {error}") from None
     search = Search(bound.slots, bound.work, bound.wall)
-    _charge(name, search)
 
     try:
         for slots in range(bound.slots, problem.max_slots + 1):
@@ -176,24 +176,20 @@ def _width(name, problem, rules, spec, width_sites, pins, slots, search, work_li
             placement = place_at(name, problem.fingers, problem.max_slots, slots, earlier,
                                  work_limit, problem.split, problem.cut_limit)
         except Infeasible as error:
-            search.tries.append(Try(slots, number, "no placement", error.work, error.wall))
-            _charge(name, search)
+            search.add(name, Try(slots, number, "no placement", error.work, error.wall))
             return None
         earlier.append(placement)
         try:
             grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
         except DrawError as error:
-            search.tries.append(Try(slots, number, "no grid", placement.work, placement.wall, detail=str(error)))
-            _charge(name, search)
+            search.add(name, Try(slots, number, "no grid", placement.work, placement.wall, detail=str(error)))
             continue
         negotiation = negotiate(grid, rounds)
         if not negotiation.settled:
-            search.tries.append(Try(slots, number, "unsettled", placement.work, placement.wall, negotiation.rounds))
-            _charge(name, search)
+            search.add(name, Try(slots, number, "unsettled", placement.work, placement.wall, negotiation.rounds))
             continue
         routing = route(grid, negotiation, work_limit)
-        search.tries.append(Try(slots, number, "routed", placement.work, placement.wall, negotiation.rounds,
-                                routing.work, routing.wall))
-        _charge(name, search)
+        search.add(name, Try(slots, number, "routed", placement.work, placement.wall, negotiation.rounds,
+                             routing.work, routing.wall))
         return Layout(name, placement, grid, routing, search)
     return None

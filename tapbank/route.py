@@ -508,9 +508,6 @@ def route(grid, negotiation, work_limit=None):
     if not negotiation.settled:
         raise DrawError(f"{grid.name}: PathFinder did not settle in {negotiation.rounds} rounds, "
                         f"so no model decides its routes")
-    broken = violations(grid, _hints(grid, negotiation))
-    if broken:
-        raise DrawError(f"{grid.name}: settled routes break a rule on {', '.join(broken)}")
     model, use, access, metal2_nodes = _model(grid, negotiation, negotiation.metal2)
     try:
         result = solve(model, grid.name, "routing", work_limit)

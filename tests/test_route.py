@@ -6,12 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from layout_cases import CASES, WIDTH_SITES
+from layout_cases import CASES
 from tapbank import dly, generator, route as router, solver
 from tapbank.errors import DrawError, TapbankError
 from tapbank.generator import SearchSpent, layout
-from tapbank.grid import Geometry, PinPlan, RoutingGrid, gap, grid_columns
-from tapbank.place import least_width, place_at
+from tapbank.grid import Geometry, PinPlan, gap, grid_columns
 from tapbank.route import _hints, breaches, negotiate, route, tree_hint, violations
 from tapbank.rules import load_rules
 from tapbank.solver import SolverError
@@ -205,28 +204,16 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
     assert sorted(nets) == ["a", "c"] and {node, blocker} <= elements
 
 
-@pytest.fixture(scope="module")
-def latch_placement():
-    """The latch's first placement, whose routes break rules unless PathFinder weighs them."""
-    problem = generator._Problem("tristate_latch", *CASES["tristate_latch"][:1], load_rules(), load_spec(),
-                                 WIDTH_SITES, CASES["tristate_latch"][1], {})
-    bound = least_width("tristate_latch", problem.fingers, problem.max_slots, None, problem.split)
-    return place_at("tristate_latch", problem.fingers, problem.max_slots, bound.slots, (), None,
-                    problem.split, problem.cut_limit)
+def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(case_layouts, monkeypatch):
+    result = layout_of(case_layouts, "tg_flop")
+    weighed = result.routing.negotiation
+    assert weighed.settled and result.routing.status == "OPTIMAL"
 
-
-def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(latch_placement, monkeypatch):
-    pins = CASES["tristate_latch"][1]
-    grid = RoutingGrid("tristate_latch", load_rules(), load_spec(), WIDTH_SITES, latch_placement, pins)
-    weighed = negotiate(grid)
-    assert weighed.settled
-    assert route(grid, weighed).status == "OPTIMAL"
-
-    # The same grid with the rules weighed as sharing alone, as PathFinder first did.
+    # The flop's routed placement with the reservations weighed as nothing.
     monkeypatch.setattr(router, "RULE_WEIGHT", 0.0)
-    unweighed = negotiate(grid, rounds=1)
-    elements, _ = breaches(grid, _hints(grid, unweighed))
-    assert elements
+    unweighed = negotiate(result.grid, rounds=weighed.rounds)
+    _, nets = breaches(result.grid, _hints(result.grid, unweighed))
+    assert not unweighed.settled and nets
 
 
 # ------------------------------------------------------------------
