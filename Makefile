@@ -6,12 +6,14 @@ PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/tapbank.toml
 
-CELLS   := tdc_cap tdc_dly_1
-SOURCES := $(wildcard tapbank/*.py)
-INPUTS  := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
+CELLS     := tdc_cap tdc_dly_1
+GENERATED := tdc_dly_1
+SOURCES   := $(wildcard tapbank/*.py)
+INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
+REPORTS   := $(GENERATED:%=build/generator/%.toml)
 
 .PHONY: all cells lef test unit signoff rules spec clean
 
@@ -31,10 +33,17 @@ $(VENV)/installed: requirements.txt pyproject.toml
 # ------------------------------------------------------------------
 # cells
 # ------------------------------------------------------------------
-cells: $(GDS) $(BUILT_LEF)
+cells: $(GDS) $(BUILT_LEF) $(REPORTS)
 
-build/gds/%.gds build/lef/%.lef: cells/%.spice $(INPUTS) | $(VENV)/installed
-	$(PYTHON) -m tapbank.build $*
+# One build writes a cell's views together, with the generator's report for a
+# transistor cell. The unit tests build each cell once more under hash seed 2
+# and compare the bytes with these, so make's build keeps to seed 1.
+define cell_views
+build/gds/$(1).gds build/lef/$(1).lef $(if $(filter $(1),$(GENERATED)),build/generator/$(1).toml) &: \
+		cells/$(1).spice $$(INPUTS) | $$(VENV)/installed
+	PYTHONHASHSEED=1 $$(PYTHON) -m tapbank.build $(1)
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_views,$(cell))))
 
 # Copies the freshly built LEF over the committed views, after a layout change.
 lef: cells
@@ -58,7 +67,7 @@ test: all
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-unit: | $(VENV)/installed
+unit: all
 	$(PYTHON) -m pytest -q
 
 signoff: all

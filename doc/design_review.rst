@@ -69,8 +69,9 @@ The ten findings are listed below with the test or run that answers each one.
    variant, the D and CLK swap solves nothing again, and ortools is pinned (section 6).", "ortools pinned
    in requirements.txt; tests/test_place.py proves the placer's least width and fails a work limit too
    small, and tests/test_route.py fails a routing work limit too small; the limits of tapbank layout
-   generator section 6 are measured on the cases, tdc_dly_1 and its halved-spacing variant, and
-   tests/test_draw.py builds that variant to OPTIMAL"
+   generator section 7 are measured on the cases, tdc_dly_1 and its halved-spacing variant, and the
+   fault run of signoff builds that variant with make cells, where a build that fails counts as no
+   catch"
    "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
    Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
    x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own
@@ -115,9 +116,8 @@ second-release tdc_dly_4 keeps it.
    tests/test_grid.py fails the generator on a table without M2.c1"
 
 The review of the width search and the rule-weighing PathFinder, design review section 3.2, reports
-five more findings GR-6 to GR-10. GR-6, GR-7 and GR-10 belong to the generator and are listed below.
-GR-8 (the CI budget) and GR-9 (the frozen slice pitch) come with the issues that lay each cell out once
-a run and that set P.
+five more findings GR-6 to GR-10. GR-6, GR-7, GR-8 and GR-10 belong to the generator and its tests
+and are listed below. GR-9 (the frozen slice pitch) comes with the issue that sets P.
 
 .. csv-table::
    :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
@@ -139,6 +139,14 @@ a run and that set P.
    where the pairs model ends OPTIMAL in 21.3; dff_reset and pdff_draft are proved to have no placement
    at their least width of 15 slots, and their placement models at 16 slots end UNKNOWN, so both stand
    as listed misses; the cut does not yet count a TD pin's run to its track"
+   "GR-8", "The CI budget did not close. Each transistor cell was to be laid out by make, by its unit
+   test, by two determinism processes and by the fault's build, and the unit tests alone took 26
+   minutes on two cores.", "high", "make lays each cell out once and writes the generator's report
+   beside its GDS. The unit tests read that report and make's GDS, one test builds every cell once more
+   under hash seed 2, each generator case is laid out once a session side by side, and each search has
+   a budget.", "tests/test_report.py fails a report with a field removed or a value garbled, naming the
+   file, and a second build whose GDS differs in one byte. tests/test_draw.py compares the second
+   build with make's, and tests/test_route.py compares every case with the serial record"
    "GR-10", "INFEASIBLE was read as a proof that the cell does not fit.", "low", "INFEASIBLE speaks of one
    model, and only a spent search fails the build, naming every width and outcome.", "tests/test_route.py
    checks the message of a spent search, word for word, and the message of a case too large for the

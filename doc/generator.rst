@@ -153,11 +153,45 @@ Pins lie on the tracks of the slice spec, as the next table shows.
    "router pins", "Metal1", "every Metal1 shape of the net"
    "VDD, VSS", "Metal1", "the rails with the straps that join them"
 
-6 Solver figures
+6 Generator report
+------------------
+
+The build writes build/generator/{cell}.toml beside the GDS of every transistor cell, in the same
+run. It records the search, the placement and the routes, and the build never reads it back. The unit
+tests that check a library cell's placement, routes or grid read this report and the GDS that make
+built, so that make's layout is the only one they see. The grid is rebuilt from the recorded
+placement, and the recorded routes are indexes into its elements. The report's tables are listed
+below.
+
+.. csv-table::
+   :header: "Table", "Fields"
+   :widths: 16, 70
+
+   "top level", "cell, width_sites"
+   "search", "least_slots, width_work and width_wall of the width model, spent_work and spent_rounds"
+   "search.tries", "slots, try, outcome, placement_work, placement_wall, rounds, routing_work, routing_wall, detail"
+   "placement", "status, work, wall, slots, pairs, breaks, cut, track_slot (-1 without a full-height track)"
+   "placement.columns", "slot, span, gate and each finger's name, slot and flip"
+   "routing", "status, work, wall, rounds, metal2, pathfinder_metal2, routes of every net, access node of every router pin"
+
+Work is CP-SAT deterministic time in seconds and repeats exactly, and wall time is in seconds. A
+report that lacks a field or holds a value of the wrong type fails the test that reads it, naming the
+file. Make builds under hash seed 1, and one unit test builds every cell once more under hash seed 2
+and compares the GDS and LEF byte for byte and the report less its wall times.
+
+The generator cases of tests/cases/ are laid out once a test session, each case in a process of its
+own under hash seed 2, as many at a time as the session has cores, and every test that needs a case
+shares that layout. tests/cases/layouts.toml records each case's digest (placement, routes, access and
+tries) from one process that lays all cases out in turn under hash seed 1, and is written by
+``python tests/layout_cases.py --record``. A session whose digests differ from the record fails, so
+every session checks both the second hash seed and the side-by-side run against the serial one.
+
+7 Solver figures
 ----------------
 
-The figures below come from the layouts of one unit-test session, in the process of the first hash
-seed, which ran on one core beside the second seed's process (taskset -c 0,1). Every case is laid out
+The figures below come from the layouts of one unit-test session before the generator report
+existed, in the process of the first hash seed, which ran on one core beside the second seed's
+process (taskset -c 0,1). Every case is laid out
 in a 21-site cell. Work is CP-SAT deterministic time in seconds and wall time is in seconds. The
 width model proves the least width, each try gives its placement model's work, and the routing model
 runs only on the try that settled. The wall time is that of the models and leaves PathFinder out. The
@@ -196,7 +230,7 @@ that pdff_draft has no placement at 15 slots) and 6 for routing (the flop case).
 four times the largest search that routed, the flop's 69.41 deterministic seconds and 253 rounds,
 which gives 278 seconds and 1,012 rounds.
 
-7 Widths against the kit
+8 Widths against the kit
 ------------------------
 
 The next table gives the narrowest cell, in whole sites, in which each case routes, against the kit

@@ -17,7 +17,14 @@ PINS = {
 }
 
 
+def width_sites(spec):
+    return spec.slice.pitch_sites
+
+
+def generate(rules, spec, netlist=NETLIST):
+    """The stage placed and routed at the slice pitch."""
+    return layout(NAME, netlist, rules, spec, width_sites(spec), PINS)
+
+
 def draw(rules, spec, netlist=NETLIST):
-    """The stage placed, routed and drawn at the slice pitch."""
-    result = layout(NAME, netlist, rules, spec, spec.slice.pitch_sites, PINS)
-    return draw_layout(result, rules, spec)
+    return draw_layout(generate(rules, spec, netlist), rules, spec)

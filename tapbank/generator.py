@@ -32,7 +32,7 @@ TRIES_PER_WIDTH = 3
 # Work of the whole search of one cell, in deterministic seconds over all its
 # models and in PathFinder rounds, four times the largest use measured on
 # every cell, fault variant and generator case (tapbank layout generator,
-# section 6).
+# section 7).
 SEARCH_BUDGET = {
     "work":   278.0,
     "rounds": 1012,
@@ -112,6 +112,10 @@ def check_devices(name, subcircuit, geometry):
             raise DrawError(f"{name}: {device.name} has its gate on {device.gate}")
 
 
+def cell_fingers(subcircuit, geometry):
+    return fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
+
+
 class _Problem:
     """Fingers, track and cut limit of one cell at one cell width."""
 
@@ -123,7 +127,7 @@ class _Problem:
         geometry = Geometry(rules, spec, width_sites, grid_options.get("column_pitch"), grid_options.get("row_pitch"))
         check_devices(name, subcircuit, geometry)
 
-        self.fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
+        self.fingers = cell_fingers(subcircuit, geometry)
         columns, owned_x = grid_columns(name, geometry, spec, pins)
         self.max_slots = len(columns) - 1
         self.split = None

@@ -11,7 +11,7 @@ SEED = 1
 
 # Deterministic CP-SAT time of each model, four times the largest use measured
 # on every cell, fault variant and generator case that ends OPTIMAL or
-# INFEASIBLE, rounded up to a whole second (tapbank layout generator, section 6).
+# INFEASIBLE, rounded up to a whole second (tapbank layout generator, section 7).
 WORK_LIMITS = {
     "width":     32.0,
     "placement": 204.0,

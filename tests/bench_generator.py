@@ -10,10 +10,15 @@ sys.path.insert(0, str(Path(__file__).parent))
 
 from layout_cases import CASES, WIDTH_SITES                  # noqa: E402
 
+from tapbank import dly                                      # noqa: E402
 from tapbank.errors import TapbankError                      # noqa: E402
 from tapbank.generator import layout                         # noqa: E402
 from tapbank.rules import load_rules                         # noqa: E402
 from tapbank.spec import load_spec                           # noqa: E402
+
+
+# the generator cases and the library's transistor cells
+LAYOUTS = dict(CASES, **{dly.NAME: (dly.NETLIST, dly.PINS)})
 
 
 def report(name, result, seconds):
@@ -38,8 +43,8 @@ def main(arguments):
     options = parser.parse_args(arguments)
     rules = load_rules(options.rules) if options.rules else load_rules()
     spec = load_spec()
-    for name in options.names or sorted(CASES):
-        netlist, pins = CASES[name][:2]
+    for name in options.names or sorted(LAYOUTS):
+        netlist, pins = LAYOUTS[name]
         for width in range(3 if options.narrowest else options.width, options.width + 1):
             start = time.monotonic()
             try:

@@ -1,27 +1,32 @@
 # ------------------------------------------------------------------
-# conftest.py   generator cases shared by every test of a session
+# conftest.py   layouts shared by every test of a session
 # ------------------------------------------------------------------
 import pickle
-import sys
-from pathlib import Path
 
 import pytest
 
-from layout_cases import SEEDS, under_each_seed
+from layout_cases import side_by_side
+from tapbank import ROOT
+from tapbank.report import read_report
 
-TESTS = Path(__file__).parent
+BUILD = ROOT / "build"
 
 
 @pytest.fixture(scope="session")
 def case_runs(tmp_path_factory):
-    """Every generator case laid out once under each hash seed, the two processes side by side."""
+    """Every generator case laid out once, side by side under the second hash seed."""
     folder = tmp_path_factory.mktemp("cases")
-    digests = under_each_seed(lambda seed: [sys.executable, str(TESTS / "layout_cases.py"), str(folder / seed)])
-    return folder, digests
+    return folder, side_by_side(folder)
 
 
 @pytest.fixture(scope="session")
 def case_layouts(case_runs):
-    """The layout of every case, or the error that stopped it, from the first seed's process."""
+    """The layout of every case, or the error that stopped it."""
     folder, _ = case_runs
-    return {path.stem: pickle.loads(path.read_bytes()) for path in sorted((folder / SEEDS[0]).glob("*.pickle"))}
+    return {path.stem: pickle.loads(path.read_bytes()) for path in sorted(folder.glob("*.pickle"))}
+
+
+@pytest.fixture(scope="session")
+def made_report():
+    """The generator report that make wrote for a cell; a missing or garbled one fails naming the file."""
+    return lambda cell: read_report(BUILD / "generator" / f"{cell}.toml")

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------
 # test_draw.py   tdc_dly_1 drawn from its placement and routes
 # ------------------------------------------------------------------
-import shutil
+import os
 import subprocess
 import sys
 from collections import defaultdict
@@ -10,28 +10,33 @@ from types import SimpleNamespace
 import klayout.db as kdb
 import pytest
 
-from layout_cases import under_each_seed
+from conftest import BUILD
+from layout_cases import SEEDS
 from tapbank import ROOT, build, dly, solver
 from tapbank.draw import _meet_area, draw, net_shapes
 from tapbank.drawing import Box, to_dbu
 from tapbank.errors import DrawError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
-from tapbank.rules import RULE_TABLE, load_rules
+from tapbank.report import build_differences
+from tapbank.rules import load_rules
 from tapbank.spec import SLICE_SPEC, load_spec
 
 CASES = ROOT / "tests" / "cases"
+MADE_GDS = BUILD / "gds" / f"{dly.NAME}.gds"
+MADE_LEF = BUILD / "lef" / f"{dly.NAME}.lef"
 
 # (layer, number) of the metals whose space the flipped neighbours must keep
 METALS = {"Metal1": ((8, 0), "M1.b"), "Metal2": ((10, 0), "M2.b"), "Metal3": ((30, 0), "M3.b")}
 
 
 @pytest.fixture(scope="module")
-def builds(tmp_path_factory):
-    """tdc_dly_1 built in two processes side by side, one hash seed each."""
-    folder = tmp_path_factory.mktemp("builds")
-    under_each_seed(lambda seed: [sys.executable, "-m", "tapbank.build", dly.NAME,
-                                  "--gds-dir", str(folder / seed / "gds"), "--lef-dir", str(folder / seed / "lef")])
+def again(tmp_path_factory):
+    """Every cell built once more, in a process under the second hash seed."""
+    folder = tmp_path_factory.mktemp("again")
+    subprocess.run([sys.executable, "-m", "tapbank.build", "--gds-dir", str(folder / "gds"),
+                    "--lef-dir", str(folder / "lef"), "--report-dir", str(folder / "generator")],
+                   cwd=ROOT, env=dict(os.environ, PYTHONHASHSEED=SEEDS[1]), check=True)
     return folder
 
 
@@ -45,9 +50,8 @@ def read_cell(path):
 # views
 # ------------------------------------------------------------------
 
-def test_same_netlist_gives_same_bytes_under_two_hash_seeds(builds):
-    for view in (f"gds/{dly.NAME}.gds", f"lef/{dly.NAME}.lef"):
-        assert (builds / "1" / view).read_bytes() == (builds / "2" / view).read_bytes()
+def test_second_hash_seed_builds_the_same_bytes_as_make(again):
+    assert build_differences(BUILD, again, build.CELLS, build.GENERATED) == []
 
 
 def pin_boxes(lef_text, pin):
@@ -63,10 +67,10 @@ def pin_boxes(lef_text, pin):
     return layers
 
 
-def test_pins_lie_on_their_tracks(builds):
+def test_pins_lie_on_their_tracks():
     spec = load_spec()
     width, height = to_dbu(spec.slice.pitch), to_dbu(spec.row.height)
-    text = (builds / "1" / "lef" / f"{dly.NAME}.lef").read_text()
+    text = MADE_LEF.read_text()
 
     t1, t2, td = to_dbu(spec.track.T1.y), to_dbu(spec.track.T2.y), to_dbu(spec.track.TD.x)
     (a,) = pin_boxes(text, "A")["Metal3"]
@@ -82,8 +86,8 @@ def test_pins_lie_on_their_tracks(builds):
     assert len(edge) == 1 and edge[0].left + edge[0].right == 2 * td
 
 
-def test_gds_has_every_device_layer(builds):
-    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+def test_gds_has_every_device_layer():
+    layout, top = read_cell(MADE_GDS)
     for layer in ((1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (31, 0)):
         assert not top.shapes(layout.layer(*layer)).is_empty(), layer
 
@@ -124,8 +128,8 @@ def spacing_errors(layout, top, first, second):
     return found
 
 
-def test_flipped_copies_keep_every_metal_space(builds):
-    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+def test_flipped_copies_keep_every_metal_space():
+    layout, top = read_cell(MADE_GDS)
     spec = load_spec()
     pairs = flips(to_dbu(spec.slice.pitch), to_dbu(spec.row.height))
     assert len(pairs) == 16
@@ -134,8 +138,8 @@ def test_flipped_copies_keep_every_metal_space(builds):
 
 
 @pytest.mark.parametrize("inset, caught", [(100, True), (105, False)])
-def test_flip_check_finds_metal2_closer_than_its_space(builds, inset, caught):
-    layout, top = read_cell(builds / "1" / "gds" / f"{dly.NAME}.gds")
+def test_flip_check_finds_metal2_closer_than_its_space(inset, caught):
+    layout, top = read_cell(MADE_GDS)
     spec = load_spec()
     width, height = to_dbu(spec.slice.pitch), to_dbu(spec.row.height)
 
@@ -155,19 +159,22 @@ def test_unplaceable_width_writes_no_gds(tmp_path):
     assert text != SLICE_SPEC.read_text()
     spec_path = tmp_path / "slice_spec.toml"
     spec_path.write_text(text)
-    code = build.main([dly.NAME, "--spec", str(spec_path),
-                       "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")])
+    code = build.main([dly.NAME, "--spec", str(spec_path), "--gds-dir", str(tmp_path / "gds"),
+                       "--lef-dir", str(tmp_path / "lef"), "--report-dir", str(tmp_path / "generator")])
     assert code == 1
-    assert not (tmp_path / "gds" / f"{dly.NAME}.gds").exists()
-    assert not (tmp_path / "lef" / f"{dly.NAME}.lef").exists()
+    assert not (tmp_path / "gds").exists()
+    assert not (tmp_path / "lef").exists()
+    assert not (tmp_path / "generator").exists()
 
 
 def test_placement_short_of_its_limit_writes_no_gds(tmp_path, monkeypatch, capsys):
     monkeypatch.setitem(solver.WORK_LIMITS, "placement", 1e-6)
-    code = build.main([dly.NAME, "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef")])
+    code = build.main([dly.NAME, "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef"),
+                       "--report-dir", str(tmp_path / "generator")])
     assert code == 1
     assert "tdc_dly_1: placement ended UNKNOWN" in capsys.readouterr().err
-    assert not (tmp_path / "gds" / f"{dly.NAME}.gds").exists()
+    assert not (tmp_path / "gds").exists()
+    assert not (tmp_path / "generator").exists()
 
 
 def test_result_short_of_optimal_is_not_drawn():
@@ -175,16 +182,6 @@ def test_result_short_of_optimal_is_not_drawn():
                              routing=SimpleNamespace(status="FEASIBLE"))
     with pytest.raises(DrawError, match="probe: placement ended OPTIMAL and routing FEASIBLE"):
         draw(result, load_rules(), load_spec())
-
-
-def test_halved_spacing_build_still_reaches_optimal(tmp_path):
-    shutil.copy(RULE_TABLE, tmp_path / "rule_table.toml")
-    patch = ROOT / "tests" / "faults" / "halved_spacing.patch"
-    subprocess.run(["patch", "-s", "-p2", "-d", str(tmp_path), "-i", str(patch)], check=True)
-    rules = load_rules(tmp_path / "rule_table.toml")
-    assert rules.value("Cnt.b") == pytest.approx(load_rules().value("Cnt.b") / 2)
-    cell = dly.draw(rules, load_spec())
-    assert cell.name == dly.NAME
 
 
 # ------------------------------------------------------------------

@@ -8,9 +8,8 @@ import pytest
 from tapbank import ROOT, dly
 from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError, RuleError
-from tapbank.grid import Geometry, PinPlan, RoutingGrid, gap, grid_columns
-from tapbank.netlist import read_subcircuit
-from tapbank.place import fingers_of, least_width, place_at
+from tapbank.grid import Geometry, PinPlan, gap, grid_columns
+from tapbank.report import grid_of
 from tapbank.rules import load_rules
 from tapbank.spec import load_spec
 
@@ -28,14 +27,9 @@ def spec():
 
 
 @pytest.fixture(scope="module")
-def dly_grid(rules, spec):
-    geometry = Geometry(rules, spec, 21)
-    subcircuit = read_subcircuit(ROOT / "cells" / "tdc_dly_1.spice", dly.NAME)
-    fingers = fingers_of(subcircuit, geometry.half_step, geometry.cont_to_gate + geometry.cont // 2, to_dbu)
-    columns, _ = grid_columns(dly.NAME, geometry, spec, dly.PINS)
-    slots = least_width(dly.NAME, fingers, len(columns) - 1).slots
-    placement = place_at(dly.NAME, fingers, len(columns) - 1, slots)
-    return RoutingGrid(dly.NAME, rules, spec, 21, placement, dly.PINS)
+def dly_grid(rules, spec, made_report):
+    """The grid of the placement that make's build recorded."""
+    return grid_of(made_report(dly.NAME), dly.NETLIST, dly.PINS, rules, spec)
 
 
 # ------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tapbank import ROOT
+from tapbank import ROOT, generator
 from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError
 from tapbank.generator import layout
@@ -169,9 +169,11 @@ def test_small_case_equals_exhaustive_search():
     assert recount(placement)[2] == placement.slots
 
 
-def test_flop_case_proved_least_and_recounted():
-    placement = place("tg_flop", fingers("tg_flop"), max_slots=17)
+def test_flop_case_proved_least_and_recounted(case_layouts):
+    result = case_layouts["tg_flop"]
+    placement = result.placement
     assert placement.status == "OPTIMAL"
+    assert result.search.tries[0].slots == result.search.least <= placement.slots
     columns, breaks, width = recount(placement)
     assert (columns, breaks, width) == (len(placement.columns), placement.breaks, placement.slots)
     assert columns == 24 - placement.paired
@@ -270,20 +272,22 @@ def test_cut_limit_one_below_the_least_cut_fails():
 # a placement split by a full-height track
 # ------------------------------------------------------------------
 
-def test_split_keeps_other_nets_off_the_track_column():
-    split = Split(left=10, right=7, owner="BL", crossings=2)
-    placement = place("tristate_latch", fingers("tristate_latch"), max_slots=17, split=split)
-    assert len(placement.crossing) <= 2
-    assert placement.track_slot <= 10 and placement.slots - placement.track_slot <= 7
+def test_split_keeps_other_nets_off_the_track_column(case_layouts):
+    result = case_layouts["tristate_latch"]
+    placement, grid = result.placement, result.grid
+    track = grid.columns.index(grid.owned_x)
+    assert len(placement.crossing) <= generator.BITLINE_CROSSINGS
+    assert placement.track_slot <= track and placement.slots - placement.track_slot <= len(grid.columns) - 1 - track
     on_track = {net for p in placement.fingers for slot, net in ((p.slot, p.left_net), (p.right_slot, p.right_net))
                 if slot == placement.track_slot}
     assert on_track <= {"BL", "VDD", "VSS"}
 
 
-def test_bitline_span_reaches_its_track_under_the_cut_limit():
-    split = Split(left=10, right=7, owner="BL", crossings=2)
-    placement = place("tristate_latch", fingers("tristate_latch"), max_slots=17, split=split, cut_limit=4)
-    assert cut_by_hand(placement, ("BL", 2 * placement.track_slot)) <= 4
+def test_bitline_span_reaches_its_track_under_the_cut_limit(case_layouts):
+    result = case_layouts["tristate_latch"]
+    placement = result.placement
+    cut_limit = len(result.grid.rows) - generator.SPLIT_CUT_MARGIN
+    assert cut_by_hand(placement, ("BL", 2 * placement.track_slot)) <= cut_limit
 
 
 def test_split_with_too_little_room_on_both_sides_fails():

@@ -6,12 +6,13 @@ from pathlib import Path
 
 import pytest
 
-from layout_cases import CASES
+from layout_cases import CASES, read_record, side_by_side
 from tapbank import dly, generator, route as router, solver
 from tapbank.errors import DrawError, TapbankError
 from tapbank.generator import SearchSpent, layout
 from tapbank.grid import Geometry, PinPlan, gap, grid_columns
-from tapbank.route import _hints, breaches, negotiate, route, tree_hint, violations
+from tapbank.report import grid_of
+from tapbank.route import _hints, breaches, negotiate, route, routed_nets, tree_hint, violations
 from tapbank.rules import load_rules
 from tapbank.solver import SolverError
 from tapbank.spec import load_spec
@@ -64,10 +65,26 @@ def test_case_too_large_for_the_cell_fails_naming_its_widths(case_layouts, name)
     assert str(error).startswith(REFUSED[name])
 
 
-def test_every_case_ends_the_same_under_two_hash_seeds(case_runs):
+def test_every_case_ends_as_the_serial_record_under_the_other_hash_seed(case_runs):
     _, digests = case_runs
-    assert digests["1"] == digests["2"]
-    assert len(digests["1"].splitlines()) == len(CASES)
+    recorded = {name: digest for name, (digest, _) in read_record().items()}
+    assert sorted(digests) == sorted(CASES)
+    differing = sorted(name for name in CASES if digests[name] != recorded.get(name))
+    assert differing == [], f"run python tests/layout_cases.py --record after a generator change: {differing}"
+
+
+def test_missing_or_garbled_record_fails_naming_it(tmp_path):
+    path = tmp_path / "layouts.toml"
+    with pytest.raises(RuntimeError, match=f"{path}: not a record"):
+        read_record(path)
+    path.write_text('[aoi21]\ndigest = "0f"\n')
+    with pytest.raises(RuntimeError, match=f"{path}: not a record"):
+        read_record(path)
+
+
+def test_worker_that_fails_stops_the_session_naming_its_case(tmp_path):
+    with pytest.raises(RuntimeError, match="(?s)nocase: .*KeyError"):
+        side_by_side(tmp_path, ["nocase"], workers=1)
 
 
 @pytest.mark.parametrize("name", cases())
@@ -232,22 +249,28 @@ def test_access_hub_ends_the_tree(case_layouts, name):
 
 
 def shapes_of(result, net, layer):
-    elements = result.grid.elements
-    return [box for index in result.routing.routes.get(net, ()) for box in elements[index].on(layer)]
+    return route_shapes(result.grid, result.routing.routes, net, layer)
+
+
+def route_shapes(grid, routes, net, layer):
+    return [box for index in routes.get(net, ()) for box in grid.elements[index].on(layer)]
+
+
+def assert_spaces_kept(grid, routes, layer):
+    space = grid.geometry.spaces[layer]
+    fixed = [(f.net, f.box) for f in grid.fixed if f.layer == layer]
+    drawn = [(net, box) for net in sorted(routes) for box in route_shapes(grid, routes, net, layer)] + fixed
+    for index, (net, box) in enumerate(drawn):
+        for other, other_box in drawn[index + 1:]:
+            if net != other:
+                assert gap(box, other_box) >= space, f"{net} and {other} on {layer}"
 
 
 @pytest.mark.parametrize("name", cases())
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
 def test_different_nets_keep_their_space(case_layouts, name, layer):
     result = layout_of(case_layouts, name)
-    space = result.grid.geometry.spaces[layer]
-    nets = sorted(result.routing.routes)
-    fixed = [(f.net, f.box) for f in result.grid.fixed if f.layer == layer]
-    drawn = [(net, box) for net in nets for box in shapes_of(result, net, layer)] + fixed
-    for index, (net, box) in enumerate(drawn):
-        for other, other_box in drawn[index + 1:]:
-            if net != other:
-                assert gap(box, other_box) >= space, f"{net} and {other} on {layer}"
+    assert_spaces_kept(result.grid, result.routing.routes, layer)
 
 
 @pytest.mark.parametrize("name", cases())
@@ -270,6 +293,40 @@ def test_router_pins_keep_free_metal2_to_a_block_track(case_layouts, name):
 def test_metal2_within_the_pathfinder_count(case_layouts, name):
     routing = layout_of(case_layouts, name).routing
     assert routing.metal2 <= routing.negotiation.metal2
+
+
+# ------------------------------------------------------------------
+# library cells as make laid them out
+# ------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def made_dly(made_report):
+    report = made_report(dly.NAME)
+    return report, grid_of(report, dly.NETLIST, dly.PINS, load_rules(), load_spec())
+
+
+def test_library_cell_routed_on_its_last_try_to_optimal(made_dly):
+    report, _ = made_dly
+    assert (report["placement"]["status"], report["routing"]["status"]) == ("OPTIMAL", "OPTIMAL")
+    *earlier, last = report["search"]["tries"]
+    assert last["outcome"] == "routed"
+    for attempt in earlier:
+        assert attempt["outcome"] != "routed"
+        assert (attempt["routing_work"], attempt["routing_wall"]) == (0.0, 0.0)
+    assert report["routing"]["metal2"] <= report["routing"]["pathfinder_metal2"]
+
+
+def test_library_cell_routes_every_net_of_its_grid(made_dly):
+    report, grid = made_dly
+    routes = report["routing"]["routes"]
+    assert sorted(routes) == sorted(routed_nets(grid))
+    assert all(0 <= index < len(grid.elements) for elements in routes.values() for index in elements)
+
+
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_library_cell_nets_keep_their_space(made_dly, layer):
+    report, grid = made_dly
+    assert_spaces_kept(grid, report["routing"]["routes"], layer)
 
 
 # ------------------------------------------------------------------

@@ -37,11 +37,11 @@ The remaining targets are for work on the library.
 
 | Target | What it does |
 |--------|--------------|
-| `make cells` | GDS into build/gds/ and LEF into build/lef/ |
+| `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
-| `make unit` | the unit tests alone |
+| `make unit` | builds, then runs the unit tests alone, which read make's GDS, LEF and generator reports |
 
 Sign-off compares the committed LEF in lef/ with the one just built, so a layout change is committed
 together with its LEF.
