@@ -257,11 +257,10 @@ PathFinder rounds, and the work is CP-SAT deterministic time in seconds.
 
 The complex gates and the transition detector route in the kit's own width or one site more, and the
 multiplexer in one site less. The two latch drafts, whose functions differ from sg13g2_dlhq_1's, are
-narrower than it. tdc_dly_1 is
-twice the width of the kit's delay cell, because its ten devices, with two fingers in each starving
-device, take 14 contact slots on the grid's 0.51 um column pitch, and it is drawn at the provisional
-slice pitch of 21 sites, which leaves four sites of routing room. At 16 sites no placement of the latch in
-11 slots meets the cut limit and the bitline split, which took 148.80 deterministic seconds to prove,
-and 12 slots route. tg_flop has no width at 16 and 17
+narrower than it. tdc_dly_1 is twice the width of the kit's delay cell, because its ten devices,
+with two fingers in each starving device, take 14 contact slots on the grid's 0.51 um column pitch,
+and it is drawn at the provisional slice pitch of 21 sites, which leaves four sites of routing room.
+At 16 sites no placement of the latch in 11 slots meets the cut limit and the bitline split, which
+took 148.80 deterministic seconds to prove, and 12 slots route. tg_flop has no width at 16 and 17
 sites, and at 18 sites its first placement model, at 15 slots, ended UNKNOWN at the 204 second work
 limit, so its search failed there. Widths of 19 and 20 sites were not tried in this run.
