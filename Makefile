@@ -15,7 +15,7 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 REPORTS   := $(GENERATED:%=build/generator/%.toml)
 
-.PHONY: all cells lef test unit signoff rules spec clean
+.PHONY: all cells lef lock test unit signoff rules spec clean
 
 all: cells
 
@@ -57,6 +57,11 @@ rules: | $(VENV)/installed
 
 spec: | $(VENV)/installed
 	$(PYTHON) spec/measure_spec.py
+
+# Bisects both lines' biases on the extracted stage and writes them into the
+# corners, after a change to tdc_dly_1 or its benches.
+lock: cells
+	$(PYTHON) -m tapbank.lock --cores 2
 
 # ------------------------------------------------------------------
 # tests and sign-off

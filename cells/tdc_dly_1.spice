@@ -4,24 +4,28 @@
 * The starving devices are 0.20 um long. At that length the threshold is
 * higher than at 0.5 um, so a starving device of a given width carries
 * about the same current at VCTRL = 0.45 V as a 0.5 um one but far more
-* near VDD, which widens the ratio between the slow and fast ends. With
-* 0.5 um the ratio was about 1.9 and left no margin at one end or the
-* other. XS2 is wider than XS1 because Z carries the next stage, the tap
-* buffer and the line's wire, which keeps the rising and falling delays
-* close. The switching devices are single fingers close to the kit's
-* inverter sizes, and the tap buffer is near the minimum width so that it
-* hardly loads Z.
+* near VDD, which widens the ratio between the slow and fast ends.
+*
+* On the extracted line most of each node's load is wire, so the fast end
+* is set by the switching devices and the slow end by the starving ones.
+* The switching devices are single fingers as wide as their rows allow,
+* which brought the fast end at ss within Δt_d / 1.15, and the starving
+* devices were then narrowed until the slow end at ff and 125 C stayed above
+* 1.15 Δt_c, with about 2% left at either end (tapbank delay stage timing, section 3).
+* XS2 is wider than XS1 because Z carries the next stage, the tap buffer and
+* the line's wire, which keeps the rising and falling delays close. The tap
+* buffer is near the minimum width so that it hardly loads Z.
 .subckt tdc_dly_1 A Z TP VCTRL VDD VSS
 
 * first starved inverter
-XP1 mid A     VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-XN1 mid A     s1  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XS1 s1  VCTRL VSS VSS sg13_lv_nmos w=1.10u l=0.20u ng=2 m=1
+XP1 mid A     VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
+XN1 mid A     s1  VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
+XS1 s1  VCTRL VSS VSS sg13_lv_nmos w=1.00u l=0.20u ng=2 m=1
 
 * second starved inverter
-XP2 Z   mid   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-XN2 Z   mid   s2  VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XS2 s2  VCTRL VSS VSS sg13_lv_nmos w=1.48u l=0.20u ng=2 m=1
+XP2 Z   mid   VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
+XN2 Z   mid   s2  VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=1
+XS2 s2  VCTRL VSS VSS sg13_lv_nmos w=1.35u l=0.20u ng=2 m=1
 
 * tap buffer
 XP3 buf Z     VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

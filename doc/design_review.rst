@@ -48,15 +48,17 @@ The ten findings are listed below with the test or run that answers each one.
    routed line, with issue 6 (the block tdc_bank16)"
    "DR-6", "At 0.45 V the starving NMOS carries 8.9 uA at tt 25 C and 11.5 uA at 125 C, so a stage that
    just meets 1.15 Δt_c cold falls below Δt_c hot and the clock line cannot lock.", "high", "Both range
-   rows run at -40 C and 125 C at every corner, the later ff corner included (section 5).", "first sweep
-   at both temperatures with issue 3 (CP-SAT generator and tdc_dly_1), the range rows with issue 7
-   (specification benches and the vernier model test)"
+   rows run at -40 C and 125 C at every corner, the later ff corner included (section 5).", "range_fast
+   and range_slow run at -40 C and 125 C at tt and ss on the extracted line, and a study at ff shows
+   the slow end fastest hot, 292.0 ps at 125 C against 608.0 ps at -40 C (tapbank delay stage timing,
+   section 4)"
    "DR-7", "Two kit inverters already take 101 to 108 ps at ss with this load, and a starved stage took
    130 to 153 ps at ss with VCTRL at 0.93 V where the plan wanted 85 ps.", "high", "The stage delay comes
    from a corner sweep of the drawn stage, provisionally Δt_d = 200 ps and Δt_c = 250 ps at T_REF = 2 ns
-   with a range ratio of 1.69, and is locked after the first characterisation (section 5).", "corner
-   sweep with issue 3 (CP-SAT generator and tdc_dly_1), range and lock rows with issue 7 (specification
-   benches and the vernier model test)"
+   with a range ratio of 1.69, and is locked after the first characterisation (section 5).", "the range
+   sweep of the extracted line kept Δt_d = 200 ps and Δt_c = 250 ps once the stage was resized, with
+   the fast end at 170.4 ps at ss and the lock rows within 2% at tt and ss (tapbank delay stage timing,
+   sections 3 to 5)"
    "DR-8", "At the kit's 2% stage sigma, tap 16 of the data line alone reaches about 7.6 ps against a
    6.25 ps quarter step, before the clock line and the flop's aperture add to it.", "high", "The budget
    sqrt(i (σ_d² + σ_c²) + σ_ap²) is held to a quarter of the step measured in the same run, Monte Carlo

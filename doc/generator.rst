@@ -195,14 +195,16 @@ process (taskset -c 0,1). Every case is laid out
 in a 21-site cell. Work is CP-SAT deterministic time in seconds and wall time is in seconds. The
 width model proves the least width, each try gives its placement model's work, and the routing model
 runs only on the try that settled. The wall time is that of the models and leaves PathFinder out. The
-halved-spacing row is tdc_dly_1 built by tests/bench_generator.py from that fault's rule table.
+halved-spacing row is tdc_dly_1 built by tests/bench_generator.py from that fault's rule table. Both
+tdc_dly_1 rows were measured again by tests/bench_generator.py on one core after the stage was resized
+(tapbank delay stage timing, section 3), and its row in the next section too.
 
 .. csv-table::
    :header: "Case", "Devices", "Least slots", "Width work", "Tries (slots, outcome, placement work, rounds)", "Routing work", "Model wall (s)"
    :widths: 14, 7, 7, 7, 40, 8, 7
 
-   "tdc_dly_1", "10", "14", "0.53", "14 routed 1.77 in 7 rounds", "0.70", "7.7"
-   "tdc_dly_1, halved spacing", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "6.4"
+   "tdc_dly_1", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "7.5"
+   "tdc_dly_1, halved spacing", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "6.9"
    "tristate_latch", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "45.6"
    "tg_flop", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "104.8"
    "aoi21", "6", "3", "0.07", "3 routed 0.02 in 2 rounds", "0.36", "0.8"
@@ -252,7 +254,7 @@ PathFinder rounds, and the work is CP-SAT deterministic time in seconds.
    "tdet_draft", "5", "sg13g2_nor2b_1", "5", "3 routed 0.02 in 11 rounds", "0.02, 0.08"
    "latwe_draft", "10", "sg13g2_dlhq_1", "17", "8 routed 0.91 in 2 rounds", "0.91, 0.32"
    "latch_en", "12", "sg13g2_dlhq_1", "17", "10 routed 11.20 in 5 rounds", "3.42, 0.58"
-   "tdc_dly_1", "17", "sg13g2_dlygate4sd1_1", "8", "14 unsettled 1.18, 14 unsettled 1.05, 14 routed 1.13 in 53 rounds", "0.47, 0.46"
+   "tdc_dly_1", "17", "sg13g2_dlygate4sd1_1", "8", "14 unsettled 1.18, 14 unsettled 1.05, 14 routed 1.13 in 10 rounds", "0.47, 0.42"
    "tristate_latch", "16", "sg13g2_dlhq_1 and sg13g2_ebufn_2", "27", "11 no placement 148.80, 12 routed 27.72 in 5 rounds", "11.34, 0.63"
 
 The complex gates and the transition detector route in the kit's own width or one site more, and the

@@ -41,6 +41,7 @@ The remaining targets are for work on the library.
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
+| `make lock` | finds the lock points of the data and clock lines on the extracted tdc_dly_1 and writes them into the corners of signoff/tapbank.limits.toml |
 | `make unit` | builds, then runs the unit tests alone, which read make's GDS, LEF and generator reports |
 
 Sign-off compares the committed LEF in lef/ with the one just built, so a layout change is committed
@@ -59,4 +60,4 @@ together with its LEF.
 | block/tdc_bank16/ | the block's own track script |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table and the layout generator's description |
+| doc/ | the design review table, the layout generator's description and the delay stage's timing |
