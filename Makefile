@@ -6,8 +6,8 @@ PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/tapbank.toml
 
-CELLS     := tdc_cap tdc_dly_1
-GENERATED := tdc_dly_1
+CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
+GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
 SOURCES   := $(wildcard tapbank/*.py)
 INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
@@ -15,9 +15,15 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef)
 REPORTS   := $(GENERATED:%=build/generator/%.toml)
 
-.PHONY: all cells lef lock test unit signoff rules spec clean
+# tap-column arrays, each a cap, n slices of one cell and a cap
+ARRAYS    := tdc_array_dly:tdc_dly_1 tdc_array_dff:tdc_dff_1 tdc_array_latrd:tdc_latrd_1
+ARRAY_NAMES := $(foreach pair,$(ARRAYS),$(firstword $(subst :, ,$(pair))))
+ARRAY_GDS   := $(ARRAY_NAMES:%=build/gds/%.gds)
+ARRAY_LEF   := $(ARRAY_NAMES:%=build/lef/%.lef)
 
-all: cells
+.PHONY: all cells arrays lef lock test unit signoff rules spec clean
+
+all: cells arrays
 
 # ------------------------------------------------------------------
 # python environment
@@ -45,9 +51,22 @@ build/gds/$(1).gds build/lef/$(1).lef $(if $(filter $(1),$(GENERATED)),build/gen
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_views,$(cell))))
 
+# ------------------------------------------------------------------
+# arrays
+# ------------------------------------------------------------------
+arrays: $(ARRAY_GDS) $(ARRAY_LEF)
+
+# An array is composed from its members' built GDS and LEF, with its schematic.
+define array_views
+build/gds/$(1).gds build/lef/$(1).lef build/arrays/$(1).spice &: build/gds/tdc_cap.gds build/gds/$(2).gds \
+		build/lef/tdc_cap.lef build/lef/$(2).lef spec/slice_spec.toml tapbank/array.py | $$(VENV)/installed
+	$$(PYTHON) -m tapbank.array $(1)
+endef
+$(foreach pair,$(ARRAYS),$(eval $(call array_views,$(firstword $(subst :, ,$(pair))),$(lastword $(subst :, ,$(pair))))))
+
 # Copies the freshly built LEF over the committed views, after a layout change.
-lef: cells
-	cp $(BUILT_LEF) lef/
+lef: cells arrays
+	cp $(BUILT_LEF) $(ARRAY_LEF) lef/
 
 # ------------------------------------------------------------------
 # generated inputs

@@ -30,7 +30,9 @@ The ten findings are listed below with the test or run that answers each one.
    tie, past the 20 um of LU.a and LU.b, and nothing sees it before the routed block.", "high", "The spec
    derives n, the most slices between cap columns, from P, and an array cell of a cap, n slices and a cap
    lets drc judge the distance on every run (sections 2 and 10).", "spec n computed from P, with n + 1
-   tested past the limit (tests/test_spec.py); the array cell's drc comes with issue 4"
+   tested past the limit (tests/test_spec.py); the arrays tdc_array_dly, tdc_array_dff and
+   tdc_array_latrd, each a cap, three slices and a cap, pass signoff drc, whose default deck runs LU.b and
+   whose maximal deck LU.a"
    "DR-3", "One delay for both lines makes Δt_r = 0 in the vernier model, so three offsets in four decode
    wrongly and t_x = 230 ps gives k = 8 where 9 is right.", "high", "The delay cells are characterised at
    both biases, a second configuration judges the clock-bias tables, and the sampler is annotated from
@@ -106,7 +108,8 @@ second-release tdc_dly_4 keeps it.
    no other net touches, and the Metal2 nodes are capped at PathFinder's count where it settled or a
    repair found a routing.", "tests/test_grid.py checks that every access option reserves the Metal2 above it and a jog
    clear of other nets' fixed Metal2; tests/test_route.py checks the routed jog and the cap on the latch
-   and flop cases"
+   and flop cases, and from make's generator reports on every router pin of tdc_dff_1 and
+   tdc_latrd_1"
    "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
    neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
    dropped.", "tests/test_grid.py: no column within the edge margin; tests/test_draw.py abuts the drawn

@@ -197,7 +197,10 @@ width model proves the least width, each try gives its placement model's work, a
 runs only on the try that settled. The wall time is that of the models and leaves PathFinder out. The
 halved-spacing row is tdc_dly_1 built by tests/bench_generator.py from that fault's rule table. Both
 tdc_dly_1 rows were measured again by tests/bench_generator.py on one core after the stage was resized
-(tapbank delay stage timing, section 3), and its row in the next section too.
+(tapbank delay stage timing, section 3), and its row in the next section too. The tdc_dff_1 and
+tdc_latrd_1 rows come from the generator reports of one make run on one core, and their halved-spacing
+rows from tests/bench_generator.py. Their netlists hold the devices of the cases tg_flop and
+tristate_latch, and their searches ended as those cases did.
 
 .. csv-table::
    :header: "Case", "Devices", "Least slots", "Width work", "Tries (slots, outcome, placement work, rounds)", "Routing work", "Model wall (s)"
@@ -205,6 +208,10 @@ tdc_dly_1 rows were measured again by tests/bench_generator.py on one core after
 
    "tdc_dly_1", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "7.5"
    "tdc_dly_1, halved spacing", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "6.9"
+   "tdc_dff_1", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "92.5"
+   "tdc_dff_1, halved spacing", "24", "15", "", "three tries at 15 unsettled, then 16 UNKNOWN at the limit", "", "489.1 in all"
+   "tdc_latrd_1", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "52.2"
+   "tdc_latrd_1, halved spacing", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "41.7"
    "tristate_latch", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "45.6"
    "tg_flop", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "104.8"
    "aoi21", "6", "3", "0.07", "3 routed 0.02 in 2 rounds", "0.36", "0.8"
@@ -224,7 +231,9 @@ Every case but the last three routed to OPTIMAL, and all but tg_flop on their fi
 first placement did not settle in 150 rounds and was passed by without a solve, and its second
 settled and was confirmed in 1.40 deterministic seconds. dff_reset and pdff_draft have no placement
 at 15 slots under the cut limit, and their placement models at 16 slots end UNKNOWN at the work
-limit, so both are listed misses. inverter_chain16 needs more slots than a 21-site cell has.
+limit, so both are listed misses. inverter_chain16 needs more slots than a 21-site cell has. Under the
+halved-spacing rule table tdc_dff_1 does not route, and that fault's build remakes tdc_cap and tdc_dly_1
+only, which the pending list records.
 
 The work limit of each model is four times the largest use that ended OPTIMAL or INFEASIBLE, rounded
 up to a whole second. This gives 32 for the width (the latch case), 204 for the placement (the proof

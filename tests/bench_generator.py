@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).parent))
 
 from layout_cases import CASES, WIDTH_SITES                  # noqa: E402
 
-from tapbank import dly                                      # noqa: E402
+from tapbank import slices                                   # noqa: E402
 from tapbank.errors import TapbankError                      # noqa: E402
 from tapbank.generator import layout                         # noqa: E402
 from tapbank.rules import load_rules                         # noqa: E402
@@ -18,7 +18,7 @@ from tapbank.spec import load_spec                           # noqa: E402
 
 
 # the generator cases and the library's transistor cells
-LAYOUTS = dict(CASES, **{dly.NAME: (dly.NETLIST, dly.PINS)})
+LAYOUTS = dict(CASES, **{cell.name: (cell.netlist, cell.pins) for cell in slices.CELLS.values()})
 
 
 def report(name, result, seconds):

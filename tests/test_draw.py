@@ -2,6 +2,7 @@
 # test_draw.py   tdc_dly_1 drawn from its placement and routes
 # ------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from collections import defaultdict
@@ -12,7 +13,7 @@ import pytest
 
 from conftest import BUILD
 from layout_cases import SEEDS
-from tapbank import ROOT, build, dly, solver
+from tapbank import ROOT, build, dly, slices, solver
 from tapbank.draw import _meet_area, draw, net_shapes
 from tapbank.drawing import Box, to_dbu
 from tapbank.errors import DrawError
@@ -175,6 +176,21 @@ def test_placement_short_of_its_limit_writes_no_gds(tmp_path, monkeypatch, capsy
     assert "tdc_dly_1: placement ended UNKNOWN" in capsys.readouterr().err
     assert not (tmp_path / "gds").exists()
     assert not (tmp_path / "generator").exists()
+
+
+@pytest.mark.parametrize("name, device", [("tdc_dff_1", "XNQ"), ("tdc_latrd_1", "XNE")])
+def test_renamed_device_fails_naming_it_and_writes_nothing(tmp_path, monkeypatch, capsys, name, device):
+    netlist = tmp_path / f"{name}.spice"
+    text = slices.CELLS[name].netlist.read_text()
+    renamed = re.sub(rf"(?m)^({device} .*) sg13_lv_nmos ", r"\1 sg13_lv_nmosx ", text)
+    assert renamed != text
+    netlist.write_text(renamed)
+    monkeypatch.setattr(slices.SliceCell, "netlist", property(lambda cell: netlist))
+    code = build.main([name, "--gds-dir", str(tmp_path / "gds"), "--lef-dir", str(tmp_path / "lef"),
+                       "--report-dir", str(tmp_path / "generator")])
+    assert code == 1
+    assert f"{device}: unknown device sg13_lv_nmosx" in capsys.readouterr().err
+    assert not any((tmp_path / folder).exists() for folder in ("gds", "lef", "generator"))
 
 
 def test_result_short_of_optimal_is_not_drawn():

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from layout_cases import CASES, read_record, side_by_side
-from tapbank import dly, generator, route as router, solver
+from tapbank import dly, generator, route as router, slices, solver
 from tapbank.errors import DrawError, TapbankError
 from tapbank.generator import SearchSpent, layout
 from tapbank.grid import Geometry, PinPlan, gap, grid_columns
@@ -248,10 +248,6 @@ def test_access_hub_ends_the_tree(case_layouts, name):
         assert exchanged == [1], net
 
 
-def shapes_of(result, net, layer):
-    return route_shapes(result.grid, result.routing.routes, net, layer)
-
-
 def route_shapes(grid, routes, net, layer):
     return [box for index in routes.get(net, ()) for box in grid.elements[index].on(layer)]
 
@@ -273,20 +269,24 @@ def test_different_nets_keep_their_space(case_layouts, name, layer):
     assert_spaces_kept(result.grid, result.routing.routes, layer)
 
 
+def assert_free_access(grid, routes, access, pins):
+    """Every router pin's access node is on its route, with free Metal2 to its block track."""
+    space = grid.geometry.m2_space
+    assert sorted(access) == sorted(net for net, plan in pins.items() if plan.router)
+    for net, (node, track) in access.items():
+        assert node in routes[net]
+        x, y = grid.elements[node].at
+        jog = grid.access_region(x, y, track)
+        others = [box for other in routes if other != net for box in route_shapes(grid, routes, other, "Metal2")]
+        others += [f.box for f in grid.fixed if f.layer == "Metal2" and f.net != net]
+        assert all(gap(jog, box) >= space for box in others), f"{net} has no free Metal2 to track {track}"
+
+
 @pytest.mark.parametrize("name", cases())
 def test_router_pins_keep_free_metal2_to_a_block_track(case_layouts, name):
     result = layout_of(case_layouts, name)
-    grid = result.grid
-    space = grid.geometry.m2_space
-    router_pins = sorted(net for net, plan in CASES[name][1].items() if plan.router)
-    assert sorted(result.routing.access) == router_pins
-    for net, (node, track, _) in result.routing.access.items():
-        assert node in result.routing.routes[net]
-        x, y = grid.elements[node].at
-        jog = grid.access_region(x, y, track)
-        others = [box for other in result.routing.routes if other != net for box in shapes_of(result, other, "Metal2")]
-        others += [f.box for f in grid.fixed if f.layer == "Metal2" and f.net != net]
-        assert all(gap(jog, box) >= space for box in others), f"{net} has no free Metal2 to track {track}"
+    access = {net: (node, track) for net, (node, track, _) in result.routing.access.items()}
+    assert_free_access(result.grid, result.routing.routes, access, CASES[name][1])
 
 
 @pytest.mark.parametrize("name", cases())
@@ -300,13 +300,16 @@ def test_metal2_within_the_pathfinder_count(case_layouts, name):
 # ------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def made_dly(made_report):
-    report = made_report(dly.NAME)
-    return report, grid_of(report, dly.NETLIST, dly.PINS, load_rules(), load_spec())
+def made(made_report):
+    """make's report and the rebuilt grid of every transistor cell."""
+    rules, spec = load_rules(), load_spec()
+    return {name: (made_report(name), grid_of(made_report(name), cell.netlist, cell.pins, rules, spec))
+            for name, cell in slices.CELLS.items()}
 
 
-def test_library_cell_routed_on_its_last_try_to_optimal(made_dly):
-    report, _ = made_dly
+@pytest.mark.parametrize("name", sorted(slices.CELLS))
+def test_library_cell_routed_on_its_last_try_to_optimal(made, name):
+    report, _ = made[name]
     assert (report["placement"]["status"], report["routing"]["status"]) == ("OPTIMAL", "OPTIMAL")
     *earlier, last = report["search"]["tries"]
     assert last["outcome"] == "routed"
@@ -316,17 +319,31 @@ def test_library_cell_routed_on_its_last_try_to_optimal(made_dly):
     assert report["routing"]["metal2"] <= report["routing"]["pathfinder_metal2"]
 
 
-def test_library_cell_routes_every_net_of_its_grid(made_dly):
-    report, grid = made_dly
+@pytest.mark.parametrize("name", sorted(slices.CELLS))
+def test_library_cell_routes_every_net_of_its_grid(made, name):
+    report, grid = made[name]
     routes = report["routing"]["routes"]
     assert sorted(routes) == sorted(routed_nets(grid))
     assert all(0 <= index < len(grid.elements) for elements in routes.values() for index in elements)
 
 
+@pytest.mark.parametrize("name", sorted(slices.CELLS))
 @pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
-def test_library_cell_nets_keep_their_space(made_dly, layer):
-    report, grid = made_dly
+def test_library_cell_nets_keep_their_space(made, name, layer):
+    report, grid = made[name]
     assert_spaces_kept(grid, report["routing"]["routes"], layer)
+
+
+@pytest.mark.parametrize("name", sorted(slices.CELLS))
+def test_library_cell_router_pins_keep_free_metal2_to_a_block_track(made, name):
+    report, grid = made[name]
+    access = {net: (entry["node"], entry["track_x"]) for net, entry in report["routing"]["access"].items()}
+    assert_free_access(grid, report["routing"]["routes"], access, slices.CELLS[name].pins)
+
+
+def test_flop_and_latch_have_router_pins_to_reach(made):
+    assert sorted(made["tdc_dff_1"][0]["routing"]["access"]) == ["CLK", "Q"]
+    assert sorted(made["tdc_latrd_1"][0]["routing"]["access"]) == ["D", "G", "RE"]
 
 
 # ------------------------------------------------------------------

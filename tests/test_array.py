@@ -1,0 +1,127 @@
+# ------------------------------------------------------------------
+# test_array.py   tap-column arrays of caps and slices
+# ------------------------------------------------------------------
+import tomllib
+
+import klayout.db as kdb
+import pytest
+
+from conftest import BUILD
+from tapbank import ROOT
+from tapbank.array import ARRAYS, compose, read_lef
+from tapbank.drawing import to_dbu
+from tapbank.errors import DrawError
+from tapbank.spec import load_spec
+
+DELAY_ROW = ARRAYS["tdc_array_dly"]
+FLOP_ROW  = ARRAYS["tdc_array_dff"]
+
+
+# ------------------------------------------------------------------
+# names
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("position, text, net", [
+    (0, "LINE", "n0"), (1, "A", "n0"), (1, "Z", "n1"), (2, "A", "n1"), (3, "Z", "n3"), (4, "LINE", "n3"),
+    (2, "TP", "TP2"), (2, "VCTRL", "VCTRL"), (4, "VDD", "VDD"),
+])
+def test_delay_row_joins_each_stage_to_the_next(position, text, net):
+    assert DELAY_ROW.label(position, 3, text) == net
+
+
+@pytest.mark.parametrize("position, text, net", [
+    (0, "VCTRL", "VCTRL0"), (0, "LINE", "LINE0"), (1, "D", "D1"), (3, "CLK", "CLK3"), (4, "LINE", "LINE4"),
+    (2, "VSS", "VSS"),
+])
+def test_flop_row_keeps_each_slice_apart(position, text, net):
+    assert FLOP_ROW.label(position, 3, text) == net
+
+
+def test_schematic_instances_follow_the_labels():
+    ports, text = DELAY_ROW.netlist(3)
+    assert ports == ["VCTRL", "n0", "n1", "TP1", "n2", "TP2", "n3", "TP3", "VDD", "VSS"]
+    assert "X2 n1 n2 TP2 VCTRL VDD VSS tdc_dly_1\n" in text
+    assert text.splitlines()[-1] == ".ends tdc_array_dly"
+
+
+def test_signoff_ports_match_the_schematic():
+    config = tomllib.loads((ROOT / "signoff" / "tapbank.toml").read_text())
+    count = load_spec().slice.max_slices_between_caps
+    listed = {cell["name"]: cell.get("ports") for cell in config["cell"]}
+    for name, array in ARRAYS.items():
+        assert listed[name] == " ".join(array.netlist(count)[0]), name
+
+
+# ------------------------------------------------------------------
+# make's arrays
+# ------------------------------------------------------------------
+
+def test_delay_row_is_two_caps_and_its_slices_wide():
+    spec = load_spec()
+    layout = kdb.Layout()
+    layout.read(str(BUILD / "gds" / "tdc_array_dly.gds"))
+    top = layout.top_cell()
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    cap_width = read_lef(BUILD / "lef" / "tdc_cap.lef")[0][0]
+    count = spec.slice.max_slices_between_caps
+    assert boundary.width() == 2 * cap_width + count * to_dbu(spec.slice.pitch)
+    labels = {shape.text.string for index in layout.layer_indexes()
+              for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == {"VDD", "VSS", "VCTRL", "n0", "n1", "n2", "n3", "TP1", "TP2", "TP3"}
+
+
+def test_delay_row_lef_merges_the_joined_pins():
+    size, pins, _ = read_lef(BUILD / "lef" / "tdc_array_dly.lef")
+    assert sorted(pins) == ["TP1", "TP2", "TP3", "VCTRL", "VDD", "VSS", "n0", "n1", "n2", "n3"]
+    assert pins["n1"]["direction"] == "INOUT"
+    assert pins["n0"]["direction"] == "INOUT"
+    assert pins["TP2"]["direction"] == "OUTPUT"
+
+
+# ------------------------------------------------------------------
+# missing and garbled inputs
+# ------------------------------------------------------------------
+
+def test_missing_member_gds_fails_naming_it(tmp_path):
+    with pytest.raises(DrawError, match=f"member GDS missing: {tmp_path}/tdc_cap.gds"):
+        compose(DELAY_ROW, 3, tmp_path)
+
+
+def test_missing_member_lef_fails(tmp_path):
+    with pytest.raises(DrawError, match="member LEF missing"):
+        read_lef(tmp_path / "tdc_cap.lef")
+
+
+def test_lef_with_a_stray_rect_fails(tmp_path):
+    path = tmp_path / "stray.lef"
+    path.write_text("MACRO stray\n  SIZE 1 BY 3.78 ;\n  LAYER Metal1 ;\n  RECT 0 0 1 1 ;\nEND stray\n")
+    with pytest.raises(DrawError, match="stray.lef:4: a RECT outside a pin or OBS"):
+        read_lef(path)
+
+
+def test_lef_on_an_unknown_layer_fails(tmp_path):
+    path = tmp_path / "odd.lef"
+    path.write_text("MACRO odd\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal9 ;\n  END\nEND odd\n")
+    with pytest.raises(DrawError, match="odd.lef:4: unknown layer Metal9"):
+        read_lef(path)
+
+
+def test_lef_without_a_size_fails(tmp_path):
+    path = tmp_path / "sizeless.lef"
+    path.write_text("MACRO sizeless\nEND sizeless\n")
+    with pytest.raises(DrawError, match="sizeless.lef: no SIZE"):
+        read_lef(path)
+
+
+def test_lef_with_a_garbled_number_fails(tmp_path):
+    path = tmp_path / "garbled.lef"
+    path.write_text("MACRO garbled\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 x 1 ;\n  END\nEND garbled\n")
+    with pytest.raises(DrawError, match="garbled.lef:5: cannot read 'RECT 0 0 x 1 ;'"):
+        read_lef(path)
+
+
+def test_lef_with_a_short_rect_fails(tmp_path):
+    path = tmp_path / "short.lef"
+    path.write_text("MACRO short\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 1 ;\n  END\nEND short\n")
+    with pytest.raises(DrawError, match="short.lef:5: cannot read 'RECT 0 0 1 ;'"):
+        read_lef(path)

@@ -22,14 +22,17 @@ failed stands in signoff/pending with its reason.
 
 ## 2 Cells
 
-The first release holds four central cells. tdc_cap and tdc_dly_1 are drawn so far.
+The first release holds four central cells, all drawn. Three tap-column arrays, each a tdc_cap, three
+slices of one cell and a tdc_cap, are built from them so that the kit's latch-up rules are judged
+across a column.
 
 | Cell | Function | State |
 |------|----------|-------|
 | tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn checks |
-| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn checks |
-| tdc_dff_1 | sampling D flip-flop bit | pending |
-| tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | pending |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn checks and range and lock rows |
+| tdc_dff_1 | sampling D flip-flop bit | drawn by the generator, signed off in its drawn checks |
+| tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | drawn by the generator, signed off in its drawn checks |
+| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn checks |
 
 ## 3 Other targets
 
@@ -38,6 +41,7 @@ The remaining targets are for work on the library.
 | Target | What it does |
 |--------|--------------|
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
+| `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
