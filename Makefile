@@ -21,7 +21,7 @@ ARRAY_NAMES := $(foreach pair,$(ARRAYS),$(firstword $(subst :, ,$(pair))))
 ARRAY_GDS   := $(ARRAY_NAMES:%=build/gds/%.gds)
 ARRAY_LEF   := $(ARRAY_NAMES:%=build/lef/%.lef)
 
-.PHONY: all cells arrays lef lock test unit signoff rules spec clean
+.PHONY: all cells arrays lef lock test unit signoff rules spec widths clean
 
 all: cells arrays
 
@@ -76,6 +76,11 @@ rules: | $(VENV)/installed
 
 spec: | $(VENV)/installed
 	$(PYTHON) spec/measure_spec.py
+
+# Lays each x1 slice cell out from 12 sites up, which takes about twenty
+# minutes on one core; the spec takes P from what it writes.
+widths: | $(VENV)/installed
+	$(PYTHON) spec/slice_widths.py
 
 # Bisects both lines' biases on the extracted stage and writes them into the
 # corners, after a change to tdc_dly_1 or its benches.

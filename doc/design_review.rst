@@ -121,8 +121,7 @@ second-release tdc_dly_4 keeps it.
    tests/test_grid.py fails the generator on a table without M2.c1"
 
 The review of the width search and the rule-weighing PathFinder, design review section 3.2, reports
-five more findings GR-6 to GR-10. GR-6, GR-7, GR-8 and GR-10 belong to the generator and its tests
-and are listed below. GR-9 (the frozen slice pitch) comes with the issue that sets P.
+five more findings GR-6 to GR-10, listed below.
 
 .. csv-table::
    :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
@@ -154,6 +153,13 @@ and are listed below. GR-9 (the frozen slice pitch) comes with the issue that se
    build with make's, and tests/test_route.py compares every case with the serial record. In .ci/run on
    a fresh clone of the commit that brought them, with two cores and an empty HOME, make test took 525
    s, of which pytest took 477 s, against 981 s and 946 s before"
+   "GR-9", "P was provisional when the limits file was to be locked, and a one-site change of P moves every
+   cap column and relays tdc_dly_1.", "medium", "P is set by the width search on the flop and latch,
+   with the second-release x1 netlists tried at P as generator cases, and the lock points are measured
+   at P.", "spec/slice_widths.py lays each x1 slice cell out from 12 sites up with the spec of each
+   pitch, and tdc_dff_1 first routes at 21 sites, tdc_dly_1 at 16 and tdc_latrd_1 at 13, so the spec
+   script takes P = 21; the lock rows pass at P, and pdff_draft, which does not route at P, is a listed
+   miss"
    "GR-10", "INFEASIBLE was read as a proof that the cell does not fit.", "low", "INFEASIBLE speaks of one
    model, and only a spent search fails the build, naming every width and outcome.", "tests/test_route.py
    checks the message of a spent search, word for word, and the message of a case too large for the

@@ -15,7 +15,7 @@ from tapbank.errors import KitError, SpecError, TapbankError
 from tapbank.files import check_or_replace
 from tapbank.kit import KIT_NAME, STDCELL_GDS, STDCELL_LEF, TECH_LEF, kit_file
 from tapbank.rules import RULE_TABLE, load_rules
-from tapbank.spec import SLICE_SPEC, clear_band, farthest_distance, max_slices
+from tapbank.spec import SLICE_SPEC, SLICE_WIDTHS, clear_band, farthest_distance, max_slices, read_widths, slice_pitch
 from tapbank.toml_out import dumps
 
 LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -26,7 +26,6 @@ LAYER_PROPERTIES = "libs.tech/klayout/tech/sg13g2.lyp"
 SITE_NAME      = "CoreSite"
 REFERENCE_CELL = "sg13g2_fill_1"
 ABUTTING_CELLS = ("sg13g2_nand2_1", "sg13g2_dfrbpq_1", "sg13g2_fill_1")
-PITCH_SITES    = 21
 WIDE_STAGE     = 4
 
 # kit layer names
@@ -588,7 +587,7 @@ def _round_up(value, grid):
     return float(math.ceil(steps) * Fraction(repr(grid)))
 
 
-def slice_section(pitch_sites, pitch, nwell, ties, rules, units):
+def slice_section(pitch_sites, pitch, nwell, ties, rules, units, note):
     """Tap-column count for LU.a (P+ up to the NWell tie) and LU.b (N+ down to the substrate tie)."""
     inset  = _round_up(rules.value("Act.b") / 2, rules.grid)
     bottom = nwell["y"][0]
@@ -613,7 +612,7 @@ def slice_section(pitch_sites, pitch, nwell, ties, rules, units):
     return {
         "pitch_sites":             pitch_sites,
         "pitch":                   pitch_um,
-        "pitch_note":              f"provisional: {pitch_sites} sites until tdc_dff_1 and tdc_latrd_1 exist",
+        "pitch_note":              note,
         "max_slices_between_caps": count,
         "diffusion_inset":         inset,
         "lu_a_rise":               rise_a,
@@ -634,8 +633,13 @@ def slice_section(pitch_sites, pitch, nwell, ties, rules, units):
 # the spec
 # ------------------------------------------------------------------
 
-def measure(pdk_root=None, kit=KIT_NAME, pitch_sites=PITCH_SITES, rules=None):
-    """The whole spec as a dict in um."""
+def measure(pdk_root=None, kit=KIT_NAME, pitch_sites=None, rules=None, widths=SLICE_WIDTHS):
+    """The whole spec as a dict in um, at the given pitch or else at P from the slice widths."""
+    if pitch_sites is None:
+        pitch_sites, cell = slice_pitch(read_widths(widths))
+        note = f"the narrowest width of {cell}, the widest x1 slice cell, from {Path(widths).name}"
+    else:
+        note = "given to the spec script"
     if not isinstance(pitch_sites, int) or pitch_sites < 1:
         raise SpecError(f"pitch of {pitch_sites!r} sites is not a positive whole number")
     gds_path  = kit_file(STDCELL_GDS, pdk_root, kit)
@@ -668,11 +672,11 @@ def measure(pdk_root=None, kit=KIT_NAME, pitch_sites=PITCH_SITES, rules=None):
     tracks = measure_tracks(tech, units)
     check_track_grid(row["height"], row["site_width"], tracks, units)
 
-    slice_pitch = pitch_sites * row["site_width"]
+    slice_width = pitch_sites * row["site_width"]
     rail_centres = {sum(rails["vss"]) // 2, sum(rails["vdd"]) // 2}
     placed = {}
     for name, layer, direction, index, net in plan_tracks(pitch_sites):
-        extent = row["height"] if direction == "horizontal" else slice_pitch
+        extent = row["height"] if direction == "horizontal" else slice_width
         track_pitch = tracks[f"{layer.lower()}_pitch"]
         coordinate = place_track(name, layer, direction, index, track_pitch, extent, rail_centres, units)
         placed[name] = {
@@ -719,7 +723,7 @@ def measure(pdk_root=None, kit=KIT_NAME, pitch_sites=PITCH_SITES, rules=None):
         },
         "tracks": {key: units.um(value) for key, value in tracks.items()},
         "track":  placed,
-        "slice":  slice_section(pitch_sites, slice_pitch, reference["nwell"], reference["ties"], rules, units),
+        "slice":  slice_section(pitch_sites, slice_width, reference["nwell"], reference["ties"], rules, units, note),
     }
 
 
@@ -735,7 +739,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure the kit rows and write the tapbank slice spec.")
     parser.add_argument("--pdk-root",    default=None, help="folder holding the kit (default: $PDK_ROOT)")
     parser.add_argument("--kit",         default=KIT_NAME)
-    parser.add_argument("--pitch-sites", type=int, default=PITCH_SITES)
+    parser.add_argument("--pitch-sites", type=int, default=None,
+                        help="slice pitch in sites (default: P from spec/slice_widths.toml)")
     parser.add_argument("--rules",       type=Path, default=RULE_TABLE,
                         help="rule table holding LU.a, LU.b, Act.b, NW.c and NW.d")
     parser.add_argument("--output",      type=Path, default=SLICE_SPEC)

@@ -9,7 +9,8 @@ from tapbank import ROOT
 from tapbank.errors import SpecError
 from tapbank.files import read_toml
 
-SLICE_SPEC = ROOT / "spec" / "slice_spec.toml"
+SLICE_SPEC   = ROOT / "spec" / "slice_spec.toml"
+SLICE_WIDTHS = ROOT / "spec" / "slice_widths.toml"
 
 
 # ------------------------------------------------------------------
@@ -152,3 +153,29 @@ def clear_band(width, limits):
         reach = math.sqrt(limit * limit - rise * rise)
         band = max(band, Fraction(width) - 2 * Fraction(reach))
     return float(band)
+
+
+# ------------------------------------------------------------------
+# slice pitch
+# ------------------------------------------------------------------
+
+def read_widths(path=SLICE_WIDTHS):
+    """Narrowest width in sites of each x1 slice cell; a missing or garbled file fails."""
+    path = Path(path)
+    entries = read_toml(path, SpecError, "slice widths")
+    try:
+        widths = {name: entry["narrowest"] for name, entry in entries.items()}
+    except (KeyError, TypeError) as error:
+        raise SpecError(f"{path}: not a table of slice widths ({error})") from None
+    for name, width in widths.items():
+        if type(width) is not int or width < 1:
+            raise SpecError(f"{path}: {name} narrowest = {width!r} is not a width in sites")
+    if not widths:
+        raise SpecError(f"{path}: no cell")
+    return widths
+
+
+def slice_pitch(widths):
+    """P, the narrowest width of the widest cell, and that cell."""
+    cell = max(sorted(widths), key=lambda name: widths[name])
+    return widths[cell], cell

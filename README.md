@@ -44,7 +44,8 @@ The remaining targets are for work on the library.
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
-| `make spec` | measures the kit again and rewrites spec/slice_spec.toml |
+| `make widths` | lays each x1 slice cell out from 12 sites up and writes its narrowest width to spec/slice_widths.toml |
+| `make spec` | measures the kit again and rewrites spec/slice_spec.toml, at the slice pitch P that spec/slice_widths.toml gives |
 | `make lock` | finds the lock points of the data and clock lines on the extracted tdc_dly_1 and writes them into the corners of signoff/tapbank.limits.toml |
 | `make unit` | builds, then runs the unit tests alone, which read make's GDS, LEF and generator reports |
 
@@ -57,7 +58,7 @@ together with its LEF.
 |------|---------|
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
-| spec/ | the slice spec and the script that measures it |
+| spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
 | tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
