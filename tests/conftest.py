@@ -6,7 +6,7 @@ import pickle
 import pytest
 
 from layout_cases import side_by_side
-from tapbank import ROOT
+from tapbank import ROOT, build
 from tapbank.report import read_report
 
 BUILD = ROOT / "build"
@@ -14,9 +14,17 @@ BUILD = ROOT / "build"
 
 @pytest.fixture(scope="session")
 def case_runs(tmp_path_factory):
-    """Every generator case laid out once, side by side under the second hash seed."""
+    """Every generator case laid out once and every library cell built once more, side by side
+    under the second hash seed."""
     folder = tmp_path_factory.mktemp("cases")
-    return folder, side_by_side(folder)
+    return folder, side_by_side(folder, builds=build.CELLS)
+
+
+@pytest.fixture(scope="session")
+def again(case_runs):
+    """The library cells built once more under the second hash seed."""
+    folder, _ = case_runs
+    return folder / "again"
 
 
 @pytest.fixture(scope="session")

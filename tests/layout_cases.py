@@ -16,6 +16,7 @@ from tapbank import ROOT
 from tapbank.errors import TapbankError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
+from tapbank.report import read_report
 from tapbank.rules import load_rules
 from tapbank.spec import load_spec
 from tapbank.toml_out import dumps
@@ -114,27 +115,53 @@ def _digests(run, label):
     return dict(line.split() for line in stdout.splitlines())
 
 
-def side_by_side(folder, names=None, workers=None, seed=SEEDS[1], record=RECORD):
-    """Each case laid out in a process of its own, at most one a core at a time; digests by case.
+def build_command(folder, cell):
+    """A second build of one library cell into folder/gds, folder/lef and folder/generator."""
+    return [sys.executable, "-m", "tapbank.build", cell, "--gds-dir", str(Path(folder) / "gds"),
+            "--lef-dir", str(Path(folder) / "lef"), "--report-dir", str(Path(folder) / "generator")]
 
-    The cases start in order of the record's work, the largest first, and a
-    case missing from the record starts before them all.
+
+def made_work(cell):
+    """Deterministic seconds of make's layout of a cell, or none for a cell drawn directly."""
+    path = ROOT / "build" / "generator" / f"{cell}.toml"
+    return read_report(path)["search"]["spent_work"] if path.is_file() else 0.0
+
+
+def side_by_side(folder, names=None, workers=None, seed=SEEDS[1], record=RECORD, builds=()):
+    """Each case laid out, and each cell of builds built again, in a process of its own, at most
+    one a core at a time; the digests by case.
+
+    The jobs start in order of their work, the largest first: a case's from
+    the record, where a case missing from it starts before them all, and a
+    cell's from make's generator report. The cells are built into
+    folder/again.
     """
     names = sorted(names or CASES)
     workers = workers or len(os.sched_getaffinity(0))
     works = {name: work for name, (_, work) in read_record(record).items()} if Path(record).is_file() else {}
-    waiting = sorted(names, key=lambda name: (-works.get(name, float("inf")), name))
+    jobs = {name: (command(folder, [name]), works.get(name, float("inf"))) for name in names}
+    for cell in builds:
+        jobs[f"build {cell}"] = (build_command(Path(folder) / "again", cell), made_work(cell))
+    waiting = sorted(jobs, key=lambda job: (-jobs[job][1], job))
     running, digests = {}, {}
     while waiting or running:
         while waiting and len(running) < workers:
-            name = waiting.pop(0)
-            running[name] = _run(command(folder, [name]), seed)
-        finished = [name for name, run in running.items() if run.poll() is not None]
-        for name in finished:
-            digests.update(_digests(running.pop(name), name))
+            job = waiting.pop(0)
+            running[job] = _run(jobs[job][0], seed)
+        finished = [job for job, run in running.items() if run.poll() is not None]
+        for job in finished:
+            output = _digests(running.pop(job), job) if job in names else _built(running.pop(job), job)
+            digests.update(output)
         if not finished:
             time.sleep(0.2)
     return {name: digests[name] for name in sorted(digests)}
+
+
+def _built(run, label):
+    _, stderr = run.communicate()
+    if run.returncode != 0:
+        raise RuntimeError(f"{label}: {stderr}")
+    return {}
 
 
 def serially(folder, names=None, seed=SEEDS[0]):

@@ -1,10 +1,7 @@
 # ------------------------------------------------------------------
 # test_draw.py   tdc_dly_1 drawn from its placement and routes
 # ------------------------------------------------------------------
-import os
 import re
-import subprocess
-import sys
 from collections import defaultdict
 from types import SimpleNamespace
 
@@ -12,7 +9,6 @@ import klayout.db as kdb
 import pytest
 
 from conftest import BUILD
-from layout_cases import SEEDS
 from tapbank import ROOT, build, dly, slices, solver
 from tapbank.draw import _meet_area, draw, net_shapes
 from tapbank.drawing import Box, to_dbu
@@ -29,16 +25,6 @@ MADE_LEF = BUILD / "lef" / f"{dly.NAME}.lef"
 
 # (layer, number) of the metals whose space the flipped neighbours must keep
 METALS = {"Metal1": ((8, 0), "M1.b"), "Metal2": ((10, 0), "M2.b"), "Metal3": ((30, 0), "M3.b")}
-
-
-@pytest.fixture(scope="module")
-def again(tmp_path_factory):
-    """Every cell built once more, in a process under the second hash seed."""
-    folder = tmp_path_factory.mktemp("again")
-    subprocess.run([sys.executable, "-m", "tapbank.build", "--gds-dir", str(folder / "gds"),
-                    "--lef-dir", str(folder / "lef"), "--report-dir", str(folder / "generator")],
-                   cwd=ROOT, env=dict(os.environ, PYTHONHASHSEED=SEEDS[1]), check=True)
-    return folder
 
 
 def read_cell(path):
