@@ -152,7 +152,8 @@ five more findings GR-6 to GR-10, listed below.
    file, and a second build whose GDS differs in one byte. tests/test_draw.py compares the second
    build with make's, and tests/test_route.py compares every case with the serial record. In .ci/run on
    a fresh clone of the commit that brought them, with two cores and an empty HOME, make test took 525
-   s, of which pytest took 477 s, against 981 s and 946 s before"
+   s, of which pytest took 477 s, against 981 s and 946 s before. With tdc_dff_1 and tdc_latrd_1 laid
+   out as well it took 1004 s, which stands on the pending list"
    "GR-9", "P was provisional when the limits file was to be locked, and a one-site change of P moves every
    cap column and relays tdc_dly_1.", "medium", "P is set by the width search on the flop and latch,
    with the second-release x1 netlists tried at P as generator cases, and the lock points are measured
