@@ -11,8 +11,8 @@ range of 0.45 V to VDD - 0.15 V at every corner and temperature, with 15% to spa
 This description gives the stage delays over that range on the extracted cell, the lock points that
 become the corner parameters vctrl_data and vctrl_clock, and the sizing that makes both fit.
 
-The rows below are judged by `signoff run` on the extracted cells at tt and ss. Their limits stand in
-the limits file.
+The rows below are judged by `signoff run` on the extracted cells at tt and ss. The first six stand in
+the limits file, and the last, a check on the bench itself, in the sign-off configuration.
 
 .. csv-table::
    :header: "Row", "Bench figure", "Limit", "Temperatures"
@@ -22,7 +22,7 @@ the limits file.
    "range_slow", "dly_range.dly_slow_ps", "at least 287.5 ps, 1.15 Δt_c", "-40 C and 125 C"
    "lock_data", "dly_lock.dly_data_ps", "196 to 204 ps, Δt_d within 2%", "the corner's own"
    "lock_clock", "dly_lock.dly_clock_ps", "245 to 255 ps, Δt_c within 2%", "the corner's own"
-   "lock_point_data, lock_point_clock", "dly_lock.lock_data_v, lock_clock_v", "printed, no bound", "the corner's own"
+   "lock_point_data, lock_point_clock", "dly_lock.lock_data_v, lock_clock_v", "at least 0.45 V, printed only", "the corner's own"
    "range_slow_second", "dly_range.slow_fall_to_second", "0.99 to 1.01", "-40 C and 125 C"
 
 2 Benches
@@ -34,8 +34,8 @@ delay from n3 to n9 over six, the mean of the rising and falling edges, which co
 crossings, and every measured stage drives a real neighbour and its own tap buffer. One run holds
 VCTRL at VDD - 0.15 V and the next at 0.45 V.
 
-benches/dly_lock.sp drives two such lines from one edge pair, the data line on vctrl_data and the
-clock line on vctrl_clock. It first measures both lines at the stored biases, then bisects each bias
+benches/dly_lock.sp drives two capped lines of ten stages from one edge pair, the data line on
+vctrl_data and the clock line on vctrl_clock, and takes the stage delay from d3 to d9 over six. It first measures both lines at the stored biases, then bisects each bias
 over the VCTRL range in 8 steps toward the plan's stage delay and prints the lock point found. The
 last interval is 2.3 mV wide at tt and 1.9 mV at ss. `make lock` runs this bench at both corners
 and writes the lock points into the corners to the millivolt. It refuses a lock point within one
