@@ -35,11 +35,12 @@ crossings, and every measured stage drives a real neighbour and its own tap buff
 VCTRL at VDD - 0.15 V and the next at 0.45 V.
 
 benches/dly_lock.sp drives two capped lines of ten stages from one edge pair, the data line on
-vctrl_data and the clock line on vctrl_clock, and takes the stage delay from d3 to d9 over six. It first measures both lines at the stored biases, then bisects each bias
-over the VCTRL range in 8 steps toward the plan's stage delay and prints the lock point found. The
-last interval is 2.3 mV wide at tt and 1.9 mV at ss. `make lock` runs this bench at both corners
-and writes the lock points into the corners to the millivolt. It refuses a lock point within one
-step of either end of the range, since the plan's delay then lies outside the range or at its end.
+vctrl_data and the clock line on vctrl_clock, and takes the stage delay from d3 to d9 over six. It
+first measures both lines at the stored biases, then bisects each bias over the VCTRL range in 8
+steps toward the plan's stage delay and prints the lock point found. The last interval is 2.3 mV
+wide at tt and 1.9 mV at ss. `make lock` runs this bench at both corners and writes the lock points
+into the corners to the millivolt. It refuses a lock point within one step of either end of the
+range, since the plan's delay then lies outside the range or at its end.
 
 3 Sizing
 --------
