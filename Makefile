@@ -77,7 +77,7 @@ rules: | $(VENV)/installed
 spec: | $(VENV)/installed
 	$(PYTHON) spec/measure_spec.py
 
-# Lays each x1 slice cell out from 12 sites up, which takes about twenty
+# Lays each x1 slice cell out from 12 sites up, which takes about seventeen
 # minutes on one core; the spec takes P from what it writes.
 widths: | $(VENV)/installed
 	$(PYTHON) spec/slice_widths.py

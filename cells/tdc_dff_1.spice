@@ -5,15 +5,15 @@
 * high, so Q takes D at the rising edge. clkn and clkp are the local clock
 * phases.
 *
-* The sampling instant of this flop adds directly to the tap position, so
-* the input stage is sized for a small and symmetric aperture. The input
-* inverter keeps the kit inverter's ratio of about 1.5 between PMOS and
-* NMOS width, which puts its threshold near VDD/2, so a rising and a
-* falling D reach the master gate in about the same time. It is small,
-* and so are the master's keeper devices, so the node m1 that the clock
-* edge closes carries little charge and settles fast. Both clock phases
-* come from inverters of the same size, so the master gate's PMOS and NMOS
-* are switched by edges of like strength.
+* The sampling instant of this flop adds directly to the tap position,
+* so the input stage is sized for a small and symmetric aperture. The
+* input inverter keeps the kit inverter's ratio of about 1.5 between
+* PMOS and NMOS width, which puts its threshold near VDD/2, so that a
+* rising and a falling D reach the master gate in about the same time.
+* It is small, and so are the master's keeper devices, so the node m1
+* that the clock edge closes carries little charge. Both clock phases
+* come from inverters of the same size, so the master gate's PMOS and
+* NMOS are switched by edges of like strength.
 .subckt tdc_dff_1 D CLK Q VDD VSS
 
 * clock phases
