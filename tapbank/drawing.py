@@ -127,11 +127,7 @@ class Cell:
         return layout
 
     def write_gds(self, path):
-        options = kdb.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        options.gds2_libname = "tapbank"
-        replace_file(path, lambda temporary: self.layout().write(temporary, options), DrawError, make_folder=True)
+        write_layout(self.layout(), path)
 
     # --------------------------------------------------------------
     # LEF
@@ -189,3 +185,11 @@ class Cell:
         text += self.lef_text() + "\nEND LIBRARY\n"
         replace_text(path, text, DrawError, make_folder=True)
 
+
+def write_layout(layout, path):
+    """A layout as GDS with no time stamps, so that equal layouts give equal bytes."""
+    options = kdb.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "tapbank"
+    replace_file(path, lambda temporary: layout.write(temporary, options), DrawError, make_folder=True)

@@ -92,36 +92,17 @@ def test_missing_member_lef_fails(tmp_path):
         read_lef(tmp_path / "tdc_cap.lef")
 
 
-def test_lef_with_a_stray_rect_fails(tmp_path):
-    path = tmp_path / "stray.lef"
-    path.write_text("MACRO stray\n  SIZE 1 BY 3.78 ;\n  LAYER Metal1 ;\n  RECT 0 0 1 1 ;\nEND stray\n")
-    with pytest.raises(DrawError, match="stray.lef:4: a RECT outside a pin or OBS"):
-        read_lef(path)
-
-
-def test_lef_on_an_unknown_layer_fails(tmp_path):
-    path = tmp_path / "odd.lef"
-    path.write_text("MACRO odd\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal9 ;\n  END\nEND odd\n")
-    with pytest.raises(DrawError, match="odd.lef:4: unknown layer Metal9"):
-        read_lef(path)
-
-
-def test_lef_without_a_size_fails(tmp_path):
-    path = tmp_path / "sizeless.lef"
-    path.write_text("MACRO sizeless\nEND sizeless\n")
-    with pytest.raises(DrawError, match="sizeless.lef: no SIZE"):
-        read_lef(path)
-
-
-def test_lef_with_a_garbled_number_fails(tmp_path):
+@pytest.mark.parametrize("body, message", [
+    ("  SIZE 1 BY 3.78 ;\n  LAYER Metal1 ;\n  RECT 0 0 1 1 ;\n", ":4: a RECT outside a pin or OBS"),
+    ("  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal9 ;\n  END\n",   ":4: unknown layer Metal9"),
+    ("",                                                             ": no SIZE"),
+    ("  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 x 1 ;\n  END\n",
+     ":5: cannot read 'RECT 0 0 x 1 ;'"),
+    ("  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 1 ;\n  END\n",
+     ":5: cannot read 'RECT 0 0 1 ;'"),
+])
+def test_garbled_lef_fails_naming_the_line(tmp_path, body, message):
     path = tmp_path / "garbled.lef"
-    path.write_text("MACRO garbled\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 x 1 ;\n  END\nEND garbled\n")
-    with pytest.raises(DrawError, match="garbled.lef:5: cannot read 'RECT 0 0 x 1 ;'"):
-        read_lef(path)
-
-
-def test_lef_with_a_short_rect_fails(tmp_path):
-    path = tmp_path / "short.lef"
-    path.write_text("MACRO short\n  SIZE 1 BY 3.78 ;\n  OBS\n    LAYER Metal1 ;\n    RECT 0 0 1 ;\n  END\nEND short\n")
-    with pytest.raises(DrawError, match="short.lef:5: cannot read 'RECT 0 0 1 ;'"):
+    path.write_text(f"MACRO garbled\n{body}END garbled\n")
+    with pytest.raises(DrawError, match=f"garbled.lef{message}"):
         read_lef(path)
