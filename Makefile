@@ -8,7 +8,9 @@ CONFIG  := signoff/tapbank.toml
 
 CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
 GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
-SOURCES   := $(wildcard tapbank/*.py)
+# The cell build imports every module but the array, lock, pin-row and
+# stream ones, which have rules of their own.
+SOURCES   := $(filter-out tapbank/array.py tapbank/lock.py tapbank/pinrow.py tapbank/stream.py,$(wildcard tapbank/*.py))
 INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -21,9 +23,14 @@ ARRAY_NAMES := $(foreach pair,$(ARRAYS),$(firstword $(subst :, ,$(pair))))
 ARRAY_GDS   := $(ARRAY_NAMES:%=build/gds/%.gds)
 ARRAY_LEF   := $(ARRAY_NAMES:%=build/lef/%.lef)
 
-.PHONY: all cells arrays lef lock test unit signoff rules spec widths clean
+# the library's committed LEF, which a block reads
+LIBRARY_LEF := $(CELLS:%=lef/%.lef) $(ARRAY_NAMES:%=lef/%.lef)
 
-all: cells arrays
+KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+.PHONY: all cells arrays pinrow lef lock test unit signoff rules spec widths clean
+
+all: cells arrays pinrow
 
 # ------------------------------------------------------------------
 # python environment
@@ -63,6 +70,30 @@ build/gds/$(1).gds build/lef/$(1).lef build/arrays/$(1).spice &: build/gds/tdc_c
 	$$(PYTHON) -m tapbank.array $(1)
 endef
 $(foreach pair,$(ARRAYS),$(eval $(call array_views,$(firstword $(subst :, ,$(pair))),$(lastword $(subst :, ,$(pair))))))
+
+# ------------------------------------------------------------------
+# pin-row block
+# ------------------------------------------------------------------
+PINROW     := build/pinrow
+PINROW_RUN := $(PINROW)/pinrow.odb $(PINROW)/pinrow.def $(PINROW)/access.toml $(PINROW)/route_drc.rpt
+
+pinrow: $(PINROW)/pinrow.gds
+
+# OpenROAD places and routes the rows on one thread in a fresh run folder,
+# and the run stands only once tapbank.pinrow has judged its reports.
+$(PINROW_RUN) &: block/pinrow/pinrow.v block/pinrow/pinrow.tcl block/tdc_bank16/make_tracks.tcl $(LIBRARY_LEF)
+	rm -rf $(PINROW)
+	mkdir -p $(PINROW)
+	RUN_DIR=$(PINROW) TECH_LEF=$(KIT_REF)/lef/sg13g2_tech.lef KIT_LEF=$(KIT_REF)/lef/sg13g2_stdcell.lef \
+	CELL_LEFS="$(LIBRARY_LEF)" openroad -threads 1 -no_splash -no_init -exit block/pinrow/pinrow.tcl \
+		> $(PINROW)/run.log 2>&1 || { tail -n 20 $(PINROW)/run.log; exit 1; }
+
+$(PINROW)/checked: $(PINROW_RUN) tapbank/pinrow.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.pinrow check $(PINROW)
+	touch $@
+
+$(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/stream.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.stream $(PINROW)/pinrow.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
 
 # Copies the freshly built LEF over the committed views, after a layout change.
 lef: cells arrays

@@ -109,7 +109,8 @@ second-release tdc_dly_4 keeps it.
    repair found a routing.", "tests/test_grid.py checks that every access option reserves the Metal2 above it and a jog
    clear of other nets' fixed Metal2; tests/test_route.py checks the routed jog and the cap on the latch
    and flop cases, and from make's generator reports on every router pin of tdc_dff_1 and
-   tdc_latrd_1"
+   tdc_latrd_1; the pin-row block, routed by OpenROAD in every make, reaches every router pin of the
+   central cells and their arrays with no violation (tapbank pin access)"
    "GR-3", "A column 0.135 um from the right edge at P = 21 sites comes within 0.07 um of a mirrored
    neighbour's Metal2.", "medium", "Columns within half a Metal2 space plus half a via pad of an edge are
    dropped.", "tests/test_grid.py: no column within the edge margin; tests/test_draw.py abuts the drawn

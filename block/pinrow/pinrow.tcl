@@ -1,0 +1,185 @@
+# ------------------------------------------------------------------
+# pinrow.tcl   places and routes the pin-row block
+# ------------------------------------------------------------------
+# Run from the project root by make pinrow, which sets the kit's views,
+# the library's LEF and the run folder in the environment.
+
+foreach name {TECH_LEF KIT_LEF CELL_LEFS RUN_DIR} {
+    if {![info exists ::env($name)]} {
+        puts "pinrow: $name is not set"
+        exit 1
+    }
+}
+set run_dir $::env(RUN_DIR)
+
+# ------------------------------------------------------------------
+# floorplan
+# ------------------------------------------------------------------
+set site_width 0.48
+set row_height 3.78
+
+# Slices start at the west die edge, so that the caps' Metal3 is the
+# block's VCTRL and line pins. Five slice rows and two kit rows sit
+# above a margin of one row height, and the east margin leaves room
+# for the pins.
+set slice_sites 21
+set cap_sites   3
+set slice_end   [expr {(2 * $cap_sites + 3 * $slice_sites) * $site_width}]
+set row_sites   [expr {2 * $cap_sites + 3 * $slice_sites + 40}]
+set core_width  [expr {$row_sites * $site_width}]
+set core_bottom $row_height
+set core_top    [expr {$core_bottom + 7 * $row_height}]
+set die_width   [expr {$core_width + 8 * $site_width}]
+set die_height  [expr {$core_top + $row_height}]
+
+read_lef $::env(TECH_LEF)
+read_lef $::env(KIT_LEF)
+foreach lef $::env(CELL_LEFS) {
+    read_lef $lef
+}
+read_verilog block/pinrow/pinrow.v
+link_design pinrow
+
+initialize_floorplan -site CoreSite \
+    -die_area  [list 0 0 $die_width $die_height] \
+    -core_area [list 0 $core_bottom $core_width $core_top]
+source block/tdc_bank16/make_tracks.tcl
+
+# ------------------------------------------------------------------
+# slices at fixed places
+# ------------------------------------------------------------------
+proc place_row {cells row} {
+    set y [expr {$::core_bottom + $row * $::row_height}]
+    set orient [expr {$row % 2 ? "MX" : "R0"}]
+    set x 0.0
+    foreach name $cells {
+        set inst [[ord::get_db_block] findInst $name]
+        place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+        set width [[$inst getMaster] getWidth]
+        set x [expr {$x + $width / 1000.0}]
+    }
+}
+place_row {dly_array} 0
+place_row {dff_array} 1
+place_row {cap_w0 dly_0 dff_0 latrd_0 cap_e0} 2
+place_row {cap_w1 dff_1 dly_1 latrd_1 cap_e1} 3
+place_row {latrd_array} 4
+
+# ------------------------------------------------------------------
+# kit cells
+# ------------------------------------------------------------------
+global_placement -density 0.5 -skip_io
+
+# ------------------------------------------------------------------
+# pins
+# ------------------------------------------------------------------
+# The cap's T1 and T2 tracks end on the west die edge.
+foreach {vctrl line row} {vctrl_a line_a 0 vctrl line_in 2} {
+    set y [expr {$core_bottom + $row * $row_height}]
+    place_pin -pin_name $vctrl -layer Metal3 -location [list 0.1 [expr {$y + 0.84}]] -pin_size {0.2 0.2}
+    place_pin -pin_name $line  -layer Metal3 -location [list 0.1 [expr {$y + 1.68}]] -pin_size {0.2 0.2}
+}
+place_pins -hor_layers Metal3 -ver_layers Metal2 \
+    -exclude left:0-$die_height
+
+detailed_placement
+
+# ------------------------------------------------------------------
+# power
+# ------------------------------------------------------------------
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch 4.8 \
+    -offset [expr {$slice_end + 1.2}] -number_of_straps 2 -extend_to_boundary
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+pdngen
+
+filler_placement {sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8}
+check_placement -verbose
+
+# ------------------------------------------------------------------
+# abutment nets
+# ------------------------------------------------------------------
+foreach name {vctrl_a line_a vctrl line_in tap_a1 tap_a2 tap_a3 tap_0 tap_1} {
+    [[ord::get_db_block] findNet $name] setSpecial
+}
+
+# ------------------------------------------------------------------
+# routing
+# ------------------------------------------------------------------
+set_routing_layers -signal Metal2-Metal5
+global_route -guide_file $run_dir/route.guide
+detailed_route -output_drc $run_dir/route_drc.rpt -droute_end_iter 64 -or_seed 1
+
+write_db  $run_dir/pinrow.odb
+write_def $run_dir/pinrow.def
+
+# ------------------------------------------------------------------
+# access and net report
+# ------------------------------------------------------------------
+# Access points are kept in the placed cell's frame, so a mirrored row
+# has its y turned back into the cell's own frame.
+proc um {value} {
+    return [format %.3f [expr {$value / 1000.0}]]
+}
+
+proc directions {point} {
+    set found {}
+    foreach direction {NORTH SOUTH EAST WEST UP} {
+        if {[$point hasAccess $direction]} {
+            lappend found [string tolower $direction]
+        }
+    }
+    return [join $found " "]
+}
+
+set block [ord::get_db_block]
+set report [open $run_dir/access.toml w]
+puts $report "# Generated by block/pinrow/pinrow.tcl from the routed database. Do not edit."
+
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {![string match tdc_* [$master getName]]} {
+        continue
+    }
+    set orient [$inst getOrient]
+    set height [$master getHeight]
+    foreach iterm [$inst getITerms] {
+        set net [$iterm getNet]
+        if {$net eq "NULL" || [$net isSpecial]} {
+            continue
+        }
+        set points {}
+        foreach point [$iterm getPrefAccessPoints] {
+            lassign [$point getPoint] x y
+            if {$orient eq "MX"} {
+                set y [expr {$height - $y}]
+            }
+            lappend points "\[\"[[$point getLayer] getName]\", [um $x], [um $y], \"[directions $point]\"\]"
+        }
+        puts $report "\n\[\[pin\]\]"
+        puts $report "instance = \"[$inst getName]\""
+        puts $report "cell     = \"[$master getName]\""
+        puts $report "pin      = \"[[$iterm getMTerm] getName]\""
+        puts $report "orient   = \"$orient\""
+        puts $report "net      = \"[$net getName]\""
+        puts $report "points   = \[[join $points ", "]\]"
+    }
+}
+
+foreach net [$block getNets] {
+    if {[$net getSigType] ne "SIGNAL"} {
+        continue
+    }
+    set terms [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+    puts $report "\n\[\[net\]\]"
+    puts $report "name    = \"[$net getName]\""
+    puts $report "terms   = $terms"
+    puts $report "special = [expr {[$net isSpecial] ? "true" : "false"}]"
+    puts $report "routed  = [expr {[$net getWire] ne "NULL" ? "true" : "false"}]"
+}
+close $report

@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell and view into build/ |
+| `make` | builds every cell and view into build/, and places and routes the pin-row block |
 | `make test` | builds, runs the unit tests, then `signoff run signoff/tapbank.toml` once |
 
 `make` first creates the project's Python environment in .venv from requirements.txt, with
@@ -42,6 +42,7 @@ The remaining targets are for work on the library.
 |--------|--------------|
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
+| `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make widths` | lays each x1 slice cell out from 12 sites up and writes its narrowest width to spec/slice_widths.toml |
@@ -59,10 +60,11 @@ together with its LEF.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
-| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders |
+| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check and the GDS writer of a routed block |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
 | block/tdc_bank16/ | the block's own track script |
+| block/pinrow/ | the pin-row block's netlist and OpenROAD script |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table, the layout generator's description and the delay stage's timing |
+| doc/ | the design review table, the layout generator's description, the delay stage's timing and the pin access report |
