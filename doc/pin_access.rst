@@ -60,8 +60,9 @@ of `signoff run` judges the pin row until tdc_bank16 exists.
 3 Results
 ---------
 
-The figures below come from `make pinrow` and the routed check of `signoff run` on the commit that
-adds this report, with OpenROAD 26Q2.
+The figures below come from `make pinrow` and the routed check of `signoff run` in `.ci/run` on a fresh
+clone of commit 1dc79f8 on two cores, with OpenROAD 26Q2. Run alone on two cores of the same machine,
+`make pinrow` took 101 s, of which pin access took 65 s and detailed routing 34 s.
 
 .. csv-table::
    :header: "Figure", "Value"
