@@ -8,9 +8,9 @@ CONFIG  := signoff/tapbank.toml
 
 CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
 GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
-# The cell build imports every module but the array, lock, pin-row and
-# stream ones, which have rules of their own.
-SOURCES   := $(filter-out tapbank/array.py tapbank/lock.py tapbank/pinrow.py tapbank/stream.py,$(wildcard tapbank/*.py))
+# The cell build imports every module but these, which have rules of their own.
+OWN_RULES := array lock pinrow stream characterise spice liberty verilog
+SOURCES   := $(filter-out $(OWN_RULES:%=tapbank/%.py),$(wildcard tapbank/*.py))
 INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
 GDS       := $(CELLS:%=build/gds/%.gds)
@@ -28,9 +28,15 @@ LIBRARY_LEF := $(CELLS:%=lef/%.lef) $(ARRAY_NAMES:%=lef/%.lef)
 
 KIT_REF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all cells arrays pinrow lef lock test unit signoff rules spec widths clean
+# every cell of the library, and the Liberty corners that the limits file names
+LIBRARY   := $(CELLS) $(ARRAY_NAMES)
+EXTRACTED := $(LIBRARY:%=build/extracted/%.spice)
+LIBERTY   := build/lib/tapbank_tt_1p20V_25C.lib build/lib/tapbank_ss_1p08V_125C.lib
+VERILOG   := $(LIBRARY:%=build/verilog/%.v)
 
-all: cells arrays pinrow
+.PHONY: all cells arrays pinrow models lef views lock test unit signoff rules spec widths clean
+
+all: cells arrays pinrow models
 
 # ------------------------------------------------------------------
 # python environment
@@ -95,9 +101,37 @@ $(PINROW)/checked: $(PINROW_RUN) tapbank/pinrow.py | $(VENV)/installed
 $(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/stream.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.stream $(PINROW)/pinrow.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
 
+# ------------------------------------------------------------------
+# models
+# ------------------------------------------------------------------
+models: $(LIBERTY) $(VERILOG)
+
+# Characterisation runs on the netlists that signoff extract writes, which
+# are the ones signoff's model checks simulate.
+$(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	$(SIGNOFF) extract $(CONFIG) $*
+
+$(ARRAY_NAMES:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/arrays/%.spice
+	$(SIGNOFF) extract $(CONFIG) $*
+
+build/characterise/data.json: $(EXTRACTED) signoff/tapbank.limits.toml tapbank/characterise.py tapbank/spice.py \
+		| $(VENV)/installed
+	$(PYTHON) -m tapbank.characterise --out $@
+
+$(LIBERTY) &: build/characterise/data.json tapbank/liberty.py $(LIBRARY_LEF) | $(VENV)/installed
+	$(PYTHON) -m tapbank.liberty $< --out build/lib
+
+$(VERILOG) &: build/lib/tapbank_tt_1p20V_25C.lib tapbank/verilog.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.verilog $< $(LIBRARY) --out build/verilog
+
 # Copies the freshly built LEF over the committed views, after a layout change.
 lef: cells arrays
 	cp $(BUILT_LEF) $(ARRAY_LEF) lef/
+
+# Copies the freshly built Liberty and Verilog over the committed views.
+views: models
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
 
 # ------------------------------------------------------------------
 # generated inputs

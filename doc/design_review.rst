@@ -24,8 +24,9 @@ The ten findings are listed below with the test or run that answers each one.
    searched on each build drifts 10 to 20 mV, moving the starved edge up to 10% against a 5% arcs
    limit.", "high", "VCTRL is a bias read only from vctrl_data and vctrl_clock, with a Liberty direction,
    no arc and no part in the Verilog function, and a spec row holds the line delay at the stored bias
-   within 2% (section 5).", "logic and arcs on tdc_dly_1 come with issue 5 (Liberty, Verilog and the
-   models checks), the lock-point row with issue 3 (CP-SAT generator and tdc_dly_1)"
+   within 2% (section 5).", "signoff logic and arcs run tdc_dly_1 and tdc_array_dly with VCTRL held at
+   vctrl_data as a bias, and the Liberty gives VCTRL a direction, a capacitance and no arc (tapbank
+   characterisation); the lock-point rows pass in signoff spec"
    "DR-2", "With a tap column every four slices at P = 23 sites, the middle diffusion lies 21.8 um from a
    tie, past the 20 um of LU.a and LU.b, and nothing sees it before the routed block.", "high", "The spec
    derives n, the most slices between cap columns, from P, and an array cell of a cap, n slices and a cap
@@ -36,9 +37,10 @@ The ten findings are listed below with the test or run that answers each one.
    "DR-3", "One delay for both lines makes Δt_r = 0 in the vernier model, so three offsets in four decode
    wrongly and t_x = 230 ps gives k = 8 where 9 is right.", "high", "The delay cells are characterised at
    both biases, a second configuration judges the clock-bias tables, and the sampler is annotated from
-   both through SDF with edges taken from the annotated delays (section 9).", "the clock-bias Liberty
-   comes with issue 5 (Liberty, Verilog and the models checks), the Icarus sampler sweep in make test
-   with issue 7 (specification benches and the vernier model test)"
+   both through SDF with edges taken from the annotated delays (section 9).", "the characteriser has a
+   vctrl_clock option that no run has used yet and the SDF writer exists, but the clock-bias Liberty
+   and its configuration stand on the pending list, and the Icarus sampler sweep in make test comes with issue 7 (specification benches and
+   the vernier model test)"
    "DR-4", "make test ran signoff on a checkout with no GDS, and by the plan's own factor of four CI took
    94 minutes on 2 cores.", "high", "make builds every view, make test depends on it and runs signoff
    once, the 2-core plan is 45 minutes, and a fault's build remakes only the cells its patch touches

@@ -179,14 +179,14 @@ def lef_cell(array, count, lef_dir, site):
     height = members[0][0][1]
     cell = Cell(array.name, width, height, site=site)
 
+    # A net that any member drives is an output, one that a member only
+    # reads an input, and the caps' through wires stay inout.
     directions, shapes, uses = {}, {}, {}
     x = 0
     for position, (size, pins, obstructions) in enumerate(members):
         for name, pin in pins.items():
             net = array.label(position, count, name)
-            known = directions.setdefault(net, pin["direction"])
-            if known != pin["direction"]:
-                directions[net] = "INOUT"
+            directions.setdefault(net, set()).add(pin["direction"])
             uses[net] = pin["use"]
             shapes.setdefault(net, []).extend(
                 (layer, Box(box.left + x, box.bottom, box.right + x, box.top)) for layer, box in pin["shapes"])
@@ -194,8 +194,10 @@ def lef_cell(array, count, lef_dir, site):
             cell.add(layer, Box(box.left + x, box.bottom, box.right + x, box.top))
         x += size[0]
     for net in sorted(shapes):
+        kinds = directions[net]
+        direction = "OUTPUT" if "OUTPUT" in kinds else "INPUT" if "INPUT" in kinds else "INOUT"
         for layer, box in shapes[net]:
-            cell.add_pin(net, directions[net], layer, box, uses[net])
+            cell.add_pin(net, direction, layer, box, uses[net])
     return cell
 
 

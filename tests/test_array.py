@@ -73,9 +73,16 @@ def test_delay_row_is_two_caps_and_its_slices_wide():
 def test_delay_row_lef_merges_the_joined_pins():
     size, pins, _ = read_lef(BUILD / "lef" / "tdc_array_dly.lef")
     assert sorted(pins) == ["TP1", "TP2", "TP3", "VCTRL", "VDD", "VSS", "n0", "n1", "n2", "n3"]
-    assert pins["n1"]["direction"] == "INOUT"
-    assert pins["n0"]["direction"] == "INOUT"
+    assert pins["n1"]["direction"] == "OUTPUT"
+    assert pins["n0"]["direction"] == "INPUT"
+    assert pins["VCTRL"]["direction"] == "INPUT"
     assert pins["TP2"]["direction"] == "OUTPUT"
+
+
+def test_cap_wires_alone_stay_inout():
+    _, pins, _ = read_lef(BUILD / "lef" / "tdc_array_dff.lef")
+    assert {pins[name]["direction"] for name in ("VCTRL0", "LINE0", "VCTRL4", "LINE4")} == {"INOUT"}
+    assert (pins["D2"]["direction"], pins["Q2"]["direction"]) == ("INPUT", "OUTPUT")
 
 
 # ------------------------------------------------------------------

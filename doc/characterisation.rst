@@ -1,0 +1,50 @@
+tapbank characterisation
+========================
+
+1 Design
+--------
+
+The library's Liberty and Verilog views are made from the project's own ngspice runs. `make models`
+extracts every cell with `signoff extract`, which writes the netlist that signoff's model checks
+simulate, characterises it at the corners of the limits file with python -m tapbank.characterise, and
+writes one Liberty file a corner and one Verilog model a cell. VCTRL of the delay cells is held at the
+corner's vctrl_data, which each Liberty file states in its header. VCTRL has a direction and a
+capacitance and no arc, and it takes no part in the Verilog function.
+
+The runs use the kit's model sections and OSDI models as signoff loads them, one ngspice thread a run
+and one folder a run under build/characterise, with a process pool of one run a core. Each run
+batches a whole table, or a whole search, into one ngspice process. A run that prints an error, fails
+a measurement, stops the solver or leaves a figure out fails the build, and no figure is ever taken
+as zero.
+
+2 Measurements
+--------------
+
+Delays use the 50% points and slews the 20% to 80% points, as the kit's Liberty does, and an input
+edge is a straight ramp whose 20% to 80% time is the slew. The figures and their methods are listed
+below.
+
+.. csv-table::
+   :header: "Figure", "Method"
+   :widths: 22, 78
+
+   "Delay and slew", "each arc at every point of a grid of 4 input slews from 0.02 to 0.6 ns and 4 loads from 1 to 50 fF, with only the measured output loaded"
+   "Setup and hold", "a bisection of 10 steps over -0.4 to 0.6 ns at 2 related and 2 constrained slews, each run passing when the edge really captures, since the flop first stores the level that a passing run must replace"
+   "Capacitance", "charge over swing of a 0.1 ns ramp up and down, with every other input low, a three-state output with its driver off and a bias pin from its own source"
+   "Leakage", "the power of every source at DC, started from the inner node levels that a transient into the state left"
+   "Internal energy", "the supply's charge over the edge's window, less the leakage over the window and the load's CV² where the supply charges it"
+   "Three-state release", "the time from RE's middle until the driver's current into a mid-rail source has fallen to a tenth, and the 90% to 10% fall of that current as its transition"
+
+The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightly loaded output moved
+by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read
+only a settled level, so they use 10 ps.
+
+3 Cells
+-------
+
+tdc_cap, tdc_dly_1, tdc_dff_1 and tdc_latrd_1 are characterised as cells, and so is the delay array,
+whose stages each drive the next. The flop and latch arrays are their member three times between two
+caps, so their tables are the member's, renamed slice by slice, with the caps' wire capacitance on
+their through pins. A released bitline's
+delay can lead RE's middle at a slow RE edge, since the NMOS driver fades before RE reaches half the
+supply, so a release arc may hold negative delays where no other arc may.

@@ -1,0 +1,339 @@
+# ------------------------------------------------------------------
+# test_models.py   ngspice results, Liberty, Verilog and SDF
+# ------------------------------------------------------------------
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from tapbank import ROOT, verilog
+from tapbank.characterise import (CONSTRAINT_NS, LIMITS, LOADS_PF, NETLIST, SLEWS_NS, CharacteriseError, Job,
+                                  collect)
+from tapbank.liberty import file_name, internal
+from tapbank.spice import SpiceError, corners_of, header, parse, run
+from tapbank.verilog import VerilogError, cell_timing, groups, model_text, read_liberty, sdf_text
+
+CASE    = ROOT / "tests" / "cases" / "models"
+GOOD    = CASE / "good.log"
+SMALL   = CASE / "small.lib"
+TT      = ROOT / "lib" / "tapbank_tt_1p20V_25C.lib"
+FIGURES = ROOT / "build" / "characterise" / "data.json"
+
+CORNER = corners_of(LIMITS)[0]
+
+
+# ------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------
+
+def test_good_log_gives_every_result():
+    results = parse(GOOD.read_text(), GOOD)
+    assert len(results) == 6
+    assert results["delay_rise_0_0"] == 1.7347e-10
+    assert results["energy_fall_0_0"] == 1.85053e-14
+
+
+def test_engineering_notation_with_a_sign_parses():
+    assert parse("@ x -1.5E-12\n", "log") == {"x": -1.5e-12}
+
+
+@pytest.mark.parametrize("line, message", [
+    (" meas tran t_out when v(z)=0.6 rise=1 td=1.95n failed!", "t_out when v(z)=0.6 rise=1 td=1.95n failed!"),
+    ("Error: measure  t_out  (WHEN) : out of interval",        "Error: measure  t_out  (WHEN) : out of interval"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 2.0125e-09, timestep = 1.25e-22",
+                                                               "Timestep too small; time = 2.0125e-09"),
+    ("tran simulation(s) aborted",                             "tran simulation(s) aborted"),
+    ("@ delay_rise_0_0 ",                                      "cannot read the result line '@ delay_rise_0_0'"),
+    ("@ delay_rise_3_3 abc",                                   "result delay_rise_3_3 = abc is not a number"),
+    ("@ delay_rise_0_0 1.8E-10",                               "result delay_rise_0_0 given twice"),
+], ids=["meas failed", "error", "timestep", "aborted", "no value", "not a number", "twice"])
+def test_faulty_log_fails_naming_the_problem(line, message):
+    with pytest.raises(SpiceError, match=re.escape(message)):
+        parse(GOOD.read_text() + line + "\n", GOOD)
+
+
+def test_clean_log_with_a_failed_return_code_fails():
+    with pytest.raises(SpiceError, match="ngspice ended with 1"):
+        parse(GOOD.read_text(), GOOD, 1)
+
+
+# ngspice echoes an overflowed vector as INF and the difference of two as -NAN.
+@pytest.mark.parametrize("value", ["INF", "-NAN"])
+def test_infinite_or_undefined_value_fails(value):
+    with pytest.raises(SpiceError, match="not a finite number"):
+        parse(f"@ delay_rise_0_0 {value}\n", "log")
+
+
+# ------------------------------------------------------------------
+# collected figures
+# ------------------------------------------------------------------
+
+ARC        = Job("tdc_dly_1",   CORNER, "vctrl_data", "arc",        "a_z")
+RELEASE    = Job("tdc_latrd_1", CORNER, "vctrl_data", "arc",        "re_bl_z")
+CONSTRAINT = Job("tdc_dff_1",   CORNER, "vctrl_data", "constraint", "setup_rise")
+
+
+def grid(prefix, base, rows, columns):
+    """A result for every point, each one its own so a transposed table shows."""
+    return {f"{prefix}_{i}_{j}": base * (1 + i / 10 + j / 100) for i in range(rows) for j in range(columns)}
+
+
+def arc_results(names=("delay", "transition", "energy")):
+    results = {}
+    for edge in ("rise", "fall"):
+        for name, base in zip(names, (1e-10, 5e-11, 2e-14)):
+            results.update(grid(f"{name}_{edge}", base, len(SLEWS_NS), len(LOADS_PF)))
+    return results
+
+
+def constraint_results(low_pass=0, high_pass=1):
+    points = len(CONSTRAINT_NS)
+    results = grid("value_rise", 7e-11, points, points)
+    results.update({key.replace("value", "low_pass"): low_pass for key in grid("value_rise", 0, points, points)})
+    results.update({key.replace("value", "high_pass"): high_pass for key in grid("value_rise", 0, points, points)})
+    return results
+
+
+def test_full_arc_grid_collects_row_by_slew():
+    results = arc_results()
+    edges = collect("tdc_dly_1", [(ARC, results)])["arcs"]["a_z"]
+    assert edges["rise"]["delay"][2][3] == results["delay_rise_2_3"]
+    assert edges["fall"]["energy"][3][0] == results["energy_fall_3_0"]
+
+
+@pytest.mark.parametrize("key", ["delay_rise_0_0", "transition_fall_2_1", "energy_fall_3_3"])
+def test_missing_result_fails_naming_its_key(key):
+    results = arc_results()
+    del results[key]
+    with pytest.raises(CharacteriseError, match=f"no result {key}"):
+        collect("tdc_dly_1", [(ARC, results)])
+
+
+@pytest.mark.parametrize("key, edge", [("delay_rise_0_0", "rise"), ("delay_fall_3_3", "fall")])
+def test_zero_delay_fails(key, edge):
+    results = arc_results() | {key: 0.0}
+    with pytest.raises(CharacteriseError, match=f"a {edge} delay is not positive"):
+        collect("tdc_dly_1", [(ARC, results)])
+
+
+@pytest.mark.parametrize("key", ["delay_rise_0_0", "delay_fall_3_3"])
+def test_femtosecond_delay_passes(key):
+    results = arc_results() | {key: 1e-15}
+    assert collect("tdc_dly_1", [(ARC, results)])["arcs"]["a_z"]
+
+
+def test_released_output_may_lead_its_related_pin():
+    results = arc_results(("delay", "transition")) | {"delay_fall_1_2": -2e-11}
+    edges = collect("tdc_latrd_1", [(RELEASE, results)])["arcs"]["re_bl_z"]
+    assert edges["fall"]["delay"][1][2] == -2e-11
+    assert "energy" not in edges["fall"]
+
+
+def test_bracketed_constraint_search_collects():
+    results = constraint_results()
+    table = collect("tdc_dff_1", [(CONSTRAINT, results)])["constraints"]["setup"]["rise"]
+    assert table[1][0] == results["value_rise_1_0"]
+
+
+@pytest.mark.parametrize("low_pass, high_pass", [(1, 1), (0, 0), (1, 0)],
+                         ids=["low end passes", "high end fails", "ends swapped"])
+@pytest.mark.parametrize("point", [(0, 0), (1, 1)])
+def test_unbracketed_constraint_search_fails(low_pass, high_pass, point):
+    results = constraint_results()
+    key = f"rise_{point[0]}_{point[1]}"
+    results.update({f"low_pass_{key}": low_pass, f"high_pass_{key}": high_pass})
+    with pytest.raises(CharacteriseError, match=f"does not bracket the setup time at point {point[0]}, {point[1]}"):
+        collect("tdc_dff_1", [(CONSTRAINT, results)])
+
+
+def test_constraint_search_without_its_ends_fails():
+    results = constraint_results()
+    del results["high_pass_rise_0_1"]
+    with pytest.raises(CharacteriseError, match="does not bracket"):
+        collect("tdc_dff_1", [(CONSTRAINT, results)])
+
+
+# ------------------------------------------------------------------
+# Liberty writing
+# ------------------------------------------------------------------
+
+def test_rising_edge_loses_the_loads_cv2():
+    energy = internal([[1e-13, 1e-13]], (0.001, 0.05), 1.2, rising=True)
+    assert 1e-13 - energy[0][1] == pytest.approx(72e-15)
+    assert 1e-13 - energy[0][0] == pytest.approx(1.44e-15)
+
+
+def test_falling_edge_keeps_its_energy():
+    assert internal([[1e-13, 2e-13]], (0.001, 0.05), 1.2, rising=False) == [[1e-13, 2e-13]]
+
+
+def test_file_names_are_the_committed_ones():
+    for corner in corners_of(LIMITS):
+        assert (ROOT / "lib" / file_name("tapbank", corner.__dict__)).is_file(), corner.name
+
+
+# ------------------------------------------------------------------
+# Liberty reading
+# ------------------------------------------------------------------
+
+def test_small_library_reads_as_groups():
+    kind, name, attributes, children = groups(SMALL.read_text())
+    assert (kind, name, attributes["delay_model"]) == ("library", "small", "table_lookup")
+    assert [child[:2] for child in children] == [("lu_table_template", "delay_4x4"), ("cell", "tdc_dly_1")]
+
+
+def test_timing_takes_the_second_slew_and_second_load():
+    timings = cell_timing(groups(SMALL.read_text()), "tdc_dly_1")
+    assert timings == {("Z", "A", "combinational"): {"rise": 0.111, "fall": 0.211}}
+
+
+def test_timing_takes_slew_as_row_and_load_as_column(monkeypatch):
+    monkeypatch.setattr(verilog, "SLEW_INDEX", 2)
+    monkeypatch.setattr(verilog, "LOAD_INDEX", 3)
+    timings = cell_timing(groups(SMALL.read_text()), "tdc_dly_1")
+    assert timings[("Z", "A", "combinational")] == {"rise": 0.123, "fall": 0.223}
+
+
+@pytest.mark.parametrize("end", [
+    "\n}\n",
+    "cell_fall",
+    "pin (Z)",
+    '0.112, 0.113"',
+], ids=["last brace", "timing group", "cell", "values list"])
+def test_text_ending_inside_a_group_fails(end):
+    text = SMALL.read_text()
+    with pytest.raises(VerilogError, match="ends inside a (group|list)"):
+        groups(text[:text.rindex(end)])
+
+
+def test_missing_cell_fails():
+    with pytest.raises(VerilogError, match="no cell tdc_dff_1"):
+        cell_timing(groups(SMALL.read_text()), "tdc_dff_1")
+
+
+def test_timing_without_cell_fall_fails():
+    text = SMALL.read_text().replace("cell_fall", "fall_transition")
+    with pytest.raises(VerilogError, match="no cell_fall"):
+        cell_timing(groups(text), "tdc_dly_1")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.07, 0.05), (0.05, 0.07)])
+def test_setuphold_takes_the_later_edge(rise, fall):
+    timings = {("Q", "CLK", "rising_edge"):  {"rise": 0.3,  "fall": 0.4},
+               ("D", "CLK", "setup_rising"): {"rise": rise, "fall": fall},
+               ("D", "CLK", "hold_rising"):  {"rise": fall, "fall": rise}}
+    text = model_text("tdc_dff_1", timings, SMALL.name)
+    assert "$setuphold(posedge CLK, D, 0.0700, 0.0700);" in text
+
+
+# ------------------------------------------------------------------
+# models and SDF from the committed library
+# ------------------------------------------------------------------
+
+def liberty_table(cell, pin, name):
+    """One table of the committed tt Liberty, read by pattern rather than by the parser under test."""
+    text = TT.read_text()
+    match = re.search(rf"cell \({cell}\) \{{.*?pin \({pin}\) \{{.*?{name} \(\w+\) \{{\s*values \((.*?)\);", text, re.S)
+    assert match, (cell, pin, name)
+    return [[float(value) for value in row.split(",")] for row in re.findall(r'"([^"]*)"', match.group(1))]
+
+
+@pytest.fixture(scope="module")
+def tt_library():
+    return read_liberty(TT)
+
+
+def test_flop_model_is_the_committed_one(tt_library):
+    text = model_text("tdc_dff_1", cell_timing(tt_library, "tdc_dff_1"), TT.name)
+    assert text == (ROOT / "verilog" / "tdc_dff_1.v").read_text()
+
+
+def test_stage_model_carries_the_liberty_delay(tt_library):
+    text = model_text("tdc_dly_1", cell_timing(tt_library, "tdc_dly_1"), TT.name)
+    rise, fall = re.search(r"\(A => Z\) = \(([\d.]+), ([\d.]+)\);", text).groups()
+    assert float(rise) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_rise")[1][1], abs=5e-5)
+    assert float(fall) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_fall")[1][1], abs=5e-5)
+
+
+def test_sdf_carries_the_liberty_delay(tt_library):
+    text = sdf_text([("stage_0", "tdc_dly_1")], tt_library, TT.name)
+    assert "(INSTANCE stage_0)" in text
+    rise, fall = re.search(r"\(IOPATH A Z \(([\d.]+)\) \(([\d.]+)\)\)", text).groups()
+    assert float(rise) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_rise")[1][1], abs=5e-5)
+    assert float(fall) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_fall")[1][1], abs=5e-5)
+
+
+# ------------------------------------------------------------------
+# hand calculations
+# ------------------------------------------------------------------
+
+def test_committed_rise_power_is_the_supply_energy_less_72_fj():
+    figures = json.loads(FIGURES.read_text())
+    energy = figures["figures"]["tt"]["tdc_dly_1"]["arcs"]["a_z"]["rise"]["energy"][3][3]
+    rise_power = liberty_table("tdc_dly_1", "Z", "rise_power")[3][3]
+    assert rise_power * 1e-12 == pytest.approx(energy - 72e-15, rel=1e-5)
+
+
+def test_cap_line_capacitance_is_the_sum_of_its_wire_capacitors():
+    # Only LINE swings in the run, so each capacitor with one end on LINE
+    # carries its whole charge once, whatever its other net.
+    netlist = Path(str(NETLIST).format(cell="tdc_cap"))
+    total = 0.0
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and words[1:3].count("LINE") == 1:
+            total += float(words[3])
+    text = TT.read_text()
+    match = re.search(r"cell \(tdc_cap\) \{.*?pin \(LINE\) \{.*?\bcapacitance : ([\d.eE+-]+);", text, re.S)
+    assert total > 0
+    assert float(match.group(1)) * 1e-12 == pytest.approx(total, rel=0.02)
+
+
+# ------------------------------------------------------------------
+# release arcs against a second simulation
+# ------------------------------------------------------------------
+# signoff does not simulate three_state_disable, so the latch bit's release
+# delay is measured again here from the raw waveform of a separate deck.
+
+RELEASE_DECK = """latch bit release, second simulation
+{header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+VD  d  0 {{vdd}}
+VG  g  0 pwl(0 0 0.2n 0 0.22n {{vdd}} 0.6n {{vdd}} 0.62n 0)
+VRE re 0 pwl(0 0 0.8n 0 0.82n {{vdd}} 2n {{vdd}} {{2n + {ramp}n}} 0)
+Vmid bl 0 {{vdd/2}}
+Xdut d g re bl vdd 0 tdc_latrd_1
+.control
+tran 1p 4n 0 1p
+wrdata {out} v(re) i(vmid)
+.endc
+.end
+"""
+
+
+def release_delay_ps(tmp_path, slew_ns):
+    out = tmp_path / "release.txt"
+    deck = RELEASE_DECK.format(header=header(CORNER).rstrip(), netlist=ROOT / "build" / "extracted" / "tdc_latrd_1.spice",
+                               ramp=slew_ns / 0.6, out=out)
+    run(deck, tmp_path)
+    rows = [[float(value) for value in line.split()] for line in out.read_text().splitlines() if line.strip()]
+    times, re_levels, currents = [row[0] for row in rows], [row[1] for row in rows], [row[3] for row in rows]
+    held = currents[next(index for index, time in enumerate(times) if time >= 1.95e-9)]
+    start = next(time for time, level in zip(times, re_levels) if time > 1.9e-9 and level < CORNER.vdd / 2)
+    released = next(time for time, current in zip(times, currents) if time > 1.9e-9 and abs(current) < 0.1 * abs(held))
+    return (released - start) * 1e12
+
+
+def liberty_release_fall_ps(row):
+    text = TT.read_text()
+    cell = text[text.index("cell (tdc_latrd_1)"):]
+    group = cell[cell.index("three_state_disable"):]
+    values = re.search(r"cell_fall \(delay_4x4\) \{\s*values \((.*?)\);", group, re.S).group(1)
+    rows = [[float(value) for value in line.split(",")] for line in re.findall(r'"([^"]*)"', values)]
+    return rows[row][1] * 1e3
+
+
+def test_release_delay_agrees_with_a_second_simulation(tmp_path):
+    assert release_delay_ps(tmp_path, SLEWS_NS[1]) == pytest.approx(liberty_release_fall_ps(1), abs=2.0)

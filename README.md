@@ -12,7 +12,7 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell and view into build/, and places and routes the pin-row block |
+| `make` | builds every cell and view into build/, characterises the cells into Liberty and Verilog, and places and routes the pin-row block |
 | `make test` | builds, runs the unit tests, then `signoff run signoff/tapbank.toml` once |
 
 `make` first creates the project's Python environment in .venv from requirements.txt, with
@@ -28,11 +28,11 @@ across a column.
 
 | Cell | Function | State |
 |------|----------|-------|
-| tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn checks |
-| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn checks and range and lock rows |
-| tdc_dff_1 | sampling D flip-flop bit | drawn by the generator, signed off in its drawn checks |
-| tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | drawn by the generator, signed off in its drawn checks |
-| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn checks |
+| tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn and model checks |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn and model checks and range and lock rows |
+| tdc_dff_1 | sampling D flip-flop bit | drawn by the generator, signed off in its drawn and model checks |
+| tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | drawn by the generator, signed off in its drawn and model checks |
+| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn and model checks but one arc of the latch array on the pending list |
 
 ## 3 Other targets
 
@@ -43,15 +43,17 @@ The remaining targets are for work on the library.
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
+| `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/ |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
+| `make views` | copies the built Liberty and Verilog over the committed views in lib/ and verilog/ |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
 | `make widths` | lays each x1 slice cell out from 12 sites up and writes its narrowest width to spec/slice_widths.toml |
 | `make spec` | measures the kit again and rewrites spec/slice_spec.toml, at the slice pitch P that spec/slice_widths.toml gives |
 | `make lock` | finds the lock points of the data and clock lines on the extracted tdc_dly_1 and writes them into the corners of signoff/tapbank.limits.toml |
 | `make unit` | builds, then runs the unit tests alone, which read make's GDS, LEF and generator reports |
 
-Sign-off compares the committed LEF in lef/ with the one just built, so a layout change is committed
-together with its LEF.
+Sign-off compares the committed LEF, Liberty and Verilog with the ones just built, so a layout or
+circuit change is committed together with its views.
 
 ## 4 Layout of the project
 
@@ -60,11 +62,12 @@ together with its LEF.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
-| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check and the GDS writer of a routed block |
+| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check, the GDS writer of a routed block, the characteriser and the Liberty, Verilog and SDF writers |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
+| lib/, verilog/ | committed Liberty, one file a corner, and Verilog models with specify blocks |
 | block/tdc_bank16/ | the block's own track script |
 | block/pinrow/ | the pin-row block's netlist and OpenROAD script |
 | signoff/ | sign-off configuration, limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
-| doc/ | the design review table, the layout generator's description, the delay stage's timing and the pin access report |
+| doc/ | the design review table, the layout generator's description, the delay stage's timing, the pin access report and the characterisation's method |
