@@ -48,3 +48,13 @@ caps, so their tables are the member's, renamed slice by slice, with the caps' w
 their through pins. A released bitline's
 delay can lead RE's middle at a slow RE edge, since the NMOS driver fades before RE reaches half the
 supply, so a release arc may hold negative delays where no other arc may.
+
+4 Run
+-----
+
+On a fresh clone of commit faab29f, .ci/run on two cores characterised both corners in 96 jobs, which
+ran 126 ngspice processes because each leakage state takes a transient and a DC run. Its build took
+831 s, where the build at 1dc79f8, before characterisation, took 338 s. signoff's logic, liberty and rebuilt checks then passed for all seven cells, and its
+arcs check passed 408 of 409 items in 787 s. The one miss, a delay of the latch array's first bitline
+at ss, stands on the pending list with its figures.
+
