@@ -106,20 +106,22 @@ def test_case_passes(run):
     assert problems(run) == []
 
 
-def test_one_pin_without_access_fails(run):
-    edit(run / LOG, "#stdCellPinNoAp        = 0", "#stdCellPinNoAp        = 1")
-    assert problems(run) == ["1 pins with no access point (stdCellPinNoAp)"]
-
-
-def test_one_macro_pin_without_access_fails(run):
-    edit(run / LOG, "#macroNoAp             = 0", "#macroNoAp             = 1")
-    assert problems(run) == ["1 pins with no access point (macroNoAp)"]
-
-
-def test_router_error_fails(run):
-    edit(run / LOG, "[INFO DRT-0166] Complete pin access.",
-         "[ERROR DRT-0073] No access point for dff_0/CLK (tdc_dff_1).")
-    assert problems(run) == ["[ERROR DRT-0073] No access point for dff_0/CLK (tdc_dff_1)."]
+# One edit past each limit, and the single problem it must raise.
+@pytest.mark.parametrize("name, old, new, problem", [
+    (LOG,    "#stdCellPinNoAp        = 0", "#stdCellPinNoAp        = 1",
+     "1 pins with no access point (stdCellPinNoAp)"),
+    (LOG,    "#macroNoAp             = 0", "#macroNoAp             = 1",
+     "1 pins with no access point (macroNoAp)"),
+    (LOG,    "[INFO DRT-0166] Complete pin access.", "[ERROR DRT-0073] No access point for dff_0/CLK (tdc_dff_1).",
+     "[ERROR DRT-0073] No access point for dff_0/CLK (tdc_dff_1)."),
+    (ACCESS, 'points   = [["Metal1", 1.740, 1.140, "up"]]', "points   = []",
+     "dff_1/Q (tdc_dff_1): no access point"),
+    (ACCESS, 'name    = "bl"\nterms   = 2\nspecial = false\nrouted  = true',
+     'name    = "bl"\nterms   = 2\nspecial = false\nrouted  = false', "net bl: not routed"),
+], ids=["pin access", "macro access", "router error", "pin without points", "unrouted net"])
+def test_one_edit_past_a_limit_fails(run, name, old, new, problem):
+    edit(run / name, old, new)
+    assert problems(run) == [problem]
 
 
 def test_last_violation_count_decides(run):
@@ -131,17 +133,6 @@ def test_last_violation_count_decides(run):
 def test_one_marker_fails(run):
     (run / MARKERS).write_text("violation type: Short\n\tsrcs: net1 net2\n")
     assert problems(run) == [f"1 violations in {MARKERS}"]
-
-
-def test_pin_without_points_fails(run):
-    edit(run / ACCESS, 'points   = [["Metal1", 1.740, 1.140, "up"]]', "points   = []")
-    assert problems(run) == ["dff_1/Q (tdc_dff_1): no access point"]
-
-
-def test_unrouted_net_of_two_terms_fails(run):
-    edit(run / ACCESS, 'name    = "bl"\nterms   = 2\nspecial = false\nrouted  = true',
-         'name    = "bl"\nterms   = 2\nspecial = false\nrouted  = false')
-    assert problems(run) == ["net bl: not routed"]
 
 
 def test_unrouted_special_and_single_term_nets_pass(run):
