@@ -13,7 +13,7 @@ from pathlib import Path
 from tapbank import ROOT
 from tapbank.errors import TapbankError
 from tapbank.files import replace_text
-from tapbank.spice import SpiceError, corners_of, header, run
+from tapbank.spice import corners_of, header, run
 
 # ------------------------------------------------------------------
 # grids and limits
