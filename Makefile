@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------
 # Makefile   builds and signs off the tapbank library
 # ------------------------------------------------------------------
-VENV    := .venv
-PYTHON  ?= $(VENV)/bin/python
-SIGNOFF ?= signoff
-CONFIG  := signoff/tapbank.toml
+VENV         := .venv
+PYTHON       ?= $(VENV)/bin/python
+SIGNOFF      ?= signoff
+CONFIG       := signoff/tapbank.toml
+CLOCK_CONFIG := signoff/tapbank_clock.toml
 
 CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
 GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
@@ -33,6 +34,10 @@ LIBRARY   := $(CELLS) $(ARRAY_NAMES)
 EXTRACTED := $(LIBRARY:%=build/extracted/%.spice)
 LIBERTY   := build/lib/tapbank_tt_1p20V_25C.lib build/lib/tapbank_ss_1p08V_125C.lib
 VERILOG   := $(LIBRARY:%=build/verilog/%.v)
+
+# the delay cells once more at the clock line's bias, which CLOCK_CONFIG judges
+CLOCK_CELLS   := tdc_cap tdc_dly_1 tdc_array_dly
+CLOCK_LIBERTY := build/lib/tapbank_clock_tt_1p20V_25C.lib build/lib/tapbank_clock_ss_1p08V_125C.lib
 
 .PHONY: all cells arrays pinrow models lef views lock test unit signoff rules spec widths clean
 
@@ -104,7 +109,7 @@ $(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/stream.py | 
 # ------------------------------------------------------------------
 # models
 # ------------------------------------------------------------------
-models: $(LIBERTY) $(VERILOG)
+models: $(LIBERTY) $(CLOCK_LIBERTY) $(VERILOG)
 
 # Characterisation runs on the netlists that signoff extract writes, which
 # are the ones signoff's model checks simulate.
@@ -121,6 +126,15 @@ build/characterise/data.json: $(EXTRACTED) signoff/tapbank.limits.toml tapbank/c
 $(LIBERTY) &: build/characterise/data.json tapbank/liberty.py $(LIBRARY_LEF) | $(VENV)/installed
 	$(PYTHON) -m tapbank.liberty $< --out build/lib
 
+# Each characterisation takes every core, so the clock bias waits for the
+# data bias rather than sharing the cores with it.
+build/characterise/clock.json: $(CLOCK_CELLS:%=build/extracted/%.spice) signoff/tapbank.limits.toml \
+		tapbank/characterise.py tapbank/spice.py | $(VENV)/installed build/characterise/data.json
+	$(PYTHON) -m tapbank.characterise $(CLOCK_CELLS) --bias vctrl_clock --out $@
+
+$(CLOCK_LIBERTY) &: build/characterise/clock.json tapbank/liberty.py $(CLOCK_CELLS:%=lef/%.lef) | $(VENV)/installed
+	$(PYTHON) -m tapbank.liberty $< --prefix tapbank_clock --out build/lib
+
 $(VERILOG) &: build/lib/tapbank_tt_1p20V_25C.lib tapbank/verilog.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.verilog $< $(LIBRARY) --out build/verilog
 
@@ -130,7 +144,7 @@ lef: cells arrays
 
 # Copies the freshly built Liberty and Verilog over the committed views.
 views: models
-	cp $(LIBERTY) lib/
+	cp $(LIBERTY) $(CLOCK_LIBERTY) lib/
 	cp $(VERILOG) verilog/
 
 # ------------------------------------------------------------------
@@ -158,6 +172,7 @@ lock: cells
 test: all
 	$(PYTHON) -m pytest -q
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CLOCK_CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -166,6 +181,7 @@ unit: all
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CLOCK_CONFIG)
 
 clean:
 	rm -rf build

@@ -11,6 +11,13 @@ writes one Liberty file a corner and one Verilog model a cell. VCTRL of the dela
 corner's vctrl_data, which each Liberty file states in its header. VCTRL has a direction and a
 capacitance and no arc, and it takes no part in the Verilog function.
 
+The clock line runs the same stages at the corner's vctrl_clock. tdc_dly_1 and tdc_array_dly are
+therefore characterised once more at that bias, with tdc_cap, whose wires the line benches place, into
+the files tapbank_clock_tt_1p20V_25C.lib and tapbank_clock_ss_1p08V_125C.lib. The configuration
+signoff/tapbank_clock.toml judges them with the model checks of kind models on the same extracted
+netlists. The Verilog models carry the data bias's delays, and a clock-line instance takes the clock
+bias's delays from an SDF file that tapbank.verilog writes from the clock Liberty.
+
 The runs use the kit's model sections and OSDI models as signoff loads them, one ngspice thread a run
 and one folder a run under build/characterise, with a process pool of one run a core. Each run
 batches a whole table, or a whole search, into one ngspice process. A run that prints an error, fails
@@ -35,6 +42,14 @@ below.
    "Internal energy", "the supply's charge over the edge's window, less the leakage over the window and the load's CV² where the supply charges it"
    "Three-state release", "the time from RE's middle until the driver's current into a mid-rail source has fallen to a tenth, and the 90% to 10% fall of that current as its transition"
 
+Every measured output must rest within 2% of the supply of the rail it leaves 50 ps before its
+edge begins, or the run fails. The operating point leaves the latch bit's bitline floating high, and
+through 50 fF at ss its driver needs more than 2 ns to pull it low, so the bitline arcs of the latch
+bit start with G and RE high, which holds BL low from time zero. An earlier characteriser started
+them low and raised both at 0.2 and 0.4 ns, so BL still stood at 0.116 V when D rose at 2 ns, and
+the rising delay at 0.02 ns and 50 fF came out 90 ps short at ss (1399 against 1489 ps). In the
+run of section 4 no output stood more than 0.26% of the supply from its rail.
+
 The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightly loaded output moved
 by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read
 only a settled level, so they use 10 ps.
@@ -52,9 +67,8 @@ supply, so a release arc may hold negative delays where no other arc may.
 4 Run
 -----
 
-On a fresh clone of commit faab29f, .ci/run on two cores characterised both corners in 96 jobs, which
-ran 126 ngspice processes because each leakage state takes a transient and a DC run. Its build took
-831 s, where the build at 1dc79f8, before characterisation, took 338 s. signoff's logic, liberty and rebuilt checks then passed for all seven cells, and its
-arcs check passed 408 of 409 items in 787 s. The one miss, a delay of the latch array's first bitline
-at ss, stands on the pending list with its figures.
-
+The data bias takes 96 jobs for both corners, which run 126 ngspice processes because each leakage
+state takes a transient and a DC run, and the clock bias takes 36 jobs. On eight cores make models
+ran both in 2 min 18 s of wall time, and signoff then passed logic, liberty, arcs (409 of 409 items)
+and rebuilt for all seven cells, and logic, liberty, arcs (160 of 160) and the spec rows at
+vctrl_clock for the delay cells.

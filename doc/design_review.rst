@@ -37,10 +37,11 @@ The ten findings are listed below with the test or run that answers each one.
    "DR-3", "One delay for both lines makes Δt_r = 0 in the vernier model, so three offsets in four decode
    wrongly and t_x = 230 ps gives k = 8 where 9 is right.", "high", "The delay cells are characterised at
    both biases, a second configuration judges the clock-bias tables, and the sampler is annotated from
-   both through SDF with edges taken from the annotated delays (section 9).", "the characteriser has a
-   vctrl_clock option that no run has used yet and the SDF writer exists, but the clock-bias Liberty
-   and its configuration stand on the pending list, and the Icarus sampler sweep in make test comes with issue 7 (specification benches and
-   the vernier model test)"
+   both through SDF with edges taken from the annotated delays (section 9).", "make models writes the
+   delay cells' Liberty at vctrl_clock as well, and signoff/tapbank_clock.toml passes logic, liberty,
+   arcs and the spec rows on it at tt and ss; a test holds the SDF of tdc_dly_1 from the clock Liberty
+   slower than from the data Liberty; the Icarus sampler sweep in make test comes with the vernier
+   model issue"
    "DR-4", "make test ran signoff on a checkout with no GDS, and by the plan's own factor of four CI took
    94 minutes on 2 cores.", "high", "make builds every view, make test depends on it and runs signoff
    once, the 2-core plan is 45 minutes, and a fault's build remakes only the cells its patch touches
@@ -77,7 +78,8 @@ The ten findings are listed below with the test or run that answers each one.
    small, and tests/test_route.py fails a routing work limit too small; the limits of tapbank layout
    generator section 7 are measured on the cases, tdc_dly_1 and its halved-spacing variant, and the
    fault run of signoff builds that variant with make cells, where a build that fails counts as no
-   catch"
+   catch; the swapped-D-and-CLK fault patches the flop's netlist and swaps two labels of its built
+   GDS, so nothing is laid out again, and signoff logic catches it"
    "DR-10", "The x4 starving devices alone need about 14 um of row, and the platform track script sets
    Metal2 at 0.42 um and Metal3 at 0.48 um, which puts T1 and BL off the router's grid.", "medium", "The
    x2 and x4 stages take a whole multiple of P with fill slices beside them, and the block sets its own

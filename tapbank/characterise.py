@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -29,6 +30,7 @@ SEARCH_STEP_PS  = 10
 SEARCH_NS       = (-0.4, 0.6)
 SETTLED_NS      = 1.5
 PASS_SHARE      = 0.1
+START_SHARE     = 0.02
 RELEASE_SHARE   = 0.1
 ENERGY_NS       = 4.5
 
@@ -65,7 +67,9 @@ class CharacteriseError(TapbankError):
 # cells
 # ------------------------------------------------------------------
 # An event is (pin, time in ns, level), and a level of "slew" ramps at the
-# grid's slew while every other edge ramps at the side slew.
+# grid's slew while every other edge ramps at the side slew. The inputs in
+# an arc's high start at the supply, so that the operating point at time
+# zero already holds the outputs where the first measured edge expects them.
 
 @dataclass(frozen=True)
 class Arc:
@@ -80,6 +84,7 @@ class Arc:
     precharge: tuple = ()
     release:   bool = False
     window:    float = ENERGY_NS
+    high:      tuple = ()
 
 
 @dataclass(frozen=True)
@@ -185,6 +190,11 @@ DFF = CellModel(
 # The latch bit opens its driver at once and stores D low, so BL starts low.
 LATRD_START = (side("RE", 0.2, 1), side("G", 0.4, 1), side("G", 0.8, 0))
 
+# A bitline that the operating point leaves floating high takes over 2 ns to
+# fall through 50 fF at ss, so the bitline arcs start with the latch open and
+# its driver on, and BL is low at time zero.
+LATRD_OPEN = ("G", "RE")
+
 LATRD = CellModel(
     name="tdc_latrd_1",
     ports=("D", "G", "RE", "BL", "VDD", "VSS"),
@@ -193,12 +203,12 @@ LATRD = CellModel(
     bias={},
     arcs=(
         Arc("d_bl", "D", "BL", "combinational", "positive_unate", "G&RE",
-            (side("RE", 0.2, 1), side("G", 0.4, 1), slewed("D", FIRST, 1), slewed("D", SECOND, 0)),
-            ((FIRST, "rise", "rise"), (SECOND, "fall", "fall"))),
+            (slewed("D", FIRST, 1), slewed("D", SECOND, 0)),
+            ((FIRST, "rise", "rise"), (SECOND, "fall", "fall")), high=LATRD_OPEN),
         Arc("g_bl", "G", "BL", "rising_edge", "non_unate", "RE",
-            LATRD_START + (side("D", 1.2, 1), slewed("G", FIRST, 1), slewed("G", FIRST + PULSE, 0),
-                           side("D", FIRST + PULSE + 1.25, 0), slewed("G", SECOND, 1), slewed("G", SECOND + PULSE, 0)),
-            ((FIRST, "rise", "rise"), (SECOND, "rise", "fall"))),
+            (side("G", 0.8, 0), side("D", 1.2, 1), slewed("G", FIRST, 1), slewed("G", FIRST + PULSE, 0),
+             side("D", FIRST + PULSE + 1.25, 0), slewed("G", SECOND, 1), slewed("G", SECOND + PULSE, 0)),
+            ((FIRST, "rise", "rise"), (SECOND, "rise", "fall")), high=LATRD_OPEN),
         # An enabled output starts at the other rail, so a switch holds BL
         # there until just before RE rises.
         Arc("re_bl", "RE", "BL", "three_state_enable", "positive_unate", "",
@@ -292,7 +302,8 @@ def array_model(name, member):
         table = names(index)
         arcs += [replace(arc, name=f"{arc.name}{index}", related=table[arc.related], pin=table[arc.pin],
                          when=renamed(arc.when, table),
-                         events=tuple((table[pin], time, level, graded) for pin, time, level, graded in arc.events))
+                         events=tuple((table[pin], time, level, graded) for pin, time, level, graded in arc.events),
+                         high=tuple(table[pin] for pin in arc.high))
                  for arc in member.arcs]
         constraints += [replace(constraint, name=f"{constraint.name}{index}", pin=table[constraint.pin],
                                 related=table[constraint.related]) for constraint in member.constraints]
@@ -364,7 +375,7 @@ def cell_netlist(model):
     return path
 
 
-def skeleton(model, corner, events, loads, bias_name=None, extra=()):
+def skeleton(model, corner, events, loads, bias_name=None, extra=(), high=()):
     """Deck lines up to the control section: supplies, inputs, the cell and its loads."""
     lines = [f"{model.name} characterisation", header(corner).rstrip(), f".include {cell_netlist(model)}",
              ".param slew=0.02n cload=1f tcon=0",
@@ -373,7 +384,7 @@ def skeleton(model, corner, events, loads, bias_name=None, extra=()):
     for port, parameter in model.bias.items():
         lines.append(f"V{port} {port.lower()} 0 {{{bias_name or parameter}}}")
     for pin in model.inputs:
-        lines.append(pwl(pin, events))
+        lines.append(pwl(pin, events, 1 if pin in high else 0))
     lines += [f"V{wire} {wire.lower()} 0 0" for wire in model.wires if wire not in model.inputs]
     ports = " ".join("vdd" if port == "VDD" else "0" if port == "VSS" else port.lower() for port in model.ports)
     lines.append(f"Xdut {ports} {model.name}")
@@ -403,7 +414,7 @@ def timing_deck(model, arc, corner, bias_name=None):
     extra = precharge_lines(arc.pin, arc.precharge) if arc.precharge else ()
     if arc.release:
         extra = (f"Vmid {arc.pin.lower()} 0 {{vdd/2}}",)
-    lines = skeleton(model, corner, arc.events, (arc.pin,), bias_name, extra)
+    lines = skeleton(model, corner, arc.events, (arc.pin,), bias_name, extra, arc.high)
     lines.append(".control")
     half, low, high = (f"{corner.vdd * share:.6g}" for share in (0.5, 0.2, 0.8))
     related, pin = arc.related.lower(), arc.pin.lower()
@@ -424,6 +435,7 @@ def timing_deck(model, arc, corner, bias_name=None):
                               f'echo "@ delay_{key} $&delay"', f'echo "@ transition_{key} $&transition"']
                     continue
                 lines += [
+                    f"meas tran v_start find v({pin}) at={time - 0.05}n",
                     f"meas tran t_in when v({related})={half} {in_edge}=1 {td}",
                     f"meas tran t_out when v({pin})={half} {out_edge}=1 {td}",
                     f"meas tran t_low when v({pin})={low} {out_edge}=1 {td}",
@@ -433,6 +445,7 @@ def timing_deck(model, arc, corner, bias_name=None):
                     "let delay = t_out - t_in",
                     "let transition = abs(t_high - t_low)",
                     f"let energy = -(charge - quiet * {arc.window + 0.05}e-9) * {corner.vdd}",
+                    f'echo "@ start_{key} $&v_start"',
                     f'echo "@ delay_{key} $&delay"',
                     f'echo "@ transition_{key} $&transition"',
                     f'echo "@ energy_{key} $&energy"',
@@ -678,6 +691,16 @@ def grid_of(results, prefix, rows, columns, where):
     return table
 
 
+def check_start(levels, out_edge, vdd, where):
+    """An output must rest at the rail it leaves when its measured edge begins."""
+    for i, row in enumerate(levels):
+        for j, level in enumerate(row):
+            away = level if out_edge == "rise" else vdd - level
+            if away > START_SHARE * vdd:
+                raise CharacteriseError(f"{where}: the output stands {away:.3g} V from its rail at the start of "
+                                        f"the {out_edge} edge at point {i}, {j}, so the edge would start early")
+
+
 def collect(cell, runs):
     """One cell's figures at one corner from its jobs' results, in SI units."""
     model = CELLS[cell]
@@ -691,6 +714,9 @@ def collect(cell, runs):
                 names = ("delay", "transition") if arc.release else ("delay", "transition", "energy")
                 edges[out_edge] = {name: grid_of(results, f"{name}_{out_edge}", len(SLEWS_NS), len(LOADS_PF), where)
                                    for name in names}
+                if not arc.release:
+                    starts = grid_of(results, f"start_{out_edge}", len(SLEWS_NS), len(LOADS_PF), where)
+                    check_start(starts, out_edge, job.corner.vdd, where)
                 # An NMOS driver fades before a slow RE edge reaches its middle,
                 # so only a released output may lead its related pin.
                 for row in edges[out_edge]["delay"]:
@@ -746,6 +772,7 @@ def main(argv=None):
     parser.add_argument("--cores",  type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
+    started = time.monotonic()
     try:
         unknown = sorted(set(args.cells) - set(CELLS))
         if unknown:
@@ -758,7 +785,7 @@ def main(argv=None):
     except TapbankError as error:
         print(f"tapbank.characterise: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {args.out} from {count} ngspice runs")
+    print(f"wrote {args.out} from {count} ngspice runs in {time.monotonic() - started:.0f} s on {args.cores} cores")
     return 0
 
 

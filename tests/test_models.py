@@ -84,6 +84,9 @@ def arc_results(names=("delay", "transition", "energy")):
     for edge in ("rise", "fall"):
         for name, base in zip(names, (1e-10, 5e-11, 2e-14)):
             results.update(grid(f"{name}_{edge}", base, len(SLEWS_NS), len(LOADS_PF)))
+        if "energy" in names:
+            rail = 0.0 if edge == "rise" else CORNER.vdd
+            results.update({key: rail for key in grid(f"start_{edge}", 0, len(SLEWS_NS), len(LOADS_PF))})
     return results
 
 
@@ -121,6 +124,27 @@ def test_zero_delay_fails(key, edge):
 def test_femtosecond_delay_passes(key):
     results = arc_results() | {key: 1e-15}
     assert collect("tdc_dly_1", [(ARC, results)])["arcs"]["a_z"]
+
+
+@pytest.mark.parametrize("key, away, fails", [
+    ("start_rise_0_3", 0.021, True), ("start_rise_0_3", 0.019, False),
+    ("start_fall_3_0", 0.021, True), ("start_fall_3_0", 0.019, False)])
+def test_output_must_rest_at_its_rail_before_the_edge(key, away, fails):
+    level = away * CORNER.vdd if "rise" in key else (1 - away) * CORNER.vdd
+    results = arc_results() | {key: level}
+    if fails:
+        edge = key.split("_")[1]
+        with pytest.raises(CharacteriseError, match=f"from its rail at the start of the {edge} edge"):
+            collect("tdc_dly_1", [(ARC, results)])
+    else:
+        assert collect("tdc_dly_1", [(ARC, results)])["arcs"]["a_z"]
+
+
+def test_missing_start_level_fails():
+    results = arc_results()
+    del results["start_fall_1_1"]
+    with pytest.raises(CharacteriseError, match="no result start_fall_1_1"):
+        collect("tdc_dly_1", [(ARC, results)])
 
 
 def test_released_output_may_lead_its_related_pin():
@@ -168,9 +192,10 @@ def test_falling_edge_keeps_its_energy():
     assert internal([[1e-13, 2e-13]], (0.001, 0.05), 1.2, rising=False) == [[1e-13, 2e-13]]
 
 
-def test_file_names_are_the_committed_ones():
+@pytest.mark.parametrize("prefix", ["tapbank", "tapbank_clock"])
+def test_file_names_are_the_committed_ones(prefix):
     for corner in corners_of(LIMITS):
-        assert (ROOT / "lib" / file_name("tapbank", corner.__dict__)).is_file(), corner.name
+        assert (ROOT / "lib" / file_name(prefix, corner.__dict__)).is_file(), corner.name
 
 
 # ------------------------------------------------------------------
@@ -254,6 +279,16 @@ def test_stage_model_carries_the_liberty_delay(tt_library):
     rise, fall = re.search(r"\(A => Z\) = \(([\d.]+), ([\d.]+)\);", text).groups()
     assert float(rise) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_rise")[1][1], abs=5e-5)
     assert float(fall) == pytest.approx(liberty_table("tdc_dly_1", "Z", "cell_fall")[1][1], abs=5e-5)
+
+
+def test_sdf_at_the_clock_bias_carries_the_slower_clock_delay(tt_library):
+    clock = read_liberty(ROOT / "lib" / file_name("tapbank_clock", CORNER.__dict__))
+    delays = []
+    for library in (tt_library, clock):
+        text = sdf_text([("stage_0", "tdc_dly_1")], library, "either")
+        delays.append([float(value) for value in re.search(r"\(IOPATH A Z \(([\d.]+)\) \(([\d.]+)\)\)", text).groups()])
+    data, clock_delays = delays
+    assert all(slow > fast * 1.1 for fast, slow in zip(data, clock_delays))
 
 
 def test_sdf_carries_the_liberty_delay(tt_library):

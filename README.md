@@ -13,12 +13,16 @@ Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
 | Command | What it does |
 |---------|--------------|
 | `make` | builds every cell and view into build/, characterises the cells into Liberty and Verilog, and places and routes the pin-row block |
-| `make test` | builds, runs the unit tests, then `signoff run signoff/tapbank.toml` once |
+| `make test` | builds, runs the unit tests, then `signoff run` once on each of the two configurations |
 
 `make` first creates the project's Python environment in .venv from requirements.txt, with
 its pinned ortools and klayout. The project needs the installed `signoff` command, which is the sign-off of the
 library. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in signoff/pending with its reason.
+
+signoff/tapbank.toml judges every cell with VCTRL at the data line's lock point vctrl_data.
+signoff/tapbank_clock.toml judges the models of the delay cells once more at the clock line's lock
+point vctrl_clock, from their second Liberty files.
 
 ## 2 Cells
 
@@ -29,10 +33,10 @@ across a column.
 | Cell | Function | State |
 |------|----------|-------|
 | tdc_cap | slice end cap and tap cell, with the well and substrate ties | drawn, signed off in its drawn and model checks |
-| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn and model checks and range and lock rows |
+| tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn and model checks at both biases and its range and lock rows |
 | tdc_dff_1 | sampling D flip-flop bit | drawn by the generator, signed off in its drawn and model checks |
 | tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | drawn by the generator, signed off in its drawn and model checks |
-| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn and model checks but one arc of the latch array on the pending list |
+| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn and model checks, the delay array at both biases |
 
 ## 3 Other targets
 
@@ -43,7 +47,7 @@ The remaining targets are for work on the library.
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
-| `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/ |
+| `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/, with the delay cells' Liberty at vctrl_clock beside it |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make views` | copies the built Liberty and Verilog over the committed views in lib/ and verilog/ |
 | `make rules` | recomputes rules/rule_table.toml from the kit's KLayout rule values and its maximal rule deck |
@@ -65,9 +69,9 @@ circuit change is committed together with its views.
 | tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check, the GDS writer of a routed block, the characteriser and the Liberty, Verilog and SDF writers |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
-| lib/, verilog/ | committed Liberty, one file a corner, and Verilog models with specify blocks |
+| lib/, verilog/ | committed Liberty, one file a corner and bias, and Verilog models with specify blocks |
 | block/tdc_bank16/ | the block's own track script |
 | block/pinrow/ | the pin-row block's netlist and OpenROAD script |
-| signoff/ | sign-off configuration, limits and the pending list |
-| tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
+| signoff/ | the two sign-off configurations, the limits and the pending list |
+| tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults and their builds |
 | doc/ | the design review table, the layout generator's description, the delay stage's timing, the pin access report and the characterisation's method |
