@@ -156,8 +156,8 @@ rules: | $(VENV)/installed
 spec: | $(VENV)/installed
 	$(PYTHON) spec/measure_spec.py
 
-# Lays each x1 slice cell out from 12 sites up, which takes about seventeen
-# minutes on one core; the spec takes P from what it writes.
+# Lays each x1 slice cell out from 12 sites up on one core; the spec takes
+# P from what it writes.
 widths: | $(VENV)/installed
 	$(PYTHON) spec/slice_widths.py
 

@@ -143,11 +143,12 @@ five more findings GR-6 to GR-10, listed below.
    the weighed one settled"
    "GR-7", "The pairs objective under the cut limit fails at the least width of a 26-transistor flop
    with a reset.", "high", "Every placement model of the search is a feasibility model, with pairs only
-   as a floor proved without the cut limit.", "open: the search's placement models still maximise the
-   pairs, since a feasibility model of tg_flop at 15 slots ended UNKNOWN at 100 deterministic seconds
-   where the pairs model ends OPTIMAL in 21.3; dff_reset and pdff_draft are proved to have no placement
-   at their least width of 15 slots, and their placement models at 16 slots end UNKNOWN, so both stand
-   as listed misses; the cut does not yet count a TD pin's run to its track"
+   as a floor proved without the cut limit.", "answered by the slot model of tapbank layout generator section 2,
+   whose placement models at a fixed width end OPTIMAL or INFEASIBLE within a 35-second limit on every
+   case, cell and fault variant, with a TD or BL pin's run to its track in the cut; pdff_draft routes at
+   18 slots and tg_flop at 16 on the first try, and test_flop_with_reset_sweeps_from_the_row_bound_with_every_model_decided
+   holds dff_reset's sweep free of UNKNOWN, though no try of it settles in a 21-site cell, so it stays a
+   listed miss"
    "GR-8", "The CI budget did not close. Each transistor cell was to be laid out by make, by its unit
    test, by two determinism processes and by the fault's build, and the unit tests alone took 26
    minutes on two cores.", "high", "make lays each cell out once and writes the generator's report

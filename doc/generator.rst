@@ -6,7 +6,7 @@ tapbank layout generator
 
 The generator turns a cell's schematic netlist into a placed and routed transistor layout in four
 stages, each a module of the tapbank package. The netlist reader splits every device into fingers. The
-placer orders gate columns with CP-SAT. The routing grid lays nodes, links, fixed shapes and terminals
+placer gives every finger a slot and orientation with CP-SAT. The routing grid lays nodes, links, fixed shapes and terminals
 over the placed cell, and the router first negotiates routes with PathFinder and then lets a CP-SAT
 feasibility model decide. The drawing stage turns the devices and routes into shapes and writes GDS
 and LEF. Every length comes from the rule table and the slice spec.
@@ -18,54 +18,69 @@ The stages and their modules are given in the next table.
    :widths: 18, 16, 50
 
    "Netlist", "netlist.py", "devices of the named subcircuit, split into fingers with their span in contact slots"
-   "Placement", "place.py", "gate columns in order with the orientation of every finger"
+   "Placement", "place.py", "the start slot and orientation of every finger at a fixed width, and the pairs"
    "Grid", "grid.py", "columns, rows, device shapes, poly contact sites, terminals and the elements each net may use"
    "Routing", "route.py", "the elements of every net and the access node of every router pin"
    "Drawing", "draw.py", "the cell's shapes, pins, rails, wells and ties, written as GDS and LEF"
-   "Search", "generator.py", "widths and tries from the least width up, and the first placement that routes"
-   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for width, placement and routing, and OPTIMAL or an error"
+   "Search", "generator.py", "two sweeps of widths and tries from the row bound up, and the first placement that routes"
+   "Solver runs", "solver.py", "one worker, seed 1, a deterministic work limit for placement and routing, and OPTIMAL or an error"
 
 2 Placement
 -----------
 
-A column holds a PMOS finger above an NMOS finger of the same gate net, span and length, or one finger
-alone, whose empty half is a diffusion gap. The solver chooses the pairs. Every column in each of its
-orientations is a node of a CP-SAT circuit through the cell edge, and an arc costs one slot where the
-facing diffusions of the two columns differ in a row that both use.
+A placement model fixes the cell's width in contact slots and gives every finger a start slot and an
+orientation. A row holds at most one finger in a slot. A PMOS and an NMOS finger overlap only as a
+paired column, which they form by starting at the same slot with the same gate net, span and length,
+and the solver chooses the pairs. Two fingers of one row that meet at a contact carry the same net
+there. A slot empty in both rows is a diffusion break, and a break never stands at an edge of the
+placement or beside another. The mirror image of a placement is ruled out by holding the first
+finger's gate in the left half, in a cell that owns no track. The model maximises the paired columns,
+since a split pair costs gate wiring, and among the placements with the most pairs it takes the one
+with the least signal wire along the cell, counted as the half steps that each net crosses. It ends
+OPTIMAL or INFEASIBLE within its work limit or the build fails.
 
-The placement also bounds the signal nets across the cell. A net spans the half steps from its first
-place to its last, where a diffusion counts at its contact slot and a gate at its column's centre, and
-no half step may have more such nets than the routing rows less a margin. Straps and poly contacts
-close most Metal1 rows to a wire along the cell, so those nets pass in Metal2, and the rows kept back
-carry the vertical runs. Each column's first slot follows from the arc that leads to it, and the spans
-of all nets are intervals of one cumulative constraint whose capacity is the bound. In a split cell
-the span of the bitline's net also reaches the track's column.
+The second term was added when the first slot model's tdc_dly_1, which maximised the pairs alone,
+carried 3.07 fF of extracted capacitance on the first inverter's output against 1.62 fF in the
+circuit placer's layout. In signoff's spec rows on that build its fast end at ss and 125 C rose to
+182.4 ps against the 173.9 ps of the range row, where the circuit placer's layout gave 170.4 ps. With
+the wire counted, the same row gave 167.0 ps.
 
-The margin is one row, or two in a cell split by the bitline, whose Metal2 stops at the track. With
-six rows the bound is five, or four with the bitline. In trials made before the bitline's net was held
-to reach its track, none of five placements of the latch case routed with a margin of one row. With a
-margin of two, the flop case did not place within the placement work limit.
+The placement bounds the signal nets across the cell. A net reaches from its first place to its
+last, where a diffusion counts at its contact slot and a gate at its column's centre, and no half
+step may have more nets across it than the cut limit. Each net has two flags at every half step, one
+set from its first place on and one set before its last, and it is across where both are set.
+Straps and poly contacts close most Metal1 rows to a wire along the cell, so those nets pass in
+Metal2, and the rows kept back carry the vertical runs.
 
-The bound leaves the width too hard to prove in one model, so the placer solves two kinds. The width
-model minimises the width without the bound and proves it least, which bounds the width under the
-bound from below. A placement model fixes the width, keeps the bound and maximises the paired columns.
-It forbids every column order that an earlier try at that width took, so that each must lose one of
-its arcs, and it fails where the most pairs left are fewer than the first try's. It maximises the
-pairs rather than fixing them, because the solver then proves an order with far less work.
+A cell that owns a Metal2 track, TD or BL, holds that track's column on a contact slot of the
+placement, which the model chooses within the room on each side, and the track's own net reaches it
+in the cut. The grid then spreads the free columns on each side of the track apart. A cell that owns
+the bitline track BL is also split at the track, because Metal2 cannot cross a full-height Metal2
+wire. Each finger is given a side, only BL or a rail may hold a diffusion on the track's column, and
+at most two nets have devices on both sides. Those two cross in Metal1, in the rows between the
+straps.
 
-The width search starts at the least width and tries three placements at each width, up to the
-cell's column count. A try whose placement model is proved infeasible ends that width. A try whose
-PathFinder does not settle in its fixed rounds is recorded and passed by without a solve, and the
-first try that settles is decided by the routing model, which must end OPTIMAL. The search records
-every width, try and outcome with the work and wall time of its models. The cell fails where every
-width is spent, with a message that names each try, or where the search spends its budget of 278
-deterministic seconds over all its models or 1,012 PathFinder rounds. A placement or routing model
-that ends any other way than OPTIMAL or INFEASIBLE fails the build at once, naming the tries so far.
+The grid's capacity is its count of routing rows less one, five with six rows. The search sweeps the
+widths from the row bound, the larger row's sum of finger spans, up to the cell's column count, first
+with the cut limit one net below the capacity and then at the capacity, only if the first sweep
+routed nothing. The bitline's cell already keeps that margin, so its sweep runs once at four. Each
+width has three tries, and each try's model rules out the placements that the earlier tries at that
+width took and fails where the most pairs left are fewer than the first try's. The second sweep also
+rules out every placement that the first tried at the same width. A try whose placement model is
+proved infeasible ends that width. A try whose PathFinder does not settle in its fixed rounds is
+recorded and passed by without a solve, and the first try that settles is decided by the routing
+model, which must end OPTIMAL. The search records every width, cut limit, try and outcome with the
+work and wall time of its models. The cell fails where both sweeps are spent, with a message that
+names each try, or where the search spends its budget over all its models or of PathFinder rounds,
+whose figures are in section 7. No model is given more work than the budget has left, so the search
+never passes it. A model stopped by the budget fails the build as a spent search, and one stopped by
+its own work limit or ending any other way than OPTIMAL or INFEASIBLE fails it at once, naming the
+tries so far.
 
-A cell that owns the bitline track BL is split at the track's column, because Metal2 cannot cross a
-full-height Metal2 wire. Each column is given a side, no arc leads back from the right side to the left,
-each side keeps to the slots it has, only BL or a rail may hold a diffusion on the track's column, and
-at most two nets have devices on both sides. Those two cross in Metal1, in the rows between the straps.
+This slot model replaced a CP-SAT circuit over candidate columns, which placed the first four cells
+and proved the least width of a 24-transistor flop without the cut limit, but whose placement models
+under the limit ended UNKNOWN on the 26-transistor flops. tests/circuit_placer.py keeps its width
+model as the oracle of one test, in which both models must agree on the least width of a small case.
 
 3 Routing grid
 --------------
@@ -168,9 +183,9 @@ below.
    :widths: 16, 70
 
    "top level", "cell, width_sites"
-   "search", "least_slots, width_work and width_wall of the width model, spent_work and spent_rounds"
-   "search.tries", "slots, try, outcome, placement_work, placement_wall, rounds, routing_work, routing_wall, detail"
-   "placement", "status, work, wall, slots, pairs, breaks, cut, track_slot (-1 without a full-height track)"
+   "search", "bound_slots, the row bound, limits, the cut limit of each sweep, spent_work and spent_rounds"
+   "search.tries", "slots, limit, try, outcome, placement_work, placement_wall, rounds, routing_work, routing_wall, detail"
+   "placement", "status, work, wall, slots, pairs, breaks, cut, cut_limit, track_slot (-1 without an owned track)"
    "placement.columns", "slot, span, gate and each finger's name, slot and flip"
    "routing", "status, work, wall, rounds, metal2, pathfinder_metal2, routes of every net, access node of every router pin"
 
@@ -189,65 +204,65 @@ every session checks both the second hash seed and the side-by-side run against 
 7 Solver figures
 ----------------
 
-The figures below come from the layouts of one unit-test session before the generator report
-existed, in the process of the first hash seed, which ran on one core beside the second seed's
-process (taskset -c 0,1). Every case is laid out
-in a 21-site cell. Work is CP-SAT deterministic time in seconds and wall time is in seconds. The
-width model proves the least width, each try gives its placement model's work, and the routing model
-runs only on the try that settled. The wall time is that of the models and leaves PathFinder out. The
-halved-spacing row is tdc_dly_1 built by tests/bench_generator.py from that fault's rule table. Both
-tdc_dly_1 rows were measured again by tests/bench_generator.py on one core after the stage was resized
-(tapbank delay stage timing, section 3), and its row in the next section too. The tdc_dff_1 and
-tdc_latrd_1 rows come from the generator reports of one make run on one core, and their halved-spacing
-rows from tests/bench_generator.py. Their netlists hold the devices of the cases tg_flop and
-tristate_latch, and their searches ended as those cases did.
+The next table sets the circuit placer beside the slot placer on every generator case and library
+cell, each laid out in a 21-site cell under hash seed 1 by tests/bench_generator.py or the same call
+of the generator, one process a case. The circuit placer's column comes from commit e5ef86d, with
+four processes on four cores, and the slot placer's from the commit that brought this table, with
+three processes on three cores, both beside other jobs, so the wall times are a guide and not a
+measure. Work is CP-SAT deterministic time in seconds, summed over every model of the search, and a
+width's outcome names the slots, the cut limit of the sweep and the try that routed.
 
 .. csv-table::
-   :header: "Case", "Devices", "Least slots", "Width work", "Tries (slots, outcome, placement work, rounds)", "Routing work", "Model wall (s)"
-   :widths: 14, 7, 7, 7, 40, 8, 7
+   :header: "Case", "Devices", "Circuit placer", "Work", "Rounds", "Wall (s)", "Slot placer", "Work", "Rounds", "Wall (s)"
+   :widths: 13, 6, 16, 6, 6, 6, 16, 6, 6, 6
 
-   "tdc_dly_1", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "7.5"
-   "tdc_dly_1, halved spacing", "10", "14", "0.53", "14 routed 1.77 in 14 rounds", "0.65", "6.9"
-   "tdc_dff_1", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "92.5"
-   "tdc_dff_1, halved spacing", "24", "15", "", "three tries at 15 unsettled, then 16 UNKNOWN at the limit", "", "489.1 in all"
-   "tdc_latrd_1", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "52.2"
-   "tdc_latrd_1, halved spacing", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "41.7"
-   "tristate_latch", "14", "11", "7.76", "11 routed 15.32 in 7 rounds", "0.63", "45.6"
-   "tg_flop", "24", "15", "5.73", "15 unsettled 21.28 in 150 rounds, 15 routed 41.00 in 103 rounds", "1.40", "104.8"
-   "aoi21", "6", "3", "0.07", "3 routed 0.02 in 2 rounds", "0.36", "0.8"
-   "oai22", "8", "4", "0.25", "4 routed 0.06 in 4 rounds", "0.47", "1.9"
-   "aoi221", "10", "6", "0.52", "6 routed 0.43 in 3 rounds", "0.98", "3.2"
-   "aoi222", "12", "7", "0.89", "7 routed 1.06 in 5 rounds", "0.92", "4.9"
-   "tg_mux2", "12", "7", "1.70", "7 routed 1.36 in 43 rounds", "0.83", "8.2"
-   "xor2", "12", "7", "2.90", "7 routed 9.76 in 8 rounds", "0.65", "22.3"
-   "latch_en", "16", "10", "4.49", "10 routed 10.26 in 8 rounds", "0.74", "28.3"
-   "latwe_draft", "12", "8", "1.26", "8 routed 0.94 in 6 rounds", "0.51", "5.7"
-   "tdet_draft", "6", "3", "0.08", "3 routed 0.02 in 2 rounds", "0.21", "0.9"
-   "dff_reset", "26", "15", "5.80", "15 no placement 30.06, then 16 UNKNOWN at the limit", "", ""
-   "pdff_draft", "26", "15", "6.77", "15 no placement 50.85, then 16 UNKNOWN at the limit", "", ""
-   "inverter_chain16", "32", "", "6.74", "none, the width model is infeasible at 18 slots", "", ""
+   "tdc_dly_1", "10", "14 slots, try 1", "2.95", "14", "16", "14 slots at 4, try 1", "2.55", "27", "11"
+   "tdc_dff_1", "24", "15 slots, try 2", "69.41", "253", "273", "16 slots at 4, try 1", "8.61", "22", "69"
+   "tdc_latrd_1", "14", "11 slots, try 1", "23.71", "7", "100", "11 slots at 4, try 1", "1.89", "9", "10"
+   "tristate_latch", "14", "11 slots, try 1", "23.71", "7", "77", "11 slots at 4, try 1", "1.89", "9", "11"
+   "tg_flop", "24", "15 slots, try 2", "69.41", "253", "267", "16 slots at 4, try 1", "8.61", "22", "74"
+   "aoi21", "6", "3 slots, try 1", "0.45", "2", "5", "3 slots at 4, try 1", "0.34", "2", "3"
+   "oai22", "8", "4 slots, try 1", "0.78", "4", "7", "4 slots at 4, try 1", "0.47", "4", "4"
+   "aoi221", "10", "6 slots, try 1", "1.93", "3", "11", "6 slots at 4, try 1", "0.82", "3", "4"
+   "aoi222", "12", "7 slots, try 1", "2.87", "5", "15", "7 slots at 4, try 1", "0.97", "6", "4"
+   "tg_mux2", "12", "7 slots, try 1", "3.89", "43", "20", "7 slots at 4, try 1", "0.76", "5", "7"
+   "xor2", "12", "7 slots, try 1", "13.30", "8", "38", "7 slots at 4, try 1", "0.44", "3", "5"
+   "latch_en", "16", "10 slots, try 1", "15.50", "8", "51", "10 slots at 4, try 1", "0.94", "6", "6"
+   "latwe_draft", "12", "8 slots, try 1", "2.71", "6", "15", "8 slots at 4, try 1", "0.49", "3", "4"
+   "tdet_draft", "6", "3 slots, try 1", "0.31", "2", "5", "3 slots at 4, try 1", "0.21", "2", "2"
+   "pdff_draft", "26", "UNKNOWN at 16 slots", "261.62", "0", "683", "18 slots at 4, try 1", "7.16", "93", "78"
+   "xor3", "24", "UNKNOWN at 14 slots", "219.39", "0", "413", "15 slots at 4, try 1", "5.95", "8", "37"
+   "dff_reset", "26", "UNKNOWN at 16 slots", "240.65", "0", "571", "no try settles at 17 slots", "15.57", "450", "238"
+   "scan_flop", "32", "no width in 18 slots", "7.45", "0", "38", "no placement at 18 slots", "11.32", "0", "122"
+   "dff_set_reset", "30", "no width in 17 slots", "8.64", "0", "39", "row bound 18 past 17 slots", "0", "0", "0"
+   "inverter_chain16", "32", "no width in 18 slots", "6.74", "0", "30", "row bound 23 past 18 slots", "0", "0", "0"
 
-Every case but the last three routed to OPTIMAL, and all but tg_flop on their first try. The flop's
-first placement did not settle in 150 rounds and was passed by without a solve, and its second
-settled and was confirmed in 1.40 deterministic seconds. dff_reset and pdff_draft have no placement
-at 15 slots under the cut limit, and their placement models at 16 slots end UNKNOWN at the work
-limit, so both are listed misses. inverter_chain16 needs more slots than a 21-site cell has. Under the
-halved-spacing rule table tdc_dff_1 does not route, and that fault's build remakes tdc_cap and tdc_dly_1
-only, which the pending list records.
+Every model of the slot placer ended OPTIMAL or INFEASIBLE. Every case and cell that routed did so on
+its first try and under the tight cut limit, at the circuit placer's width or one slot wider.
+tdc_dff_1 and tg_flop take 16 slots where the circuit placer took 15 under the looser limit and on its
+second try, and both are still drawn in 21 sites. dff_reset's circuit placer row is its netlist before
+a fault in its reset was mended. That netlist put R on the master's forward NOR, so a reset released
+while CLK was high left Q at 1, and R now sits on the master's feedback NOR. Under both netlists no
+placement of the reset flop settles in a 21-site cell, and it stands as a listed miss with
+dff_set_reset and scan_flop, which are larger than a 21-site cell holds. Under the halved-spacing rule
+table every library cell routes as under the true table, tdc_dff_1 with 8.58 deterministic seconds
+and 13 rounds, so that fault's build remakes every cell.
 
-The work limit of each model is four times the largest use that ended OPTIMAL or INFEASIBLE, rounded
-up to a whole second. This gives 32 for the width (the latch case), 204 for the placement (the proof
-that pdff_draft has no placement at 15 slots) and 6 for routing (the flop case). The search budget is
-four times the largest search that routed, the flop's 69.41 deterministic seconds and 253 rounds,
-which gives 278 seconds and 1,012 rounds.
+The work limit of each model is four times the largest use measured on every case, cell and fault
+variant, rounded up to a whole second. The largest placement model was scan_flop's proof that it has
+no placement at 18 slots under the full limit, 8.75 deterministic seconds, which gives 35 where the
+circuit placer needed 204. The largest routing model was tdc_dff_1's, 1.25 deterministic seconds,
+which keeps 6. The search budget is four times the largest search, dff_reset's 15.57 deterministic
+seconds and 450 PathFinder rounds, which gives 63 seconds and 1,800 rounds, so that no sweep measured
+here is cut short by it.
 
 8 Widths against the kit
 ------------------------
 
 The next table gives the narrowest cell, in whole sites, in which each case routes, against the kit
-cell of the same function where the kit has one. It was measured by tests/bench_generator.py with
-option --narrowest on one core, which lays a case out from 3 sites upward and stops at the first
-width that routes. The tries are those at that width, each as its slots, outcome, placement work and
+cell of the same function where the kit has one. It was measured with the circuit placer by
+tests/bench_generator.py with option --narrowest on one core, which lays a case out from 3 sites
+upward and stops at the first width that routes, and it was not measured again with the slot placer. The tries are those at that width, each as its slots, outcome, placement work and
 PathFinder rounds, and the work is CP-SAT deterministic time in seconds.
 
 .. csv-table::
@@ -281,3 +296,8 @@ x1 slice cells out again with the spec measured for each pitch, where TD and BL 
 and there tdc_dly_1 routes from 16 sites and tdc_latrd_1, the library's form of tristate_latch, from
 13. tdc_dff_1 has no width up to 18 sites, its placement model ended UNKNOWN at 19 sites and FEASIBLE
 at 20, both at the 204 second limit, and it routes at 21, which sets P.
+
+With the slot placer, spec/slice_widths.py, run cell by cell on one core each into a scratch file,
+found tdc_dff_1 narrowest at 19 sites, tdc_dly_1 at 16 and tdc_latrd_1 at 13, every width below
+ending with its models decided. The committed spec/slice_widths.toml and P stay at 21 sites until the
+slice pitch is set once more.

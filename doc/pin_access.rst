@@ -60,22 +60,24 @@ of `signoff run` judges the pin row until tdc_bank16 exists.
 3 Results
 ---------
 
-The figures below come from `make pinrow` and the routed check of `signoff run` in `.ci/run` on a fresh
-clone of commit 1dc79f8 on two cores, with OpenROAD 26Q2. Run alone on two cores of the same machine,
-`make pinrow` took 101 s, of which pin access took 65 s and detailed routing 34 s.
+The figures below come from `make pinrow` on the cells that the slot placer drew, in the commit that
+brought this section, with OpenROAD 26Q2 on one thread, whose run repeats exactly, and the routed
+check from `signoff run` on the same build. The run times are those of the circuit placer's cells,
+from a fresh clone of commit 1dc79f8 on two cores, where `make pinrow` run alone took 101 s, of
+which pin access took 65 s and detailed routing 34 s.
 
 .. csv-table::
    :header: "Figure", "Value"
    :widths: 60, 40
 
-   "Instances, of which fill cells", "99, 54"
+   "Instances, of which fill cells", "104, 59"
    "Kit buffers placed by OpenROAD", "32"
    "Slice pins reached by the router", "35"
    "Routed signal nets", "65"
-   "Access points generated, valid planar, valid with a via", "991, 114, 354"
+   "Access points generated, valid planar, valid with a via", "731, 151, 433"
    "Pins without an access point", "0"
    "Violations left by the detailed router", "0"
-   "Wire length, of which Metal2, Metal3 and Metal4", "902 um, 286, 593 and 21 um"
+   "Wire length, of which Metal2, Metal3 and Metal4", "787 um, 245, 487 and 54 um"
    "signoff routed check", "every cell used as now drawn, DRC clean, LVS 368 devices match"
 
 4 Access points
@@ -89,45 +91,49 @@ the placed cell, where up is a via to the layer above. It is printed by
 =============== ===== ====== ====== ====== ====== ============= ===========
 Cell            Pin   Orient Layer  x (um) y (um) Access        Instances
 =============== ===== ====== ====== ====== ====== ============= ===========
-tdc_array_dff   CLK1  MX     Metal1 4.670  1.680  up            dff_array
-tdc_array_dff   CLK2  MX     Metal1 14.750 1.680  up            dff_array
-tdc_array_dff   CLK3  MX     Metal1 24.830 1.680  up            dff_array
-tdc_array_dff   Q1    MX     Metal1 3.140  1.180  up            dff_array
-tdc_array_dff   Q2    MX     Metal1 13.220 1.180  up            dff_array
-tdc_array_dff   Q3    MX     Metal1 23.300 1.180  up            dff_array
-tdc_array_dly   n3    R0     Metal3 28.980 1.680  north up      dly_array
+tdc_array_dff   CLK1  MX     Metal1 9.840  2.180  up            dff_array
+tdc_array_dff   CLK2  MX     Metal1 19.920 2.180  up            dff_array
+tdc_array_dff   CLK3  MX     Metal1 30.000 2.180  up            dff_array
+tdc_array_dff   Q1    MX     Metal2 10.800 2.100  south east up dff_array
+tdc_array_dff   Q2    MX     Metal2 20.880 2.100  south east up dff_array
+tdc_array_dff   Q3    MX     Metal2 30.960 2.100  south east up dff_array
+tdc_array_dly   n3    R0     Metal3 26.460 1.680  north up      dly_array
 tdc_array_latrd BL1   R0     Metal2 7.200  0.000  south         latrd_array
 tdc_array_latrd BL2   R0     Metal2 17.280 0.000  south         latrd_array
 tdc_array_latrd BL3   R0     Metal2 27.360 0.000  south         latrd_array
-tdc_array_latrd D1    R0     Metal1 3.360  1.260  up            latrd_array
-tdc_array_latrd D2    R0     Metal1 13.440 1.260  up            latrd_array
-tdc_array_latrd D3    R0     Metal1 23.520 1.260  up            latrd_array
-tdc_array_latrd G1    R0     Metal1 3.360  2.220  up            latrd_array
-tdc_array_latrd G2    R0     Metal1 13.440 2.220  up            latrd_array
-tdc_array_latrd G3    R0     Metal1 23.520 2.220  up            latrd_array
-tdc_array_latrd RE1   R0     Metal1 7.680  2.220  up            latrd_array
-tdc_array_latrd RE2   R0     Metal1 17.760 2.220  up            latrd_array
-tdc_array_latrd RE3   R0     Metal1 27.840 2.220  up            latrd_array
-tdc_dff_1       CLK   MX     Metal1 3.230  1.680  up            dff_1
-tdc_dff_1       CLK   R0     Metal1 3.230  1.680  up            dff_0
-tdc_dff_1       Q     MX     Metal1 1.740  1.140  up            dff_1
-tdc_dff_1       Q     R0     Metal1 1.740  1.140  up            dff_0
+tdc_array_latrd D1    R0     Metal2 9.840  0.840  south east up latrd_array
+tdc_array_latrd D2    R0     Metal2 19.920 0.840  south east up latrd_array
+tdc_array_latrd D3    R0     Metal2 30.000 0.840  south east up latrd_array
+tdc_array_latrd G1    R0     Metal1 8.640  2.220  up            latrd_array
+tdc_array_latrd G2    R0     Metal1 18.720 2.220  up            latrd_array
+tdc_array_latrd G3    R0     Metal1 28.800 2.220  up            latrd_array
+tdc_array_latrd RE1   R0     Metal1 5.760  2.220  up            latrd_array
+tdc_array_latrd RE2   R0     Metal1 15.840 2.220  up            latrd_array
+tdc_array_latrd RE3   R0     Metal1 25.920 2.220  up            latrd_array
+tdc_dff_1       CLK   MX     Metal1 8.400  2.180  up            dff_1
+tdc_dff_1       CLK   R0     Metal1 8.400  2.180  up            dff_0
+tdc_dff_1       Q     MX     Metal2 9.360  2.100  south east up dff_1
+tdc_dff_1       Q     R0     Metal2 9.360  1.260  south east up dff_0
 tdc_dly_1       A     MX     Metal3 0.240  1.680  south west up dly_1
 tdc_dly_1       VCTRL MX     Metal3 0.240  0.840  north west up dly_1
-tdc_dly_1       Z     MX     Metal3 7.380  1.680  south up      dly_1
-tdc_dly_1       Z     R0     Metal3 7.380  1.680  north up      dly_0
+tdc_dly_1       Z     MX     Metal3 4.860  1.680  south up      dly_1
+tdc_dly_1       Z     R0     Metal3 4.860  1.680  north up      dly_0
 tdc_latrd_1     BL    MX     Metal2 5.760  3.780  south         latrd_1
 tdc_latrd_1     BL    R0     Metal2 5.760  0.000  south         latrd_0
-tdc_latrd_1     D     MX     Metal1 1.440  3.060  up            latrd_1
-tdc_latrd_1     D     R0     Metal1 1.440  1.620  up            latrd_0
-tdc_latrd_1     G     MX     Metal1 3.360  2.180  up            latrd_1
-tdc_latrd_1     G     R0     Metal1 3.360  2.180  up            latrd_0
-tdc_latrd_1     RE    MX     Metal1 7.200  2.100  up            latrd_1
-tdc_latrd_1     RE    R0     Metal1 7.200  2.100  up            latrd_0
+tdc_latrd_1     D     MX     Metal2 8.400  2.940  south up      latrd_1
+tdc_latrd_1     D     R0     Metal2 8.400  0.840  south east up latrd_0
+tdc_latrd_1     G     MX     Metal1 7.200  2.340  up            latrd_1
+tdc_latrd_1     G     R0     Metal1 7.200  2.340  up            latrd_0
+tdc_latrd_1     RE    MX     Metal1 4.320  2.100  up            latrd_1
+tdc_latrd_1     RE    R0     Metal1 4.320  2.100  up            latrd_0
 =============== ===== ====== ====== ====== ====== ============= ===========
 
-Every Metal1 router pin is reached by a via from above, which is the access that the generator
-reserves for it (design review finding GR-2). The delay stage's Metal3 pins in row 3 take points at
+
+A router pin whose net runs in Metal2 inside the cell carries that Metal2 in its LEF port, since the
+router would otherwise take the net's own wire for an obstruction over its Metal1. The latch's D, the
+flop's Q and their array members are reached on that Metal2, from the side or by a via from above,
+and every other router pin by a via from above onto its Metal1, which is the access that the
+generator reserves for it (design review finding GR-2). The delay stage's Metal3 pins in row 3 take points at
 the cell's west edge, open to the west and to a via, and each bitline takes a point at a cell edge.
 
 5 Planted fault

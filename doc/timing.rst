@@ -124,3 +124,34 @@ A hand figure, C ΔV / I of the starved falling edge, was tried first. The charg
 over the half swing with the starving device off and the current from Z held at 3/4 VDD with VCTRL at
 0.45 V. It fell 18% short of the line's delay at tt and -40 C and 30% short at 125 C, which is too
 loose to tell the falling edge from the rising one, so the second simulation stands in its place.
+
+7 The slot placer's layout
+--------------------------
+
+The slot placer of tapbank layout generator section 2 lays tdc_dly_1 out again at the same 14 slots
+and sizing C, with the first inverter's output on 2.63 fF of extracted capacitance against 1.62 fF
+and the stage output on 3.06 fF against 4.47 fF. `make lock` then found the lock points below, and
+the figures come from the spec rows of `signoff run signoff/tapbank.toml` on the cells built from the
+commit that brought this section. Sections 4 and 5 give the circuit placer's layout.
+
+.. csv-table::
+   :header: "Corner", "Temperature", "Fast end (ps)", "Slow end (ps)"
+   :widths: 14, 12, 14, 14
+
+   "tt 1.20 V", "-40 C", "96.4", "1726.9"
+   "tt 1.20 V", "125 C", "105.2", "501.4"
+   "ss 1.08 V", "-40 C", "164.2", "8653.5"
+   "ss 1.08 V", "125 C", "167.0", "1004.8"
+
+The fast end at ss now leaves 4.0% to the 173.9 ps limit, and the slow end at tt 125 C is 501.4 ps
+against 287.5 ps. The ff study of section 4 was not run again on this layout. The lock points and
+the line delays at them are given in the next table.
+
+.. csv-table::
+   :header: "Corner", "vctrl_data (V)", "vctrl_clock (V)", "Data line (ps)", "Clock line (ps)"
+   :widths: 16, 14, 14, 14, 14
+
+   "tt 1.20 V, 25 C", "0.657", "0.611", "200.48", "249.63"
+   "ss 1.08 V, 125 C", "0.783", "0.685", "199.70", "250.37"
+
+The row range_slow_second gave 0.998 to 1.003 in the same run.

@@ -117,16 +117,18 @@ def draw(result, rules, spec):
     # ------------------------------------------------------------------
     # pins
     # ------------------------------------------------------------------
-    pin_layer = {}
+    # A router pin also takes its net's Metal2, since the block's router would
+    # take that wire for an obstruction over the pin's own Metal1.
+    pin_layers = {}
     for net, plan in sorted(grid.pins.items()):
         if plan.router:
-            pin_layer[net] = "Metal1"
+            pin_layers[net] = ("Metal1", "Metal2")
         elif plan.track in ("TD", "BL"):
-            pin_layer[net] = "Metal2"
+            pin_layers[net] = ("Metal2",)
         else:
-            pin_layer[net] = "Metal3"
-        if not shapes.get((pin_layer[net], net)):
-            raise DrawError(f"{name}: pin {net} has no {pin_layer[net]} shape")
+            pin_layers[net] = ("Metal3",)
+        if not shapes.get((pin_layers[net][0], net)):
+            raise DrawError(f"{name}: pin {net} has no {pin_layers[net][0]} shape")
 
     # ------------------------------------------------------------------
     # shapes
@@ -144,7 +146,7 @@ def draw(result, rules, spec):
         for box in _boxes(region):
             if net in POWER and layer == "Metal1":
                 cell.add_pin(net, "INOUT", layer, box, use=supply_use[net])
-            elif net in grid.pins and pin_layer[net] == layer:
+            elif net in grid.pins and layer in pin_layers[net]:
                 cell.add_pin(net, grid.pins[net].direction, layer, box)
             else:
                 cell.add(layer, box)

@@ -7,9 +7,9 @@ from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError, TapbankError
 from tapbank.grid import POWER, Geometry, RoutingGrid, grid_columns, grid_rows
 from tapbank.netlist import read_subcircuit
-from tapbank.place import Split, fingers_of, least_width, place_at
+from tapbank.place import Track, fingers_of, place_at, row_bound
 from tapbank.route import ROUNDS, negotiate, route
-from tapbank.solver import Infeasible, SolverError
+from tapbank.solver import WORK_LIMITS, Infeasible, SolverError
 
 
 # Metal2 cannot cross the bitline, and Metal1 crosses it only in the rows
@@ -18,24 +18,24 @@ from tapbank.solver import Infeasible, SolverError
 BITLINE_CROSSINGS = 2
 
 # Straps and poly contacts close most Metal1 rows to a wire along the cell, so
-# the nets across a gap between columns pass in Metal2. The placement keeps
-# them below the count of rows by a margin, which leaves rows for the vertical
-# runs. A cell split by the bitline keeps two rows, since its Metal2 stops at
-# the bitline. The margins follow trials on the generator cases
-# (tapbank layout generator, section 2).
-CUT_MARGIN       = 1
-SPLIT_CUT_MARGIN = 2
+# the nets across a gap between columns pass in Metal2. The grid's capacity
+# is its count of rows less one, which leaves a row for the vertical runs.
+# The search sweeps every width first with the cut limit one net below the
+# capacity and again at the capacity only if nothing routed. A cell split by
+# the bitline keeps that margin in its only sweep, since its Metal2 stops at
+# the bitline (tapbank layout generator, section 2).
+CUT_MARGIN = 1
 
-# placements tried at each width of the search, a fixed count
+# placements tried at each width of a sweep, a fixed count
 TRIES_PER_WIDTH = 3
 
 # Work of the whole search of one cell, in deterministic seconds over all its
 # models and in PathFinder rounds, four times the largest use measured on
 # every cell, fault variant and generator case (tapbank layout generator,
-# section 7).
+# section 7). No model is given more work than the budget has left.
 SEARCH_BUDGET = {
-    "work":   278.0,
-    "rounds": 1012,
+    "work":   63.0,
+    "rounds": 1800,
 }
 
 
@@ -54,6 +54,7 @@ class Try:
     routing_work:    float = 0.0
     routing_wall:    float = 0.0
     detail:          str   = ""
+    limit:           int   = 0      # the cut limit of the sweep
 
     @property
     def work(self):
@@ -62,9 +63,8 @@ class Try:
 
 @dataclass
 class Search:
-    least:  int             # least width in slots without the cut limit
-    work:   float           # deterministic seconds of the width model
-    wall:   float
+    bound:  int             # the row bound in slots, where the sweeps start
+    limits: tuple           # the cut limit of each sweep, in order
     tries:  list = field(default_factory=list)
 
     def add(self, name, attempt):
@@ -72,21 +72,36 @@ class Search:
         self.tries.append(attempt)
         work, rounds = self.spent_work, self.spent_rounds
         if work > SEARCH_BUDGET["work"] or rounds > SEARCH_BUDGET["rounds"]:
-            raise SearchSpent(f"{name}: the search spent its budget of {SEARCH_BUDGET['work']} deterministic "
-                              f"seconds and {SEARCH_BUDGET['rounds']} PathFinder rounds ({work:.2f} s, {rounds} "
-                              f"rounds): " + self.outcomes())
+            raise self.spent(name)
+
+    def spent(self, name):
+        failure = SearchSpent(f"{name}: the search spent its budget of {SEARCH_BUDGET['work']} deterministic "
+                              f"seconds and {SEARCH_BUDGET['rounds']} PathFinder rounds ({self.spent_work:.2f} s, "
+                              f"{self.spent_rounds} rounds): " + self.outcomes())
+        failure.search = self
+        return failure
+
+    def work_left(self, stage, work_limit):
+        """A model's work limit, at most what the budget has left."""
+        stated = WORK_LIMITS[stage] if work_limit is None else work_limit
+        return min(stated, SEARCH_BUDGET["work"] - self.spent_work)
+
+    @property
+    def rounds_left(self):
+        return SEARCH_BUDGET["rounds"] - self.spent_rounds
 
     @property
     def spent_work(self):
-        return self.work + sum(attempt.work for attempt in self.tries)
+        return sum(attempt.work for attempt in self.tries)
 
     @property
     def spent_rounds(self):
         return sum(attempt.rounds for attempt in self.tries)
 
     def outcomes(self):
-        return "; ".join(f"{attempt.slots} slots try {attempt.number + 1} {attempt.outcome}"
-                         + (f" ({attempt.detail})" if attempt.detail else "") for attempt in self.tries)
+        return "; ".join(f"{attempt.slots} slots at cut limit {attempt.limit} try {attempt.number + 1} "
+                         f"{attempt.outcome}" + (f" ({attempt.detail})" if attempt.detail else "")
+                         for attempt in self.tries)
 
 
 @dataclass
@@ -117,7 +132,7 @@ def cell_fingers(subcircuit, geometry):
 
 
 class _Problem:
-    """Fingers, track and cut limit of one cell at one cell width."""
+    """Fingers, track and cut limits of one cell at one cell width."""
 
     def __init__(self, name, netlist, rules, spec, width_sites, pins, grid_options):
         subcircuit = read_subcircuit(netlist, name)
@@ -130,70 +145,98 @@ class _Problem:
         self.fingers = cell_fingers(subcircuit, geometry)
         columns, owned_x = grid_columns(name, geometry, spec, pins)
         self.max_slots = len(columns) - 1
-        self.split = None
-        margin = CUT_MARGIN
-        bitline = [net for net, plan in sorted(pins.items()) if plan.track == "BL"]
-        if bitline:
-            track = columns.index(owned_x)
-            self.split = Split(track, self.max_slots - track, bitline[0], BITLINE_CROSSINGS)
-            margin = SPLIT_CUT_MARGIN
-        self.cut_limit = len(grid_rows(geometry, spec)) - margin
+        self.track = None
+        owners = [(net, plan.track) for net, plan in sorted(pins.items()) if plan.track in ("TD", "BL")]
+        if owners:
+            net, kind = owners[0]
+            bitline = kind == "BL"
+            self.track = Track(columns.index(owned_x), self.max_slots, net, bitline,
+                               BITLINE_CROSSINGS if bitline else 0)
+        capacity = len(grid_rows(geometry, spec)) - CUT_MARGIN
+        self.limits = (capacity - 1,) if self.track is not None and self.track.sides else (capacity - 1, capacity)
 
 
 def layout(name, netlist, rules, spec, width_sites, pins, work_limit=None, rounds=ROUNDS, **grid_options):
-    """Placement, grid and routes of one cell, from the width search.
+    """Placement, grid and routes of one cell, from the width sweeps.
 
-    Widths run from the least up to the cell's column count, with a fixed
-    count of placements at each, and the first placement whose PathFinder
-    settles is decided by the routing model, which must end OPTIMAL. Any
-    failure names the cell.
+    Each sweep runs the widths from the row bound up to the cell's column
+    count, with a fixed count of placements at each, and the first placement
+    whose PathFinder settles is decided by the routing model, which must end
+    OPTIMAL. Any failure names the cell.
     """
     problem = _Problem(name, netlist, rules, spec, width_sites, pins, grid_options)
-    try:
-        bound = least_width(name, problem.fingers, problem.max_slots, work_limit, problem.split)
-    except Infeasible as error:
-        raise SearchSpent(f"{name}: no width up to the cell's {problem.max_slots} slots holds the fingers, "
-                          f"since {error}") from None
-    search = Search(bound.slots, bound.work, bound.wall)
+    search = Search(row_bound(problem.fingers), problem.limits)
+    if search.bound > problem.max_slots:
+        raise SearchSpent(f"{name}: the row bound of {search.bound} slots exceeds the cell's {problem.max_slots}")
 
+    # A later sweep rules out the placements that an earlier one tried.
+    tried = {}
     try:
-        for slots in range(bound.slots, problem.max_slots + 1):
-            result = _width(name, problem, rules, spec, width_sites, pins, slots, search, work_limit, rounds,
-                            grid_options)
-            if result is not None:
-                return result
+        for limit in problem.limits:
+            for slots in range(search.bound, problem.max_slots + 1):
+                result = _width(name, problem, rules, spec, width_sites, pins, slots, limit, search, work_limit,
+                                rounds, grid_options, tried.setdefault(slots, []))
+                if result is not None:
+                    return result
     except SolverError as error:
         failure = SolverError(f"{error}; the search so far: {search.outcomes() or 'nothing'}", error.work, error.wall)
         failure.search = search
         raise failure from None
-    failure = SearchSpent(f"{name}: no placement from {bound.slots} to {problem.max_slots} slots settled in "
-                          f"PathFinder: " + search.outcomes())
+    failure = SearchSpent(f"{name}: no placement from {search.bound} to {problem.max_slots} slots at cut limits "
+                          f"{', '.join(str(limit) for limit in problem.limits)} routed: " + search.outcomes())
     failure.search = search
     raise failure
 
 
-def _width(name, problem, rules, spec, width_sites, pins, slots, search, work_limit, rounds, grid_options):
-    """The tries at one width; the layout of the first that settles, or None."""
-    earlier = []
+def _solve_within(name, search, stage, work_limit, slots, run):
+    """A model run with no more work than the budget has left, whose running out fails the search."""
+    stated = WORK_LIMITS[stage] if work_limit is None else work_limit
+    allowed = search.work_left(stage, work_limit)
+    if allowed <= 0:
+        raise search.spent(name)
+    try:
+        return run(allowed)
+    except Infeasible:
+        raise
+    except SolverError:
+        if allowed >= stated:
+            raise
+    failure = SearchSpent(f"{name}: the {stage} model at {slots} slots stopped at the {allowed:.2f} deterministic "
+                          f"seconds that the search budget had left: " + (search.outcomes() or "nothing before"))
+    failure.search = search
+    raise failure
+
+
+def _width(name, problem, rules, spec, width_sites, pins, slots, limit, search, work_limit, rounds, grid_options,
+           tried):
+    """The tries at one width and cut limit; the layout of the first that settles, or None."""
+    earlier, excluded = [], tuple(tried)
     for number in range(TRIES_PER_WIDTH):
         try:
-            placement = place_at(name, problem.fingers, problem.max_slots, slots, earlier,
-                                 work_limit, problem.split, problem.cut_limit)
+            placement = _solve_within(name, search, "placement", work_limit, slots, lambda allowed: place_at(
+                name, problem.fingers, slots, limit, problem.track, earlier, allowed, excluded))
         except Infeasible as error:
-            search.add(name, Try(slots, number, "no placement", error.work, error.wall))
+            search.add(name, Try(slots, number, "no placement", error.work, error.wall, limit=limit))
             return None
         earlier.append(placement)
+        tried.append(placement)
         try:
             grid = RoutingGrid(name, rules, spec, width_sites, placement, pins, **grid_options)
         except DrawError as error:
-            search.add(name, Try(slots, number, "no grid", placement.work, placement.wall, detail=str(error)))
+            search.add(name, Try(slots, number, "no grid", placement.work, placement.wall, detail=str(error),
+                                 limit=limit))
             continue
-        negotiation = negotiate(grid, rounds)
+        allowed_rounds = min(rounds, search.rounds_left)
+        negotiation = negotiate(grid, allowed_rounds)
         if not negotiation.settled:
-            search.add(name, Try(slots, number, "unsettled", placement.work, placement.wall, negotiation.rounds))
+            search.add(name, Try(slots, number, "unsettled", placement.work, placement.wall, negotiation.rounds,
+                                 limit=limit))
+            if allowed_rounds < rounds:
+                raise search.spent(name)
             continue
-        routing = route(grid, negotiation, work_limit)
+        routing = _solve_within(name, search, "routing", work_limit, slots,
+                                lambda allowed: route(grid, negotiation, allowed))
         search.add(name, Try(slots, number, "routed", placement.work, placement.wall, negotiation.rounds,
-                             routing.work, routing.wall))
+                             routing.work, routing.wall, limit=limit))
         return Layout(name, placement, grid, routing, search)
     return None

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# place.py   chaining placement of gate columns by CP-SAT
+# place.py   slot placement of fingers by CP-SAT
 # ------------------------------------------------------------------
 import math
 from collections import defaultdict
@@ -64,33 +64,27 @@ class Column:
 
 
 @dataclass(frozen=True)
-class Split:
-    left:      int          # slots left of the column of a full-height track
-    right:     int          # slots right of it
+class Track:
+    column:    int          # grid slot of the column of a track the cell owns
+    slots:     int          # slots of the whole grid
     owner:     str          # the track's own net
-    crossings: int          # the most nets with devices on both sides
-
-
-@dataclass(frozen=True)
-class Bound:
-    slots: int              # least width without the cut limit
-    work:  float
-    wall:  float
+    sides:     bool         # columns keep to either side, as of a full-height bitline
+    crossings: int = 0      # the most nets with devices on both sides, where sides hold
 
 
 @dataclass
 class Placement:
-    columns:    list
-    slots:      int
-    breaks:     int
-    paired:     int
-    work:       float
-    status:     str
-    solves:     tuple = ()  # (model, slots, deterministic seconds) of each solve so far
-    order:      tuple = ()  # candidate columns from left to right
-    track_slot: int = None  # contact slot on the track's column, for a split placement
-    crossing:   tuple = ()  # nets with devices on both sides of the track
-    wall:       float = 0.0 # seconds of the last solve
+    columns:     list
+    slots:       int
+    breaks:      int
+    paired:      int
+    work:        float
+    status:      str
+    cut_limit:   int = None
+    track_slot:  int = None  # contact slot on the track's column
+    track_owner: str = None
+    crossing:    tuple = ()  # nets with devices on both sides of a bitline
+    wall:        float = 0.0 # seconds of the solve
 
     @property
     def fingers(self):
@@ -99,12 +93,14 @@ class Placement:
 
     @property
     def cut(self):
-        """The most signal nets across any half step of the placement."""
+        """The most signal nets across any half step, with the owner's run to its track."""
         places = defaultdict(list)
         for placed in self.fingers:
             places[placed.finger.gate].append(2 * placed.slot + placed.finger.span)
             places[placed.left_net].append(2 * placed.slot)
             places[placed.right_net].append(2 * placed.right_slot)
+        if self.track_slot is not None:
+            places[self.track_owner].append(2 * self.track_slot)
         spans = [(min(steps), max(steps)) for net, steps in places.items() if net not in POWER]
         return max((sum(1 for low, high in spans if low <= step < high) for step in range(2 * self.slots)),
                    default=0)
@@ -129,64 +125,43 @@ def fingers_of(subcircuit, half_step, contact_reach, width_of):
 
 
 # ------------------------------------------------------------------
-# candidate columns
-# ------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class _Candidate:
-    fingers: tuple              # Finger, PMOS first
-    flips:   tuple              # one bool a finger
-    span:    int
-
-    def ends(self, row):
-        """Left and right net of the row's finger, or None for an empty half."""
-        for finger, flip in zip(self.fingers, self.flips):
-            if finger.row == row:
-                return (finger.drain, finger.source) if flip else (finger.source, finger.drain)
-        return None
-
-
-def _orientations(fingers):
-    """Every flip of the fingers that gives a different pair of diffusion nets."""
-    seen = set()
-    found = []
-    count = len(fingers)
-    for code in range(2 ** count):
-        flips = tuple(bool(code >> index & 1) for index in range(count))
-        candidate = _Candidate(fingers, flips, fingers[0].span)
-        key = tuple(candidate.ends(row) for row in ROWS)
-        if key not in seen:
-            seen.add(key)
-            found.append(candidate)
-    return found
-
-
-def candidates(fingers):
-    """Lone fingers and same-gate PMOS over NMOS pairs, in every orientation."""
-    found = []
-    for finger in fingers:
-        found.extend(_orientations((finger,)))
-    for upper in (f for f in fingers if f.row == "P"):
-        for lower in (f for f in fingers if f.row == "N"):
-            if (upper.gate, upper.span, upper.length) == (lower.gate, lower.span, lower.length):
-                found.extend(_orientations((upper, lower)))
-    return found
-
-
-def break_between(left, right):
-    """1 where the two columns share a row whose facing diffusions differ."""
-    for row in ROWS:
-        a, b = left.ends(row), right.ends(row)
-        if a is not None and b is not None and a[1] != b[0]:
-            return 1
-    return 0
-
-
-# ------------------------------------------------------------------
 # model
 # ------------------------------------------------------------------
 
-def _check(cell, fingers, max_slots):
+def row_bound(fingers):
+    """The larger row's finger spans with the gaps between its diffusions, below which no placement fits.
+
+    Each unbroken diffusion of a row is a trail through the graph whose nodes
+    are the row's diffusion nets and whose edges are its fingers. A connected
+    part of the graph with k nets of odd degree takes k / 2 trails, or one,
+    and each trail after the first costs a slot of the row.
+    """
+    widths = []
+    for row in ROWS:
+        members = [finger for finger in fingers if finger.row == row]
+        if not members:
+            continue
+        parent = {}
+
+        def root(net):
+            while parent.setdefault(net, net) != net:
+                net = parent[net]
+            return net
+
+        degree = defaultdict(int)
+        for finger in members:
+            degree[finger.source] += 1
+            degree[finger.drain] += 1
+            parent[root(finger.source)] = root(finger.drain)
+        odd = defaultdict(int)
+        for net in sorted(degree):
+            odd[root(net)] += degree[net] % 2
+        trails = sum(max(1, count // 2) for count in odd.values())
+        widths.append(sum(finger.span for finger in members) + trails - 1)
+    return max(widths)
+
+
+def _check(cell, fingers, slots):
     if not fingers:
         raise DrawError(f"{cell}: nothing to place")
     names = [finger.name for finger in fingers]
@@ -195,242 +170,289 @@ def _check(cell, fingers, max_slots):
     for finger in fingers:
         if finger.row not in ROWS:
             raise DrawError(f"{cell}: {finger.name} is in no device row")
-        if finger.span > max_slots:
-            raise DrawError(f"{cell}: {finger.name} needs {finger.span} slots of {max_slots}")
+        if finger.span > slots:
+            raise DrawError(f"{cell}: {finger.name} needs {finger.span} slots of {slots}")
 
 
-def least_width(cell, fingers, max_slots, work_limit=None, split=None):
-    """The least width without the cut limit.
+def place_at(cell, fingers, slots, cut_limit=None, track=None, earlier=(), work_limit=None, excluded=()):
+    """The most paired columns at a fixed width, in a placement no earlier try took.
 
-    The cut limit leaves the width too hard to prove, so the width is proved
-    without it, which bounds the width under the limit from below.
+    Every earlier placement has this width, and a later one must pair as many
+    columns as the first. An excluded placement is only ruled out.
     """
-    _check(cell, fingers, max_slots)
-    chain = _Chain(cell, candidates(fingers), fingers, max_slots, split)
-    chain.model.Minimize(chain.width)
-    result = solve(chain.model, cell, "width", work_limit, linearization_level=2)
-    return Bound(result.solver.Value(chain.width), result.work, result.wall)
-
-
-def place_at(cell, fingers, max_slots, slots, earlier=(), work_limit=None, split=None, cut_limit=None):
-    """The most pairs at the given width under the cut limit, in an order no earlier placement took.
-
-    Every earlier placement has this width, and a later one must have as many
-    pairs as the first. The pairs are maximised rather than fixed, which the
-    solver proves with far less work than it takes to find an order with the
-    count fixed.
-    """
-    _check(cell, fingers, max_slots)
-    chain = _Chain(cell, candidates(fingers), fingers, max_slots, split, cut_limit)
-    chain.model.Add(chain.width == slots)
-    chain.model.Maximize(chain.pairs)
-
-    # each earlier order loses at least one of its arcs
-    index = {node: position for position, node in enumerate(chain.nodes, start=1)}
-    literal = {(tail, head): variable for tail, head, variable in chain.arcs if tail != head}
-    for placement in earlier:
+    _check(cell, fingers, slots)
+    model = _Slots(cell, fingers, slots, cut_limit, track)
+    for placement in tuple(excluded) + tuple(earlier):
         if placement.slots != slots:
             raise DrawError(f"{cell}: an earlier placement of {placement.slots} slots given at {slots}")
-        path = [0] + [index[node] for node in placement.order] + [0]
-        chain.model.AddBoolOr([literal[step].Not() for step in zip(path, path[1:])])
-
-    result = solve(chain.model, cell, "placement", work_limit, linearization_level=2)
-    placement = chain.placement(result, (("placement", slots, result.work),))
+        model.exclude(placement)
+    model.model.Maximize(model.objective())
+    result = solve(model.model, cell, "placement", work_limit)
+    placement = model.placement(result)
     if earlier and placement.paired < earlier[0].paired:
-        raise Infeasible(f"{cell}: placement has no other order of {slots} slots with {earlier[0].paired} pairs, "
-                         f"the most being {placement.paired}", result.work, result.wall)
+        raise Infeasible(f"{cell}: placement has no other arrangement of {slots} slots with {earlier[0].paired} "
+                         f"pairs, the most being {placement.paired}", result.work, result.wall)
     return placement
 
 
-class _Chain:
-    """The circuit of candidate columns, its width and its count of pairs."""
+def _right(finger, flipped):
+    return finger.source if flipped else finger.drain
 
-    def __init__(self, cell, nodes, fingers, max_slots, split, cut_limit=None):
-        self.cell  = cell
-        self.nodes = nodes
-        self.split = split
+
+def _left(finger, flipped):
+    return finger.drain if flipped else finger.source
+
+
+def _is(literal, value):
+    """A literal true when a flip variable has the given value."""
+    return literal if value else literal.Not()
+
+
+class _Slots:
+    """Each finger at a start slot and orientation of a fixed width."""
+
+    def __init__(self, cell, fingers, slots, cut_limit, track):
+        self.cell    = cell
+        self.fingers = fingers
+        self.slots   = slots
+        self.track   = track
+        self.cut_limit = cut_limit
         model = self.model = cp_model.CpModel()
-        visit = self.visit = [model.NewBoolVar(f"visit_{index}") for index in range(len(nodes))]
 
-        # each finger in exactly one visited column
+        # start slot and orientation of each finger
+        self.at, self.start, self.flip = {}, {}, {}
         for finger in fingers:
-            model.AddExactlyOne(visit[index] for index, node in enumerate(nodes) if finger in node.fingers)
+            choices = range(slots - finger.span + 1)
+            literals = [model.NewBoolVar(f"at_{finger.name}_{slot}") for slot in choices]
+            model.AddExactlyOne(literals)
+            self.at.update({(finger.name, slot): literal for slot, literal in zip(choices, literals)})
+            start = self.start[finger.name] = model.NewIntVar(0, slots - finger.span, f"start_{finger.name}")
+            model.Add(start == sum(slot * literal for slot, literal in zip(choices, literals)))
+            flip = self.flip[finger.name] = model.NewBoolVar(f"flip_{finger.name}")
+            if finger.source == finger.drain:
+                model.Add(flip == 0)
 
-        # the order of the columns, a circuit through the cell edge node 0
-        arcs = self.arcs = []
-        breaks = self.breaks = []
-        for index, node in enumerate(nodes, start=1):
-            arcs.append((index, index, visit[index - 1].Not()))
-            arcs.append((0, index, model.NewBoolVar(f"first_{index}")))
-            arcs.append((index, 0, model.NewBoolVar(f"last_{index}")))
-        for index, left in enumerate(nodes, start=1):
-            for other, right in enumerate(nodes, start=1):
-                if index == other or set(left.fingers) & set(right.fingers):
+        # paired columns of one gate, span and length
+        upper = [finger for finger in fingers if finger.row == "P"]
+        lower = [finger for finger in fingers if finger.row == "N"]
+        self.pair = {}
+        for top in upper:
+            for bottom in lower:
+                if (top.gate, top.span, top.length) != (bottom.gate, bottom.span, bottom.length):
                     continue
-                arc = model.NewBoolVar(f"arc_{index}_{other}")
-                arcs.append((index, other, arc))
-                if break_between(left, right):
-                    breaks.append(arc)
-        model.AddCircuit(arcs)
+                literal = model.NewBoolVar(f"pair_{top.name}_{bottom.name}")
+                model.Add(self.start[top.name] == self.start[bottom.name]).OnlyEnforceIf(literal)
+                self.pair[(top.name, bottom.name)] = literal
+        for finger in fingers:
+            model.AddAtMostOne(literal for names, literal in self.pair.items() if finger.name in names)
+        self.pairs = sum(self.pair.values())
 
-        # width and pairs
-        spans = sum(node.span * visit[index] for index, node in enumerate(nodes))
-        self.width = model.NewIntVar(1, max_slots, "width")
-        model.Add(self.width == spans + sum(breaks))
-        self.pairs = sum(visit[index] for index, node in enumerate(nodes) if len(node.fingers) == 2)
-        if split is not None:
-            self.right, self.crossing = _split(model, nodes, visit, arcs, breaks, self.width, split)
-            model.Add(sum(self.crossing.values()) <= split.crossings)
-        if cut_limit is not None:
-            anchor = None if split is None else (split.owner, 2 * (self.width - self.right))
-            _cuts(model, nodes, visit, arcs, max_slots, cut_limit, anchor)
-
-    def placement(self, result, solves):
-        solver = result.solver
-        successor = {tail: head for tail, head, literal in self.arcs if tail != head and solver.Value(literal)}
-        order = []
-        current = successor[0]
-        while current != 0:
-            order.append(self.nodes[current - 1])
-            current = successor[current]
-
-        columns = []
-        slot = 0
-        previous = None
-        for node in order:
-            if previous is not None:
-                slot += previous.span + break_between(previous, node)
-            placed = tuple(PlacedFinger(finger, slot, flip) for finger, flip in zip(node.fingers, node.flips))
-            columns.append(Column(slot, node.span, node.fingers[0].gate, placed))
-            previous = node
-        slots = slot + previous.span
-        if slots != solver.Value(self.width):
-            raise DrawError(f"{self.cell}: placement width {slots} differs from the model's {solver.Value(self.width)}")
-        placement = Placement(columns, slots, sum(solver.Value(arc) for arc in self.breaks),
-                              sum(column.paired for column in columns), sum(work for _, _, work in solves),
-                              result.status, tuple(solves), tuple(order), wall=result.wall)
-        if self.split is not None:
-            placement.track_slot = slots - solver.Value(self.right)
-            placement.crossing = tuple(net for net, flag in sorted(self.crossing.items()) if solver.Value(flag))
-        return placement
-
-
-def _cuts(model, nodes, visit, arcs, max_slots, limit, anchor=None):
-    """At most limit signal nets across each half step of the cell.
-
-    Each column's first contact slot follows from the arc that leads to it.
-    A net spans the half steps from its first place to its last, and the
-    spans of all nets share a cumulative of capacity limit. An anchor is a
-    net and the half step of the track it owns, which its span must reach.
-    """
-    start = [model.NewIntVar(0, max_slots, f"start_{index}") for index in range(len(nodes))]
-    for tail, head, literal in arcs:
-        if tail == head or head == 0:
-            continue
-        if tail == 0:
-            model.Add(start[head - 1] == 0).OnlyEnforceIf(literal)
-            continue
-        left, right = nodes[tail - 1], nodes[head - 1]
-        model.Add(start[head - 1] == start[tail - 1] + left.span + break_between(left, right)).OnlyEnforceIf(literal)
-
-    # places of each net in half steps, from the column's first slot
-    places = defaultdict(list)
-    for index, node in enumerate(nodes):
+        # at most one finger a slot and row, and across rows only a pair
+        span = {finger.name: model.NewIntervalVar(self.start[finger.name], finger.span,
+                                                   self.start[finger.name] + finger.span, f"span_{finger.name}")
+                for finger in fingers}
         for row in ROWS:
-            ends = node.ends(row)
-            if ends is not None:
-                places[ends[0]].append((index, 0))
-                places[ends[1]].append((index, 2 * node.span))
-        places[node.fingers[0].gate].append((index, node.span))
+            model.AddNoOverlap(span[finger.name] for finger in fingers if finger.row == row)
+        columns = [span[finger.name] for finger in upper]
+        for finger in lower:
+            alone = model.NewBoolVar(f"alone_{finger.name}")
+            model.Add(alone + sum(literal for (_, bottom), literal in self.pair.items() if bottom == finger.name) == 1)
+            start = self.start[finger.name]
+            columns.append(model.NewOptionalIntervalVar(start, finger.span, start + finger.span, alone,
+                                                        f"column_{finger.name}"))
+        model.AddNoOverlap(columns)
 
-    first, last = {}, {}
-    for net, found in sorted(places.items()):
-        if net in POWER:
-            continue
-        first[net] = model.NewIntVar(0, 2 * max_slots, f"first_{net}")
-        last[net]  = model.NewIntVar(0, 2 * max_slots, f"last_{net}")
-        for index, offset in found:
-            model.Add(first[net] <= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
-            model.Add(last[net] >= 2 * start[index] + offset).OnlyEnforceIf(visit[index])
-    if anchor is not None:
-        net, step = anchor
-        model.Add(first[net] <= step)
-        model.Add(last[net] >= step)
+        # fingers that meet at a contact carry one net there
+        for row in ROWS:
+            members = [finger for finger in fingers if finger.row == row]
+            for left in members:
+                for right in members:
+                    if left is right:
+                        continue
+                    clash = [(a, b) for a in (0, 1) for b in (0, 1) if _right(left, a) != _left(right, b)]
+                    meeting = self.start[right.name] - self.start[left.name] - left.span
+                    if len(clash) == 4:
+                        model.Add(meeting != 0)
+                        continue
+                    if not clash:
+                        continue
+                    touch = model.NewBoolVar(f"touch_{left.name}_{right.name}")
+                    model.Add(meeting == 0).OnlyEnforceIf(touch)
+                    model.Add(meeting != 0).OnlyEnforceIf(touch.Not())
+                    for a, b in clash:
+                        model.AddBoolOr([touch.Not(), _is(self.flip[left.name], not a),
+                                         _is(self.flip[right.name], not b)])
 
-    intervals = []
-    for net in sorted(first):
-        length = model.NewIntVar(0, 2 * max_slots, f"length_{net}")
-        intervals.append(model.NewIntervalVar(first[net], length, last[net], f"span_{net}"))
-    model.AddCumulative(intervals, [1] * len(intervals), limit)
+        # a slot empty in both rows is a break, never at an edge or beside another
+        self.empty = []
+        for slot in range(slots):
+            cover = {row: sum(self.at[(finger.name, start)] for finger in fingers if finger.row == row
+                              for start in range(max(0, slot - finger.span + 1), min(slot, slots - finger.span) + 1))
+                     for row in ROWS}
+            empty = model.NewBoolVar(f"empty_{slot}")
+            model.Add(empty + cover["P"] <= 1)
+            model.Add(empty + cover["N"] <= 1)
+            model.Add(empty + cover["P"] + cover["N"] >= 1)
+            self.empty.append(empty)
+        model.Add(self.empty[0] == 0)
+        model.Add(self.empty[-1] == 0)
+        for one, other in zip(self.empty, self.empty[1:]):
+            model.Add(one + other <= 1)
 
+        self.track_at = {}
+        self.across = []
+        if track is not None:
+            self._track(track)
+        else:
+            # The mirror image is ruled out by the first finger's gate.
+            first = fingers[0]
+            model.Add(2 * self.start[first.name] + first.span <= slots)
+        if cut_limit is not None:
+            self._cut(cut_limit)
 
-def _split(model, nodes, visit, arcs, breaks, width, split):
-    """Sides of the track for every column; returns the right width and crossing flags.
+    def _track(self, track):
+        """The track's contact slot, and with sides, the bitline split."""
+        model, slots = self.model, self.slots
+        low, high = max(0, slots - (track.slots - track.column)), min(slots, track.column)
+        choices = range(low, high + 1)
+        literals = [model.NewBoolVar(f"track_{slot}") for slot in choices]
+        model.AddExactlyOne(literals)
+        self.track_at = dict(zip(choices, literals))
+        self.track_slot = model.NewIntVar(low, max(low, high), "track_slot")
+        model.Add(self.track_slot == sum(slot * literal for slot, literal in self.track_at.items()))
+        if not track.sides:
+            return
 
-    Columns run left to right, so no arc leads from the right side back to the
-    left. A break before the first right column counts on the right.
-    """
-    side = [model.NewBoolVar(f"right_{index}") for index in range(len(nodes))]
-    on_right = []
-    for index, node in enumerate(nodes):
-        placed = model.NewBoolVar(f"placed_right_{index}")
-        model.AddBoolAnd([visit[index], side[index]]).OnlyEnforceIf(placed)
-        model.AddBoolOr([visit[index].Not(), side[index].Not()]).OnlyEnforceIf(placed.Not())
-        on_right.append(placed)
+        # Only the track's own net or a rail may hold a diffusion on the track's
+        # column, since another net's strap there could leave it only in Metal1.
+        def foreign(net):
+            return net not in POWER and net != track.owner
 
-    break_arcs = {id(arc) for arc in breaks}
-    right_breaks = []
-    for tail, head, literal in arcs:
-        if tail == head or 0 in (tail, head):
-            continue
-        model.Add(side[tail - 1] <= side[head - 1]).OnlyEnforceIf(literal)
-        if id(literal) in break_arcs:
-            counted = model.NewBoolVar(f"break_right_{tail}_{head}")
-            model.AddImplication(counted, literal)
-            model.AddImplication(counted, side[head - 1])
-            model.AddBoolOr([literal.Not(), side[head - 1].Not(), counted])
-            right_breaks.append(counted)
+        self.side = {}
+        for finger in self.fingers:
+            start, flip = self.start[finger.name], self.flip[finger.name]
+            right = self.side[finger.name] = model.NewBoolVar(f"right_{finger.name}")
+            model.Add(start >= self.track_slot).OnlyEnforceIf(right)
+            model.Add(start + finger.span <= self.track_slot).OnlyEnforceIf(right.Not())
+            for edge, offset, net_of in (("left", 0, _left), ("right", finger.span, _right)):
+                bad = [value for value in (0, 1) if foreign(net_of(finger, value))]
+                if not bad:
+                    continue
+                distance = start + offset - self.track_slot
+                if len(bad) == 2:
+                    model.Add(distance != 0)
+                    continue
+                on = model.NewBoolVar(f"on_track_{edge}_{finger.name}")
+                model.Add(distance == 0).OnlyEnforceIf(on)
+                model.Add(distance != 0).OnlyEnforceIf(on.Not())
+                model.AddBoolOr([on.Not(), _is(flip, not bad[0])])
 
-    # Only the track's own net or a rail may hold a diffusion on the track's
-    # column, since another net's strap there could leave it only in Metal1.
-    def foreign(nets):
-        return any(net not in POWER and net != split.owner for net in nets)
-
-    def facing(node, end):
-        return [ends[end] for ends in (node.ends(row) for row in ROWS) if ends is not None]
-
-    for tail, head, literal in arcs:
-        if tail == head:
-            continue
-        if tail == 0:
-            if foreign(facing(nodes[head - 1], 0)):
-                model.AddImplication(literal, side[head - 1].Not())
-            continue
-        if head == 0:
-            if foreign(facing(nodes[tail - 1], 1)):
-                model.AddImplication(literal, side[tail - 1])
-            continue
-        left, right_node = nodes[tail - 1], nodes[head - 1]
-        if foreign(facing(left, 1)) or (not break_between(left, right_node) and foreign(facing(right_node, 0))):
-            model.AddBoolOr([literal.Not(), side[tail - 1], side[head - 1].Not()])
-
-    right = model.NewIntVar(0, split.right, "right_width")
-    model.Add(right == sum(node.span * on_right[index] for index, node in enumerate(nodes)) + sum(right_breaks))
-    model.Add(width - right <= split.left)
-
-    touching = defaultdict(list)
-    for index, node in enumerate(nodes):
-        for finger in node.fingers:
+        touching = defaultdict(list)
+        for finger in self.fingers:
             for net in (finger.gate, finger.source, finger.drain):
-                if net not in POWER and net != split.owner and index not in touching[net]:
-                    touching[net].append(index)
-    crossing = {}
-    for net, indexes in sorted(touching.items()):
-        left_flag  = model.NewBoolVar(f"left_{net}")
-        right_flag = model.NewBoolVar(f"right_{net}")
-        for index in indexes:
-            model.Add(left_flag >= visit[index] - on_right[index])
-            model.Add(right_flag >= on_right[index])
-        crossing[net] = model.NewBoolVar(f"crossing_{net}")
-        model.Add(crossing[net] >= left_flag + right_flag - 1)
-    return right, crossing
+                if foreign(net) and finger.name not in touching[net]:
+                    touching[net].append(finger.name)
+        self.crossing = {}
+        for net, names in sorted(touching.items()):
+            left_flag  = model.NewBoolVar(f"left_{net}")
+            right_flag = model.NewBoolVar(f"right_{net}")
+            for name in names:
+                model.AddImplication(self.side[name].Not(), left_flag)
+                model.AddImplication(self.side[name], right_flag)
+            flag = self.crossing[net] = model.NewBoolVar(f"crossing_{net}")
+            model.AddBoolOr([left_flag.Not(), right_flag.Not(), flag])
+        model.Add(sum(self.crossing.values()) <= track.crossings)
+
+    def _cut(self, limit):
+        """At most limit signal nets across each half step.
+
+        Two flags of each net mark the half steps at or after its first place
+        and those before its last, and a net is across where both are set.
+        """
+        model, steps = self.model, 2 * self.slots + 1
+        nets = sorted({net for finger in self.fingers for net in (finger.gate, finger.source, finger.drain)}
+                      - set(POWER))
+        if self.track is not None:
+            nets = sorted(set(nets) | {self.track.owner})
+        begun = {(net, step): model.NewBoolVar(f"begun_{net}_{step}") for net in nets for step in range(steps)}
+        going = {(net, step): model.NewBoolVar(f"going_{net}_{step}") for net in nets for step in range(steps)}
+        for net in nets:
+            for step in range(steps - 1):
+                model.AddImplication(begun[(net, step)], begun[(net, step + 1)])
+                model.AddImplication(going[(net, step + 1)], going[(net, step)])
+            model.Add(going[(net, steps - 1)] == 0)
+
+        def place(net, step, *conditions):
+            if net in POWER:
+                return
+            model.AddBoolOr([condition.Not() for condition in conditions] + [begun[(net, step)]])
+            if step > 0:
+                model.AddBoolOr([condition.Not() for condition in conditions] + [going[(net, step - 1)]])
+
+        for finger in self.fingers:
+            flip = self.flip[finger.name]
+            for start in range(self.slots - finger.span + 1):
+                at = self.at[(finger.name, start)]
+                low, high = 2 * start, 2 * (start + finger.span)
+                place(finger.gate, low + finger.span, at)
+                if finger.source == finger.drain:
+                    place(finger.source, low, at)
+                    place(finger.source, high, at)
+                    continue
+                place(finger.source, low, at, flip.Not())
+                place(finger.source, high, at, flip)
+                place(finger.drain, high, at, flip.Not())
+                place(finger.drain, low, at, flip)
+        for slot, literal in self.track_at.items():
+            place(self.track.owner, 2 * slot, literal)
+
+        for step in range(steps - 1):
+            across = []
+            for net in nets:
+                flag = model.NewBoolVar(f"across_{net}_{step}")
+                model.AddBoolOr([begun[(net, step)].Not(), going[(net, step)].Not(), flag])
+                across.append(flag)
+            model.Add(sum(across) <= limit)
+            self.across += across
+
+    def objective(self):
+        """Paired columns first, then the least half steps of signal wire along the cell."""
+        return (len(self.across) + 1) * self.pairs - sum(self.across)
+
+    def exclude(self, placement):
+        """Each later try differs from an earlier one in a finger's slot or orientation, or the track slot."""
+        literals = []
+        for placed in placement.fingers:
+            literals.append(self.at[(placed.finger.name, placed.slot)].Not())
+            literals.append(_is(self.flip[placed.finger.name], not placed.flipped))
+        if placement.track_slot in self.track_at:
+            literals.append(self.track_at[placement.track_slot].Not())
+        self.model.AddBoolOr(literals)
+
+    def placement(self, result):
+        solver = result.solver
+        placed = {finger.name: PlacedFinger(finger, solver.Value(self.start[finger.name]),
+                                            bool(solver.Value(self.flip[finger.name])))
+                  for finger in self.fingers}
+        partner = {top: bottom for (top, bottom), literal in self.pair.items() if solver.Value(literal)}
+        paired = set(partner.values())
+        columns = []
+        for finger in self.fingers:
+            if finger.name in paired:
+                continue
+            members = (placed[finger.name],)
+            if finger.name in partner:
+                members += (placed[partner[finger.name]],)
+            columns.append(Column(members[0].slot, finger.span, finger.gate, members))
+        columns.sort(key=lambda column: column.slot)
+        for left, right in zip(columns, columns[1:]):
+            if left.slot + left.span > right.slot:
+                raise DrawError(f"{self.cell}: placement columns at {left.slot} and {right.slot} overlap")
+        placement = Placement(columns, self.slots, sum(solver.Value(empty) for empty in self.empty), len(partner),
+                              result.work, result.status, self.cut_limit, wall=result.wall)
+        if self.track is not None:
+            placement.track_slot = solver.Value(self.track_slot)
+            placement.track_owner = self.track.owner
+            if self.track.sides:
+                placement.crossing = tuple(net for net, flag in sorted(self.crossing.items()) if solver.Value(flag))
+        return placement

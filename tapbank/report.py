@@ -30,6 +30,7 @@ class ReportError(TapbankError):
 # one-entry list. Wall times are the only fields that vary between runs.
 TRY = {
     "slots":          int,
+    "limit":          int,
     "try":            int,
     "outcome":        str,
     "placement_work": float,
@@ -63,9 +64,8 @@ FIELDS = {
     "cell":        str,
     "width_sites": int,
     "search": {
-        "least_slots":  int,
-        "width_work":   float,
-        "width_wall":   float,
+        "bound_slots":  int,
+        "limits":       list,
         "spent_work":   float,
         "spent_rounds": int,
         "tries":        [TRY],
@@ -78,6 +78,7 @@ FIELDS = {
         "pairs":      int,
         "breaks":     int,
         "cut":        int,
+        "cut_limit":  int,
         "track_slot": int,
         "columns":    [COLUMN],
     },
@@ -110,6 +111,7 @@ def report_of(result, width_sites):
     search, placement, routing = result.search, result.placement, result.routing
     tries = [{
         "slots":          attempt.slots,
+        "limit":          attempt.limit,
         "try":            attempt.number + 1,
         "outcome":        attempt.outcome,
         "placement_work": _seconds(attempt.placement_work),
@@ -132,9 +134,8 @@ def report_of(result, width_sites):
         "cell":        result.name,
         "width_sites": width_sites,
         "search": {
-            "least_slots":  search.least,
-            "width_work":   _seconds(search.work),
-            "width_wall":   _seconds(search.wall),
+            "bound_slots":  search.bound,
+            "limits":       list(search.limits),
             "spent_work":   _seconds(search.spent_work),
             "spent_rounds": search.spent_rounds,
             "tries":        tries,
@@ -147,6 +148,7 @@ def report_of(result, width_sites):
             "pairs":      placement.paired,
             "breaks":     placement.breaks,
             "cut":        placement.cut,
+            "cut_limit":  placement.cut_limit,
             "track_slot": NO_TRACK if placement.track_slot is None else placement.track_slot,
             "columns":    columns,
         },
@@ -230,7 +232,7 @@ def placement_of(report, fingers):
                for column in recorded["columns"]]
     track_slot = None if recorded["track_slot"] == NO_TRACK else recorded["track_slot"]
     return Placement(columns, recorded["slots"], recorded["breaks"], recorded["pairs"], recorded["work"],
-                     recorded["status"], track_slot=track_slot)
+                     recorded["status"], recorded["cut_limit"], track_slot=track_slot)
 
 
 def grid_of(report, netlist, pins, rules, spec):

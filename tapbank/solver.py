@@ -13,8 +13,7 @@ SEED = 1
 # on every cell, fault variant and generator case that ends OPTIMAL or
 # INFEASIBLE, rounded up to a whole second (tapbank layout generator, section 7).
 WORK_LIMITS = {
-    "width":     32.0,
-    "placement": 204.0,
+    "placement": 35.0,
     "routing":   6.0,
 }
 

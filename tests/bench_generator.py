@@ -23,10 +23,9 @@ LAYOUTS = dict(CASES, **{cell.name: (cell.netlist, cell.pins) for cell in slices
 
 def report(name, result, seconds):
     search = result.search
-    print(f"{name}: least {search.least} slots, width model {search.work:.2f} "
-          f"({search.wall:.1f} s)")
+    print(f"{name}: row bound {search.bound} slots, cut limits {', '.join(str(limit) for limit in search.limits)}")
     for attempt in search.tries:
-        print(f"  {attempt.slots} slots try {attempt.number + 1}: {attempt.outcome}, placement "
+        print(f"  {attempt.slots} slots at cut limit {attempt.limit} try {attempt.number + 1}: {attempt.outcome}, placement "
               f"{attempt.placement_work:.2f} ({attempt.placement_wall:.1f} s), {attempt.rounds} rounds, routing "
               f"{attempt.routing_work:.2f} ({attempt.routing_wall:.1f} s) {attempt.detail}")
     print(f"  spent {search.spent_work:.2f} deterministic seconds and {search.spent_rounds} rounds, "

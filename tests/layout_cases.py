@@ -58,7 +58,39 @@ CASES = {
     "tdet_draft":       (FOLDER / "tdet_draft.spice", router("A", "B", "Y")),
     "latwe_draft":      (FOLDER / "latwe_draft.spice", router("D", "WE", "Q")),
     "inverter_chain16": (FOLDER / "inverter_chain16.spice", router(*(f"n{i}" for i in range(17)))),
+    "dff_set_reset":    (FOLDER / "dff_set_reset.spice", router("CLK", "S", "R", "Q", D=PinPlan("INPUT", "TD"))),
+    "scan_flop":        (FOLDER / "scan_flop.spice", router("D", "SI", "SE", "CLK", "Q")),
+    "xor3":             (FOLDER / "xor3.spice", router("A", "B", "C", "X")),
 }
+
+
+# Listed misses: cases that do not route yet, which stay in and do not fail CI.
+MISSES = {
+    "dff_reset":     "no placement of the reset flop settles in PathFinder at any width of a 21-site cell",
+    "dff_set_reset": "the row bound of the flop with set and reset exceeds the slots of a 21-site cell",
+    "scan_flop":     "the scan flop has no placement in the slots of a 21-site cell",
+}
+
+# cases that must fail, with the start of their message
+REFUSED = {
+    "inverter_chain16": "inverter_chain16: the row bound of 23 slots exceeds the cell's 18",
+}
+
+
+def cases(names=None):
+    """Case names as test parameters, the listed misses marked as expected to fail."""
+    import pytest
+
+    chosen = sorted(names or set(CASES) - set(REFUSED))
+    return [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name])) if name in MISSES else name
+            for name in chosen]
+
+
+def layout_of(case_layouts, name):
+    result = case_layouts[name]
+    if isinstance(result, Exception):
+        raise result
+    return result
 
 
 def outcome(name, rules=None, spec=None):

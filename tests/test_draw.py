@@ -197,15 +197,26 @@ def chain():
     return result, draw(result, load_rules(), load_spec())
 
 
-def test_router_pins_are_metal1_over_their_access_nodes(chain):
+def test_router_pins_hold_their_nets_metal1_over_their_access_nodes(chain):
     result, cell = chain
     assert sorted(cell.pins) == ["VDD", "VSS", "a", "b", "c", "d"]
     for net, (node, _, _) in result.routing.access.items():
         shapes = cell.pins[net].shapes
-        assert {layer for layer, _ in shapes} == {"Metal1"}
+        assert {layer for layer, _ in shapes} <= {"Metal1", "Metal2"}
         (pad,) = result.grid.elements[node].on("Metal1")
-        assert any(box.left <= pad.left and box.right >= pad.right and box.bottom <= pad.bottom
-                   and box.top >= pad.top for _, box in shapes), net
+        assert any(layer == "Metal1" and box.left <= pad.left and box.right >= pad.right
+                   and box.bottom <= pad.bottom and box.top >= pad.top for layer, box in shapes), net
+
+
+def test_router_pin_takes_its_nets_metal2_out_of_the_obstructions():
+    # The latch's D runs in Metal2 over its own Metal1, which as an
+    # obstruction left the pin-row router no access point.
+    text = (ROOT / "lef" / "tdc_latrd_1.lef").read_text()
+    pin = text[text.index("  PIN D\n"):text.index("  END D\n")]
+    obstructions = text[text.index("  OBS\n"):]
+    assert "LAYER Metal2 ;" in pin
+    for rectangle in re.findall(r"RECT ([\d. ]+) ;", pin[pin.index("LAYER Metal2"):]):
+        assert f"RECT {rectangle} ;" not in obstructions
 
 
 def test_access_to_a_block_track_stays_clear_in_the_drawing(chain):

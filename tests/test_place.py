@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_place.py   netlist reader and chaining placer
+# test_place.py   netlist reader and slot placer
 # ------------------------------------------------------------------
 import itertools
 from pathlib import Path
@@ -12,10 +12,13 @@ from tapbank.errors import DrawError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
 from tapbank.netlist import NetlistError, read_subcircuit
-from tapbank.place import Column, Finger, PlacedFinger, Placement, Split, fingers_of, least_width, place_at
+from tapbank.place import Column, Finger, PlacedFinger, Placement, Track, fingers_of, place_at, row_bound
 from tapbank.rules import load_rules
 from tapbank.solver import Infeasible, SolverError
 from tapbank.spec import load_spec
+
+from circuit_placer import least_width as circuit_least_width
+from layout_cases import cases, layout_of
 
 CASES = Path(__file__).parent / "cases"
 
@@ -27,10 +30,18 @@ def fingers(name, folder=CASES):
     return fingers_of(read_subcircuit(folder / f"{name}.spice", name), HALF_STEP, REACH, to_dbu)
 
 
-def place(cell, all_fingers, max_slots, work_limit=None, split=None, cut_limit=None):
-    """The first placement of the width search, at the least width."""
-    bound = least_width(cell, all_fingers, max_slots, work_limit, split)
-    return place_at(cell, all_fingers, max_slots, bound.slots, (), work_limit, split, cut_limit)
+def place(cell, all_fingers, max_slots, work_limit=None, track=None, cut_limit=None):
+    """The first placement of a sweep from the row bound."""
+    for slots in range(row_bound(all_fingers), max_slots + 1):
+        try:
+            return place_at(cell, all_fingers, slots, cut_limit, track, (), work_limit)
+        except Infeasible:
+            continue
+    raise Infeasible(f"{cell}: no placement up to {max_slots} slots", 0.0)
+
+
+def arrangement(placement):
+    return tuple((placed.finger.name, placed.slot, placed.flipped) for placed in placement.fingers)
 
 
 # ------------------------------------------------------------------
@@ -169,11 +180,11 @@ def test_small_case_equals_exhaustive_search():
     assert recount(placement)[2] == placement.slots
 
 
-def test_flop_case_proved_least_and_recounted(case_layouts):
+def test_flop_case_from_the_row_bound_and_recounted(case_layouts):
     result = case_layouts["tg_flop"]
     placement = result.placement
     assert placement.status == "OPTIMAL"
-    assert result.search.tries[0].slots == result.search.least <= placement.slots
+    assert result.search.tries[0].slots == result.search.bound <= placement.slots
     columns, breaks, width = recount(placement)
     assert (columns, breaks, width) == (len(placement.columns), placement.breaks, placement.slots)
     assert columns == 24 - placement.paired
@@ -182,60 +193,97 @@ def test_flop_case_proved_least_and_recounted(case_layouts):
 def test_same_netlist_same_placement():
     first  = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
     second = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
-    assert [(p.finger.name, p.slot, p.flipped) for p in first.fingers] == \
-           [(p.finger.name, p.slot, p.flipped) for p in second.fingers]
+    assert arrangement(first) == arrangement(second)
 
 
 def test_too_few_slots_fails():
-    with pytest.raises(SolverError, match="inverter_pair: width ended INFEASIBLE"):
-        place("inverter_pair", fingers("inverter_pair"), max_slots=1)
+    with pytest.raises(Infeasible, match="inverter_pair: placement ended INFEASIBLE"):
+        place_at("inverter_pair", fingers("inverter_pair"), 1)
 
 
-def test_one_slot_short_of_the_least_width_fails():
-    least = place("nand_inverter", fingers("nand_inverter"), max_slots=18).slots
-    with pytest.raises(SolverError, match="nand_inverter: width ended INFEASIBLE"):
-        place("nand_inverter", fingers("nand_inverter"), max_slots=least - 1)
+def test_width_below_the_least_is_infeasible_in_both_models():
+    all_fingers = fingers("nand_inverter")
+    least = place("nand_inverter", all_fingers, max_slots=18).slots
+    assert circuit_least_width(all_fingers, 18) == least
+    with pytest.raises(Infeasible, match="nand_inverter: placement ended INFEASIBLE"):
+        place_at("nand_inverter", all_fingers, least - 1)
+    assert circuit_least_width(all_fingers, least - 1) is None
 
 
 def test_work_limit_just_too_small_fails():
-    with pytest.raises(SolverError, match="inverter_pair: width ended UNKNOWN"):
-        place("inverter_pair", fingers("inverter_pair"), max_slots=18, work_limit=1e-9)
+    with pytest.raises(SolverError, match="inverter_pair: placement ended UNKNOWN"):
+        place_at("inverter_pair", fingers("inverter_pair"), 2, work_limit=1e-9)
 
 
-def test_another_placement_keeps_width_and_pairs_in_a_new_order():
+def test_another_placement_keeps_width_and_pairs_in_a_new_arrangement():
     first  = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
-    second = place_at("nand_inverter", fingers("nand_inverter"), 18, first.slots, [first])
+    second = place_at("nand_inverter", fingers("nand_inverter"), first.slots, earlier=[first])
     assert (second.slots, second.paired) == (first.slots, first.paired)
-    assert second.order != first.order
-    assert second.solves == (("placement", first.slots, second.work),)
+    assert arrangement(second) != arrangement(first)
 
 
-def test_no_order_left_fails_as_infeasible():
+def test_no_arrangement_left_fails_as_infeasible():
     lone = [Finger("p", "p", "P", "a", "VDD", "z", 500, 130, 1)]
-    first  = place("lone_finger", lone, max_slots=4)
-    second = place_at("lone_finger", lone, 4, first.slots, [first])
-    assert second.order != first.order
+    first  = place_at("lone_finger", lone, 1)
+    second = place_at("lone_finger", lone, 1, earlier=[first])
+    assert arrangement(second) != arrangement(first)
     with pytest.raises(Infeasible, match="lone_finger: placement ended INFEASIBLE"):
-        place_at("lone_finger", lone, 4, first.slots, [first, second])
+        place_at("lone_finger", lone, 1, earlier=[first, second])
 
 
 def test_earlier_placement_of_another_width_is_refused():
     first = place("nand_inverter", fingers("nand_inverter"), max_slots=18)
     with pytest.raises(DrawError, match="an earlier placement of .* slots given at"):
-        place_at("nand_inverter", fingers("nand_inverter"), 18, first.slots + 1, [first])
+        place_at("nand_inverter", fingers("nand_inverter"), first.slots + 1, earlier=[first])
 
 
 def test_fewer_pairs_than_the_first_placement_fails_as_infeasible():
     three = [Finger("p1", "p1", "P", "a", "VDD", "z", 500, 130, 1), Finger("n1", "n1", "N", "a", "VSS", "z", 420, 130, 1),
              Finger("n2", "n2", "N", "b", "VSS", "y", 420, 130, 1)]
-    earlier = [place_at("three", three, 4, 3)]
+    earlier = [place_at("three", three, 3)]
     assert earlier[0].paired == 1
     with pytest.raises(Infeasible) as failure:
         for _ in range(40):
-            earlier.append(place_at("three", three, 4, 3, earlier))
+            earlier.append(place_at("three", three, 3, earlier=earlier))
     assert all(placement.paired == 1 for placement in earlier)
-    assert len({placement.order for placement in earlier}) == len(earlier) > 1
-    assert "three: placement has no other order of 3 slots with 1 pairs, the most being 0" in str(failure.value)
+    assert len({arrangement(placement) for placement in earlier}) == len(earlier) > 1
+    assert "three: placement has no other arrangement of 3 slots with 1 pairs, the most being 0" in str(failure.value)
+
+
+@pytest.mark.parametrize("nets, bound", [
+    ([("x", "y"), ("y", "z"), ("z", "w")],             3),
+    ([("x", "y"), ("y", "z"), ("u", "v")],             4),
+    ([("c", "a"), ("c", "b"), ("c", "d"), ("c", "e")], 5),
+    ([("c", "a"), ("c", "b"), ("c", "d")],             4),
+], ids=["one trail", "two parts", "star of four", "star of three"])
+def test_row_bound_adds_a_slot_for_each_further_diffusion(nets, bound):
+    row = [Finger(f"p{index}", f"p{index}", "P", "g", source, drain, 500, 130, 1)
+           for index, (source, drain) in enumerate(nets)]
+    assert row_bound(row + [Finger("n", "n", "N", "g", "VSS", "q", 420, 130, 1)]) == bound
+
+
+def test_row_bound_of_an_inverter_chain_is_past_the_cell():
+    assert row_bound(fingers("inverter_chain16")) == 23
+
+
+def test_no_placement_just_below_the_row_bound():
+    row = [Finger(f"p{index}", f"p{index}", "P", f"g{index}", "c", leaf, 500, 130, 1)
+           for index, leaf in enumerate("abde")]
+    assert row_bound(row) == 5
+    assert place_at("star", row, 5).slots == 5
+    with pytest.raises(Infeasible, match="star: placement ended INFEASIBLE"):
+        place_at("star", row, 4)
+
+
+def test_break_never_stands_at_an_edge_or_beside_another():
+    # Two P fingers of different nets need a break between them, and the
+    # N finger of another gate may not fill it, so three slots hold them.
+    two = [Finger("p1", "p1", "P", "a", "x", "y", 500, 130, 1), Finger("p2", "p2", "P", "b", "u", "w", 500, 130, 1)]
+    placement = place_at("two", two, 3)
+    assert (placement.breaks, [column.slot for column in placement.columns]) == (1, [0, 2])
+    for slots in (2, 4):
+        with pytest.raises(Infeasible, match="two: placement ended INFEASIBLE"):
+            place_at("two", two, slots)
 
 
 # ------------------------------------------------------------------
@@ -257,15 +305,35 @@ def test_cut_counts_a_gate_between_its_contacts():
     assert (placement.cut, cut_by_hand(placement)) == (1, 1)
 
 
-def test_cut_limit_at_the_least_cut_passes_after_the_width_is_proved():
+def test_cut_limit_at_the_least_cut_keeps_the_least_width():
     placement = place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=2)
     assert placement.status == "OPTIMAL" and cut_by_hand(placement) == 2
-    assert least_width("cross_coupled", fingers("cross_coupled"), 18).slots == placement.slots
+    assert place("cross_coupled", fingers("cross_coupled"), max_slots=18).slots == placement.slots
 
 
 def test_cut_limit_one_below_the_least_cut_fails():
-    with pytest.raises(SolverError, match="cross_coupled: placement ended INFEASIBLE"):
+    with pytest.raises(Infeasible, match="cross_coupled: no placement up to 18 slots"):
         place("cross_coupled", fingers("cross_coupled"), max_slots=18, cut_limit=1)
+
+
+def test_cut_counts_the_owner_run_to_its_track():
+    finger = Finger("f", "f", "P", "a", "VDD", "TP", 500, 130, 1)
+    column = Column(0, 1, "a", (PlacedFinger(finger, 0, False),))
+    alone = Placement([column], 4, 0, 0, 0.0, "OPTIMAL")
+    reaching = Placement([column], 4, 0, 0, 0.0, "OPTIMAL", track_slot=3, track_owner="TP")
+    assert (alone.cut, reaching.cut) == (0, 1)
+    assert cut_by_hand(reaching, ("TP", 6)) == 1
+    track = Track(column=3, slots=3, owner="TP", sides=False)
+    placed = place_at("run", [finger, Finger("g", "g", "P", "b", "VDD", "y", 500, 130, 1)], 3, 1, track)
+    assert placed.track_slot == 3 and placed.cut == cut_by_hand(placed, ("TP", 6)) <= 1
+
+
+@pytest.mark.parametrize("name", cases())
+def test_routed_case_cut_recounted_outside_the_solver(case_layouts, name):
+    placement = layout_of(case_layouts, name).placement
+    anchor = None if placement.track_slot is None else (placement.track_owner, 2 * placement.track_slot)
+    assert placement.cut == cut_by_hand(placement, anchor) <= placement.cut_limit
+    assert recount(placement)[2] == placement.slots
 
 
 # ------------------------------------------------------------------
@@ -283,14 +351,15 @@ def test_split_keeps_other_nets_off_the_track_column(case_layouts):
     assert on_track <= {"BL", "VDD", "VSS"}
 
 
-def test_bitline_span_reaches_its_track_under_the_cut_limit(case_layouts):
+def test_bitline_span_reaches_its_track_under_the_tight_cut_limit(case_layouts):
     result = case_layouts["tristate_latch"]
     placement = result.placement
-    cut_limit = len(result.grid.rows) - generator.SPLIT_CUT_MARGIN
+    cut_limit = len(result.grid.rows) - generator.CUT_MARGIN - 1
+    assert placement.cut_limit == cut_limit
     assert cut_by_hand(placement, ("BL", 2 * placement.track_slot)) <= cut_limit
 
 
 def test_split_with_too_little_room_on_both_sides_fails():
-    split = Split(left=4, right=4, owner="BL", crossings=2)
-    with pytest.raises(SolverError, match="tristate_latch: width ended INFEASIBLE"):
-        place("tristate_latch", fingers("tristate_latch"), max_slots=8, split=split)
+    track = Track(column=4, slots=8, owner="BL", sides=True, crossings=2)
+    with pytest.raises(Infeasible, match="tristate_latch: no placement up to 8 slots"):
+        place("tristate_latch", fingers("tristate_latch"), max_slots=8, track=track)

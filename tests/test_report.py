@@ -36,7 +36,7 @@ def test_made_report_says_it_is_generated():
 def test_made_report_names_the_cell_and_its_width(made_report):
     report = made_report(dly.NAME)
     assert (report["cell"], report["width_sites"]) == (dly.NAME, load_spec().slice.pitch_sites)
-    assert report["search"]["tries"][0]["slots"] == report["search"]["least_slots"]
+    assert report["search"]["tries"][0]["slots"] == report["search"]["bound_slots"]
 
 
 def test_made_report_rebuilds_its_grid(made_report):
@@ -98,9 +98,9 @@ def test_report_without_a_field_fails_naming_the_file(copy, field, message):
 
 
 @pytest.mark.parametrize("pattern, value, message", [
-    (r"least_slots += \d+",     'least_slots = "fourteen"', "search.least_slots = 'fourteen' is not a whole number"),
+    (r"bound_slots += \d+",      'bound_slots = "fourteen"', "search.bound_slots = 'fourteen' is not a whole number"),
     (r"flipped += (true|false)", "flipped = 1",              "is not a bool"),
-    (r"width_work += [\d.]+",   "width_work = true",        "search.width_work = True is not a number"),
+    (r"spent_work += [\d.]+",   "spent_work = true",        "search.spent_work = True is not a number"),
 ])
 def test_report_with_a_garbled_value_fails_naming_the_file(copy, pattern, value, message):
     text = copy.read_text()
@@ -157,7 +157,7 @@ def test_one_byte_of_gds_is_a_difference(two_builds, cell):
 def test_report_differing_in_wall_time_only_is_no_difference(two_builds):
     path = two_builds[1] / "generator" / f"{dly.NAME}.toml"
     text = path.read_text()
-    path.write_text(re.sub(r"(?m)^(width_wall += )[\d.]+", r"\g<1>99.5", text, count=1))
+    path.write_text(re.sub(r"(?m)^(placement_wall += )[\d.]+", r"\g<1>99.5", text, count=1))
     assert path.read_text() != text
     assert build_differences(*two_builds, build.CELLS, build.GENERATED) == []
 
@@ -165,7 +165,7 @@ def test_report_differing_in_wall_time_only_is_no_difference(two_builds):
 def test_report_differing_in_work_is_a_difference(two_builds):
     path = two_builds[1] / "generator" / f"{dly.NAME}.toml"
     text = path.read_text()
-    path.write_text(re.sub(r"(?m)^(width_work += )[\d.]+", r"\g<1>99.5", text, count=1))
+    path.write_text(re.sub(r"(?m)^(spent_work += )[\d.]+", r"\g<1>99.5", text, count=1))
     assert path.read_text() != text
     assert build_differences(*two_builds, build.CELLS, build.GENERATED) == [f"generator/{dly.NAME}.toml"]
 

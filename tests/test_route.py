@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from layout_cases import CASES, read_record, side_by_side
+from layout_cases import CASES, REFUSED, cases, layout_of, read_record, side_by_side
 from tapbank import dly, generator, route as router, slices, solver
 from tapbank.errors import DrawError, TapbankError
 from tapbank.generator import SearchSpent, layout
-from tapbank.grid import Geometry, PinPlan, gap, grid_columns
+from tapbank.grid import Geometry, PinPlan, gap, grid_columns, grid_rows
 from tapbank.report import grid_of
 from tapbank.route import _hints, breaches, negotiate, route, routed_nets, tree_hint, violations
 from tapbank.rules import load_rules
@@ -18,32 +18,6 @@ from tapbank.solver import SolverError
 from tapbank.spec import load_spec
 
 FOLDER = Path(__file__).parent / "cases"
-
-# Listed misses: cases that do not route yet, which stay in and do not fail CI.
-MISSES = {
-    "dff_reset":  "the placement model at 16 slots ends UNKNOWN at its work limit",
-    "pdff_draft": "the placement model at 16 slots ends UNKNOWN at its work limit",
-}
-
-# cases that must fail, with the start of their message
-REFUSED = {
-    "inverter_chain16": "inverter_chain16: no width up to the cell's 18 slots holds the fingers",
-}
-
-
-def cases(names=None):
-    """Case names as parameters, the listed misses marked as expected to fail."""
-    chosen = sorted(names or set(CASES) - set(REFUSED))
-    return [pytest.param(name, marks=pytest.mark.xfail(reason=MISSES[name])) if name in MISSES else name
-            for name in chosen]
-
-
-def layout_of(case_layouts, name):
-    result = case_layouts[name]
-    if isinstance(result, Exception):
-        raise result
-    return result
-
 
 # ------------------------------------------------------------------
 # outcomes of the cases
@@ -94,11 +68,13 @@ def test_unsettled_tries_are_passed_by_without_a_solve(case_layouts, name):
             assert (attempt.routing_work, attempt.routing_wall) == (0.0, 0.0)
 
 
-def test_flop_with_reset_places_at_its_least_width_to_a_proof(case_layouts):
-    search = case_layouts["dff_reset"].search
+def test_flop_with_reset_sweeps_from_the_row_bound_with_every_model_decided(case_layouts):
+    result = case_layouts["dff_reset"]
+    search = result.search
     first = search.tries[0]
-    assert (first.slots, first.number) == (search.least, 0)
-    assert first.outcome in ("no placement", "no grid", "unsettled", "routed")
+    assert (first.slots, first.number, first.limit) == (search.bound, 0, search.limits[0])
+    assert all(attempt.outcome in ("no placement", "no grid", "unsettled", "routed") for attempt in search.tries)
+    assert "UNKNOWN" not in str(result)
 
 
 # ------------------------------------------------------------------
@@ -123,26 +99,45 @@ def test_small_case_routes_at_its_least_width(name, pins, width):
 
 def test_search_moves_on_by_count_and_routes_wider(monkeypatch):
     monkeypatch.setattr(generator, "TRIES_PER_WIDTH", 1)
-    result = small("oai22", 9, ("A1", "A2", "B1", "B2", "Y"), rounds=3)
+    result = small("xor2", 11, ("A", "B", "X"), rounds=3)
     outcomes = [(attempt.slots, attempt.outcome, attempt.rounds) for attempt in result.search.tries]
-    assert result.search.least == 4
-    assert outcomes[0] == (4, "unsettled", 3)
-    assert outcomes[1][:2] == (5, "routed")
-    assert result.placement.slots == 5
+    assert result.search.bound == 6
+    assert outcomes[:2] == [(6, "no placement", 0), (7, "unsettled", 3)]
+    assert outcomes[2][:2] == (8, "routed")
+    assert result.placement.slots == 8
 
 
 def test_spent_search_names_every_width_and_try():
     with pytest.raises(SearchSpent) as failure:
         small("aoi21", 5, ("A1", "A2", "B1", "Y"), rounds=1)
     message = str(failure.value)
-    assert message == ("aoi21: no placement from 3 to 3 slots settled in PathFinder: 3 slots try 1 unsettled; "
-                       "3 slots try 2 unsettled; 3 slots try 3 unsettled")
+    assert message.startswith("aoi21: no placement from 3 to 3 slots at cut limits 4, 5 routed: "
+                              "3 slots at cut limit 4 try 1 unsettled; 3 slots at cut limit 4 try 2 unsettled; ")
+    assert "3 slots at cut limit 5 try 1" in message
 
 
 def test_spent_budget_fails(monkeypatch):
     monkeypatch.setitem(generator.SEARCH_BUDGET, "rounds", 1)
     with pytest.raises(SearchSpent, match="aoi21: the search spent its budget of .* and 1 PathFinder rounds"):
         small("aoi21", 5, ("A1", "A2", "B1", "Y"), rounds=2)
+
+
+def test_second_sweep_runs_at_the_capacity_only_after_the_first_routes_nothing(monkeypatch):
+    rules, spec = load_rules(), load_spec()
+    rows = len(grid_rows(Geometry(rules, spec, 4), spec))
+    monkeypatch.setattr(generator, "CUT_MARGIN", rows - 2)
+    result = small("cross_coupled", 4, ("q", "qb"))
+    limits = [(attempt.limit, attempt.outcome) for attempt in result.search.tries]
+    assert result.search.limits == (1, 2)
+    assert all(outcome == "no placement" for limit, outcome in limits if limit == 1)
+    assert limits[-1] == (2, "routed") and limits[0][0] == 1
+
+
+def test_model_given_only_the_budget_left_fails_as_a_spent_search(monkeypatch):
+    monkeypatch.setitem(generator.SEARCH_BUDGET, "work", 1e-6)
+    with pytest.raises(SearchSpent, match="aoi21: the placement model at 3 slots stopped at the 0.00 deterministic "
+                                          "seconds that the search budget had left"):
+        small("aoi21", 5, ("A1", "A2", "B1", "Y"))
 
 
 def test_placement_work_limit_just_too_small_fails_with_the_search_so_far(monkeypatch):
@@ -222,11 +217,11 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
 
 
 def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(case_layouts, monkeypatch):
-    result = layout_of(case_layouts, "tg_flop")
+    result = layout_of(case_layouts, "pdff_draft")
     weighed = result.routing.negotiation
     assert weighed.settled and result.routing.status == "OPTIMAL"
 
-    # The flop's routed placement with the reservations weighed as nothing.
+    # The flop's routed placement with the rules weighed as nothing.
     monkeypatch.setattr(router, "RULE_WEIGHT", 0.0)
     unweighed = negotiate(result.grid, rounds=weighed.rounds)
     _, nets = breaches(result.grid, _hints(result.grid, unweighed))
@@ -354,5 +349,5 @@ def test_delay_stage_one_column_narrower_than_it_fits_fails():
     rules, spec = load_rules(), load_spec()
     counts = [len(grid_columns("tdc_dly_1", Geometry(rules, spec, width), spec, dly.PINS)[0]) for width in (16, 17)]
     assert counts[0] == counts[1] - 1
-    with pytest.raises(TapbankError, match="tdc_dly_1: no width up to the cell's 13 slots holds the fingers"):
+    with pytest.raises(TapbankError, match="tdc_dly_1: the row bound of 14 slots exceeds the cell's 13"):
         layout("tdc_dly_1", dly.NETLIST, rules, spec, 16, dly.PINS)

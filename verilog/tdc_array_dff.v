@@ -29,12 +29,12 @@ module tdc_array_dff (VCTRL0, LINE0, D1, CLK1, Q1, D2, CLK2, Q2, D3, CLK3, Q3, V
   buf (Q3, IQ3);
 
   specify
-    (posedge CLK1 => (Q1 +: D1)) = (0.2680, 0.2904);
-    (posedge CLK2 => (Q2 +: D2)) = (0.2680, 0.2904);
-    (posedge CLK3 => (Q3 +: D3)) = (0.2680, 0.2904);
-    $setuphold(posedge CLK1, D1, 0.0727, 0.0365);
-    $setuphold(posedge CLK2, D2, 0.0727, 0.0365);
-    $setuphold(posedge CLK3, D3, 0.0727, 0.0365);
+    (posedge CLK1 => (Q1 +: D1)) = (0.2517, 0.2743);
+    (posedge CLK2 => (Q2 +: D2)) = (0.2517, 0.2743);
+    (posedge CLK3 => (Q3 +: D3)) = (0.2517, 0.2743);
+    $setuphold(posedge CLK1, D1, 0.0785, 0.0121);
+    $setuphold(posedge CLK2, D2, 0.0785, 0.0121);
+    $setuphold(posedge CLK3, D3, 0.0785, 0.0121);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module tdc_dly_1 (A, Z, TP, VCTRL);
   buf (TP, A);
 
   specify
-    (A => Z) = (0.1976, 0.1948);
-    (A => TP) = (0.2975, 0.3118);
+    (A => Z) = (0.2085, 0.1767);
+    (A => TP) = (0.3045, 0.2941);
   endspecify
 endmodule
 `endcelldefine

@@ -13,10 +13,10 @@ module tdc_latrd_1 (D, G, RE, BL);
   bufif1 (BL, IQ, RE);
 
   specify
-    if (G&RE) (D => BL) = (0.4156, 0.2257);
-    if (RE) (posedge G => (BL +: D)) = (0.4283, 0.2352);
-    (RE => BL) = (0.1556, 0.0854, 0.0007, 0.1556, 0.0758, 0.0854);
-    $setuphold(negedge G, D, 0.3422, -0.2936);
+    if (G&RE) (D => BL) = (0.4010, 0.2153);
+    if (RE) (posedge G => (BL +: D)) = (0.4217, 0.2226);
+    (RE => BL) = (0.1553, 0.0854, 0.0007, 0.1553, 0.0754, 0.0854);
+    $setuphold(negedge G, D, 0.3334, -0.2926);
   endspecify
 endmodule
 `endcelldefine

@@ -2,9 +2,10 @@
 * dff_reset.spice   flop with an asynchronous reset for generator tests
 * ------------------------------------------------------------------
 * A generator case, not a library cell. Q takes D at the rising edge of
-* CLK, and R high forces the master and slave NOR gates low, so Q is 0.
-* The master is transparent while CLK is low and the slave while it is
-* high, each closed by an inverter and a transmission gate.
+* CLK, and R high forces the master's feedback NOR and the slave's
+* forward NOR low, so both store 0 and Q is 0 whatever the clock. The
+* master is transparent while CLK is low and the slave while it is high,
+* each closed by a NOR, an inverter and a transmission gate.
 .subckt dff_reset D CLK R Q VDD VSS
 
 * clock phases
@@ -16,12 +17,12 @@ XNC2 cp   cn   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 * master
 XPT1 D    cp   m1  VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XNT1 D    cn   m1  VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XPM1 pm   m1   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-XPM2 m2   R    pm  VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XPM1 m2   m1   VDD VDD sg13_lv_pmos w=0.64u l=0.13u ng=1 m=1
 XNM1 m2   m1   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XNM2 m2   R    VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
-XPM3 m3   m2   VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
-XNM3 m3   m2   VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPM2 pm   m2   VDD VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XPM3 m3   R    pm  VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
+XNM2 m3   m2   VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XNM3 m3   R    VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 XPF1 m3   cn   m1  VDD sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1
 XNF1 m3   cp   m1  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 

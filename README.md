@@ -66,7 +66,7 @@ circuit change is committed together with its views.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
-| tapbank/ | the Python package: drawing layer, netlist reader, chaining placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check, the GDS writer of a routed block, the characteriser and the Liberty, Verilog and SDF writers |
+| tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check, the GDS writer of a routed block, the characteriser and the Liberty, Verilog and SDF writers |
 | benches/ | ngspice decks of the specification rows |
 | lef/ | committed LEF views |
 | lib/, verilog/ | committed Liberty, one file a corner and bias, and Verilog models with specify blocks |
