@@ -47,8 +47,7 @@ edge begins, or the run fails. The operating point leaves the latch bit's bitlin
 through 50 fF at ss its driver needs more than 2 ns to pull it low, so the bitline arcs of the latch
 bit start with G and RE high, which holds BL low from time zero. An earlier characteriser started
 them low and raised both at 0.2 and 0.4 ns, so BL still stood at 0.116 V when D rose at 2 ns, and
-the rising delay at 0.02 ns and 50 fF came out 90 ps short at ss (1399 against 1489 ps). In the
-run of section 4 no output stood more than 0.26% of the supply from its rail.
+the rising delay at 0.02 ns and 50 fF came out 90 ps short at ss (1399 against 1489 ps).
 
 The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightly loaded output moved
 by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read
@@ -68,7 +67,9 @@ supply, so a release arc may hold negative delays where no other arc may.
 -----
 
 The data bias takes 96 jobs for both corners, which run 126 ngspice processes because each leakage
-state takes a transient and a DC run, and the clock bias takes 36 jobs. On eight cores make models
-ran both in 2 min 18 s of wall time, and signoff then passed logic, liberty, arcs (409 of 409 items)
-and rebuilt for all seven cells, and logic, liberty, arcs (160 of 160) and the spec rows at
-vctrl_clock for the delay cells.
+state takes a transient and a DC run, and the clock bias takes 36 jobs. In .ci/run on a fresh clone
+on two cores (taskset -c 0,1), the data bias took 412 s and the clock bias 167 s at commit e5ef86d,
+and 384 s and 154 s at commit 31b7155, whose cells the slot placer drew. At e5ef86d signoff passed
+logic, liberty, arcs (409 of 409 items) and rebuilt for all seven cells, and logic, liberty, arcs
+(160 of 160) and the spec rows at vctrl_clock for the delay cells. In make's characterisation at
+e5ef86d no measured output stood more than 0.26% of the supply from its rail before its edge.

@@ -107,6 +107,16 @@ def test_search_moves_on_by_count_and_routes_wider(monkeypatch):
     assert result.placement.slots == 8
 
 
+@pytest.mark.xfail(reason="with the wire counted, tg_mux2 routes at 7 slots in the first sweep")
+def test_case_that_settles_only_at_the_capacity_routes_in_the_second_sweep(monkeypatch):
+    monkeypatch.setattr(generator, "TRIES_PER_WIDTH", 1)
+    result = small("tg_mux2", 11, ("A0", "A1", "S", "X"), rounds=3)
+    tight, full = result.search.limits
+    outcomes = [(attempt.limit, attempt.slots, attempt.outcome) for attempt in result.search.tries]
+    assert all(limit == tight and outcome != "routed" for limit, _, outcome in outcomes[:4])
+    assert outcomes[-1] == (full, 7, "routed") and result.placement.cut_limit == full
+
+
 def test_spent_search_names_every_width_and_try():
     with pytest.raises(SearchSpent) as failure:
         small("aoi21", 5, ("A1", "A2", "B1", "Y"), rounds=1)
@@ -216,8 +226,13 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
     assert sorted(nets) == ["a", "c"] and {node, blocker} <= elements
 
 
-def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(case_layouts, monkeypatch):
-    result = layout_of(case_layouts, "pdff_draft")
+@pytest.mark.parametrize("name", [
+    pytest.param("tg_flop", marks=pytest.mark.xfail(reason="the slot placer's flop placement also settles with "
+                                                           "the rules weighed as nothing")),
+    "pdff_draft",
+])
+def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(case_layouts, monkeypatch, name):
+    result = layout_of(case_layouts, name)
     weighed = result.routing.negotiation
     assert weighed.settled and result.routing.status == "OPTIMAL"
 
