@@ -212,10 +212,10 @@ class _Slots:
     """Each finger at a start slot and orientation of a fixed width."""
 
     def __init__(self, cell, fingers, slots, cut_limit, track):
-        self.cell    = cell
-        self.fingers = fingers
-        self.slots   = slots
-        self.track   = track
+        self.cell      = cell
+        self.fingers   = fingers
+        self.slots     = slots
+        self.track     = track
         self.cut_limit = cut_limit
         model = self.model = cp_model.CpModel()
 
