@@ -10,7 +10,7 @@ CLOCK_CONFIG := signoff/tapbank_clock.toml
 CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
 GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
 # The cell build imports every module but these, which have rules of their own.
-OWN_RULES := array lock pinrow stream characterise spice liberty verilog
+OWN_RULES := array benches lock pinrow stream characterise spice liberty verilog
 SOURCES   := $(filter-out $(OWN_RULES:%=tapbank/%.py),$(wildcard tapbank/*.py))
 INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
@@ -39,9 +39,9 @@ VERILOG   := $(LIBRARY:%=build/verilog/%.v)
 CLOCK_CELLS   := tdc_cap tdc_dly_1 tdc_array_dly
 CLOCK_LIBERTY := build/lib/tapbank_clock_tt_1p20V_25C.lib build/lib/tapbank_clock_ss_1p08V_125C.lib
 
-.PHONY: all cells arrays pinrow models lef views lock test unit signoff rules spec widths clean
+.PHONY: all cells arrays pinrow benches models lef views lock test unit signoff rules spec widths clean
 
-all: cells arrays pinrow models
+all: cells arrays pinrow benches models
 
 # ------------------------------------------------------------------
 # python environment
@@ -92,9 +92,11 @@ pinrow: $(PINROW)/pinrow.gds
 
 # OpenROAD places and routes the rows on one thread in a fresh run folder,
 # and the run stands only once tapbank.pinrow has judged its reports.
-$(PINROW_RUN) &: block/pinrow/pinrow.v block/pinrow/pinrow.tcl block/tdc_bank16/make_tracks.tcl $(LIBRARY_LEF)
+$(PINROW_RUN) &: spec/slice_spec.toml tapbank/pinrow.py block/pinrow/pinrow.tcl block/tdc_bank16/make_tracks.tcl \
+		$(LIBRARY_LEF) | $(VENV)/installed
 	rm -rf $(PINROW)
 	mkdir -p $(PINROW)
+	$(PYTHON) -m tapbank.pinrow verilog $(PINROW)
 	RUN_DIR=$(PINROW) TECH_LEF=$(KIT_REF)/lef/sg13g2_tech.lef KIT_LEF=$(KIT_REF)/lef/sg13g2_stdcell.lef \
 	CELL_LEFS="$(LIBRARY_LEF)" openroad -threads 1 -no_splash -no_init -exit block/pinrow/pinrow.tcl \
 		> $(PINROW)/run.log 2>&1 || { tail -n 20 $(PINROW)/run.log; exit 1; }
@@ -105,6 +107,18 @@ $(PINROW)/checked: $(PINROW_RUN) tapbank/pinrow.py | $(VENV)/installed
 
 $(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/stream.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.stream $(PINROW)/pinrow.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
+
+# ------------------------------------------------------------------
+# line benches
+# ------------------------------------------------------------------
+BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp
+
+benches: $(BENCHES)
+
+# The line decks place a cap after every n stages, so they are written from
+# the slice spec.
+$(BENCHES) &: spec/slice_spec.toml tapbank/benches.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.benches
 
 # ------------------------------------------------------------------
 # models
@@ -119,8 +133,8 @@ $(CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds cel
 $(ARRAY_NAMES:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/arrays/%.spice
 	$(SIGNOFF) extract $(CONFIG) $*
 
-build/characterise/data.json: $(EXTRACTED) signoff/tapbank.limits.toml tapbank/characterise.py tapbank/spice.py \
-		| $(VENV)/installed
+build/characterise/data.json: $(EXTRACTED) signoff/tapbank.limits.toml spec/slice_spec.toml tapbank/characterise.py \
+		tapbank/spice.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.characterise --out $@
 
 $(LIBERTY) &: build/characterise/data.json tapbank/liberty.py $(LIBRARY_LEF) | $(VENV)/installed
@@ -129,7 +143,7 @@ $(LIBERTY) &: build/characterise/data.json tapbank/liberty.py $(LIBRARY_LEF) | $
 # Each characterisation takes every core, so the clock bias waits for the
 # data bias rather than sharing the cores with it.
 build/characterise/clock.json: $(CLOCK_CELLS:%=build/extracted/%.spice) signoff/tapbank.limits.toml \
-		tapbank/characterise.py tapbank/spice.py | $(VENV)/installed build/characterise/data.json
+		spec/slice_spec.toml tapbank/characterise.py tapbank/spice.py | $(VENV)/installed build/characterise/data.json
 	$(PYTHON) -m tapbank.characterise $(CLOCK_CELLS) --bias vctrl_clock --out $@
 
 $(CLOCK_LIBERTY) &: build/characterise/clock.json tapbank/liberty.py $(CLOCK_CELLS:%=lef/%.lef) | $(VENV)/installed
@@ -163,7 +177,7 @@ widths: | $(VENV)/installed
 
 # Bisects both lines' biases on the extracted stage and writes them into the
 # corners, after a change to tdc_dly_1 or its benches.
-lock: cells
+lock: cells arrays benches
 	$(PYTHON) -m tapbank.lock --cores 2
 
 # ------------------------------------------------------------------

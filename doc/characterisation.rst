@@ -36,7 +36,7 @@ below.
    :widths: 22, 78
 
    "Delay and slew", "each arc at every point of a grid of 4 input slews from 0.02 to 0.6 ns and 4 loads from 1 to 50 fF, with only the measured output loaded"
-   "Setup and hold", "a bisection of 10 steps over -0.4 to 0.6 ns at 2 related and 2 constrained slews, each run passing when the edge really captures, since the flop first stores the level that a passing run must replace"
+   "Setup and hold", "a bisection of 10 steps over -0.6 to 0.6 ns at 2 related and 2 constrained slews, each run passing when the edge really captures, since the flop first stores the level that a passing run must replace"
    "Capacitance", "charge over swing of a 0.1 ns ramp up and down, with every other input low, a three-state output with its driver off and a bias pin from its own source"
    "Leakage", "the power of every source at DC, started from the inner node levels that a transient into the state left"
    "Internal energy", "the supply's charge over the edge's window, less the leakage over the window and the load's CV² where the supply charges it"
@@ -49,6 +49,18 @@ bit start with G and RE high, which holds BL low from time zero. An earlier char
 them low and raised both at 0.2 and 0.4 ns, so BL still stood at 0.116 V when D rose at 2 ns, and
 the rising delay at 0.02 ns and 50 fF came out 90 ps short at ss (1399 against 1489 ps).
 
+The read driver's enable devices sit next to BL, so that data written while RE is low never shares
+charge with a bitline that another bit drives. The node between its two PMOS devices then floats
+whenever the stored bit is 0, and its level changes how fast BL falls once RE rises. A second
+simulation of the extracted tdc_latrd_1 at tt, with BL at 1.2 V and that node set at the start, gave
+falling slews of 27.26, 28.41 and 29.83 ps at a 20 ps RE edge and 1 fF for the node at 0, 1.2 and
+1.38 V, and 70.72, 72.64 and 75.07 ps at a 250 ps edge. A 0 written while RE is low lifts the node
+to 1.38 V, one written while RE is high leaves it at 0 V, and the operating point settles it at the
+supply. The enable arc therefore takes its falling edge first, from a latch that the operating point
+has settled at 0, and the table gives 28.53 and 72.78 ps at those points. The earlier characteriser
+wrote the 0 while RE was low and gave 29.89 and 75.18 ps, which the arcs check of the four-slice
+latch array found 2.8 and 4.0 ps slower than its own runs, against 2 and 3.56 ps allowed.
+
 The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightly loaded output moved
 by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read
 only a settled level, so they use 10 ps.
@@ -57,11 +69,11 @@ only a settled level, so they use 10 ps.
 -------
 
 tdc_cap, tdc_dly_1, tdc_dff_1 and tdc_latrd_1 are characterised as cells, and so is the delay array,
-whose stages each drive the next. The flop and latch arrays are their member three times between two
-caps, so their tables are the member's, renamed slice by slice, with the caps' wire capacitance on
-their through pins. A released bitline's
-delay can lead RE's middle at a slow RE edge, since the NMOS driver fades before RE reaches half the
-supply, so a release arc may hold negative delays where no other arc may.
+whose stages each drive the next. The flop and latch arrays are their member n times between two
+caps, with n from the slice spec, so their tables are the member's, renamed slice by slice, with the
+caps' wire capacitance on their through pins. A released bitline's delay can lead RE's middle at a
+slow RE edge, since the NMOS driver fades before RE reaches half the supply, so a release arc may hold
+negative delays where no other arc may.
 
 4 Run
 -----

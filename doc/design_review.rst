@@ -32,7 +32,7 @@ The ten findings are listed below with the test or run that answers each one.
    derives n, the most slices between cap columns, from P, and an array cell of a cap, n slices and a cap
    lets drc judge the distance on every run (sections 2 and 10).", "spec n computed from P, with n + 1
    tested past the limit (tests/test_spec.py); the arrays tdc_array_dly, tdc_array_dff and
-   tdc_array_latrd, each a cap, three slices and a cap, pass signoff drc, whose default deck runs LU.b and
+   tdc_array_latrd, each a cap, n slices and a cap, pass signoff drc, whose default deck runs LU.b and
    whose maximal deck LU.a"
    "DR-3", "One delay for both lines makes Δt_r = 0 in the vernier model, so three offsets in four decode
    wrongly and t_x = 230 ps gives k = 8 where 9 is right.", "high", "The delay cells are characterised at
@@ -56,7 +56,8 @@ The ten findings are listed below with the test or run that answers each one.
    rows run at -40 C and 125 C at every corner, the later ff corner included (section 5).", "range_fast
    and range_slow run at -40 C and 125 C at tt and ss on the extracted line, and a study at ff shows
    the slow end fastest hot, 292.0 ps at 125 C against 608.0 ps at -40 C (tapbank delay stage timing,
-   section 4)"
+   section 4); at P = 19 sites the same study gives 268.6 ps at 125 C, under the 287.5 ps limit, which
+   stands on the pending list until ff becomes a sign-off corner (section 8)"
    "DR-7", "Two kit inverters already take 101 to 108 ps at ss with this load, and a starved stage took
    130 to 153 ps at ss with VCTRL at 0.93 V where the plan wanted 85 ps.", "high", "The stage delay comes
    from a corner sweep of the drawn stage, provisionally Δt_d = 200 ps and Δt_c = 250 ps at T_REF = 2 ns
@@ -91,10 +92,10 @@ The ten findings are listed below with the test or run that answers each one.
 
 The review of the revised layout generator, design review section 3.1, reports five findings GR-1 to
 GR-5. The first four are answered by the chaining placer, the routing grid and the router, with the
-tests below. For GR-5 the slice spec now computes the farthest diffusion of a 4P cell between two
-caps, 20.22 um at P = 21 sites, and the 0.445 um band around its middle that must hold no Activ
-(tests/test_spec.py checks both by hand). The band stands on the pending list until the
-second-release tdc_dly_4 keeps it.
+tests below. For GR-5 the slice spec computes the farthest diffusion of a 4P cell between two caps
+and the band around its middle that must hold no Activ. At P = 21 sites that was 20.22 um and a
+0.445 um band. At P = 19 sites it is 18.31 um, inside the 20 um of LU.a and LU.b, so the band is
+zero and tdc_dly_4 needs none (tests/test_spec.py holds both against the closed-form distance).
 
 .. csv-table::
    :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
@@ -147,8 +148,8 @@ five more findings GR-6 to GR-10, listed below.
    whose placement models at a fixed width end OPTIMAL or INFEASIBLE within a 35-second limit on every
    case, cell and fault variant, with a TD or BL pin's run to its track in the cut; pdff_draft routes at
    18 slots and tg_flop at 16 on the first try, and test_flop_with_reset_sweeps_from_the_row_bound_with_every_model_decided
-   holds dff_reset's sweep free of UNKNOWN, though no try of it settles in a 21-site cell, so it stays a
-   listed miss"
+   holds dff_reset's sweep free of UNKNOWN, though it has no placement in a cell at the slice pitch, so
+   it stays a listed miss"
    "GR-8", "The CI budget did not close. Each transistor cell was to be laid out by make, by its unit
    test, by two determinism processes and by the fault's build, and the unit tests alone took 26
    minutes on two cores.", "high", "make lays each cell out once and writes the generator's report
@@ -164,13 +165,42 @@ five more findings GR-6 to GR-10, listed below.
    cap column and relays tdc_dly_1.", "medium", "P is set by the width search on the flop and latch,
    with the second-release x1 netlists tried at P as generator cases, and the lock points are measured
    at P.", "spec/slice_widths.py lays each x1 slice cell out from 12 sites up with the spec of each
-   pitch, and tdc_dff_1 first routes at 21 sites, tdc_dly_1 at 16 and tdc_latrd_1 at 13, so the spec
-   script takes P = 21; the lock rows pass at P, and pdff_draft, which does not route at P, is a listed
-   miss"
+   pitch. With the slot placer tdc_dff_1 first routes at 19 sites, tdc_dly_1 at 16 and tdc_latrd_1 at
+   13, so the spec script takes P = 19; the lock rows pass at P, and pdff_draft, which routes at 2P and
+   not at P, is a listed miss"
    "GR-10", "INFEASIBLE was read as a proof that the cell does not fit.", "low", "INFEASIBLE speaks of one
    model, and only a spent search fails the build, naming every width and outcome.", "tests/test_route.py
    checks the message of a spent search, word for word, and the message of a case too large for the
    cell"
+
+The review of the slot placer, the slice pitch once more, the block and the budget, design review
+section 3.3, reports five findings GR-11 to GR-15. GR-11 to GR-13 concern the block and the budget and
+are answered with the block. GR-14 and GR-15 are answered by setting the slice pitch once more, with
+the runs below.
+
+.. csv-table::
+   :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
+   :widths: 6, 30, 7, 31, 26
+
+   "GR-14", "The study's route of tdc_dff_1 at 19 sites came from a model that left D's run to its TD
+   track out of the cut. With the run counted the model had placements only at the full cut limit, so
+   P = 19 and n = 4 were not shown.", "medium", "P is set by the project's own narrowest-width run of
+   the slot placer, and the cells are drawn and signed off at that width.", "make widths found
+   tdc_dff_1 narrowest at 19 sites, where it has no placement under the tight limit at 13 to 15 slots
+   and routes at 15 under the full limit on its first try, tdc_dly_1 at 16 and tdc_latrd_1 at 13. make
+   spec took P = 19 and n = 4, tests/test_array.py holds every committed slice LEF at P and every array
+   at two caps and n P, and signoff/tapbank.toml passes every check on the cells and arrays drawn at
+   that pitch, with the pin-row block routed and its LVS matching 440 devices"
+   "GR-15", "The covered-pin fault's patch, the pin-row block's netlist and script, the line benches
+   and a fault patch's comment carried P = 21 or n = 3, so after a new P the patch would not apply and
+   the benches would cap the line at the old columns.", "medium", "make writes the pin-row netlist and
+   the line benches from the slice spec, the pin-row script takes its row width from the delay array's
+   LEF, signoff takes the arrays' ports from their LEF, the characteriser takes n from the spec, and the
+   covered-pin fault covers CLK's Metal1 as OpenROAD reads it from the LEF.", "tests/test_benches.py
+   checks both decks and the pin-row netlist at several n and against make's files. At P = 19 sites
+   every patch applies and signoff's faults check catches all six faults, the covered-pin fault with
+   OpenROAD finding no access point for dff_0/CLK, and the range and lock rows pass at tt and ss on the
+   written benches"
 
 4 Cases of the second review
 ----------------------------
@@ -202,7 +232,7 @@ description of the part named, and the case stays on the pending list until that
    follows tap 16 and the line's output pin comes from its TP buffer, so every tap stage drives a stage
    input and the same wire (issue 6, the block tdc_bank16).", "pending, brief:line-end-load"
    "4", "A stub of cap width c in every stage's T2 segment turns hops of w and w + c into w + c and w +
-   2c, so with n = 3 every third hop stays heavier and neither the lock nor the sigma row sees
+   2c, so every n-th hop stays heavier and neither the lock nor the sigma row sees
    it.", "Holds. The stub is in every copy of the cell, so the difference stays c. With tdc_cap three sites
    wide, c is 1.44 um, about 0.26 fF or 4% of 6.5 fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
    site.", "The block script adds a Metal3 stub of the cap's width only to hops that cross no cap, and a

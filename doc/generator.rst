@@ -205,11 +205,11 @@ every session checks both the second hash seed and the side-by-side run against 
 ----------------
 
 The next table sets the circuit placer beside the slot placer on every generator case and library
-cell, each laid out in a 21-site cell under hash seed 1 by tests/bench_generator.py or the same call
-of the generator, one process a case. The circuit placer's column comes from commit e5ef86d, with
-four processes on four cores, and the slot placer's from the commit that brought this table, with
-three processes on three cores, both beside other jobs, so the wall times are a guide and not a
-measure. Work is CP-SAT deterministic time in seconds, summed over every model of the search, and a
+cell, each laid out in a 21-site cell, the slice pitch of the time, under hash seed 1 by
+tests/bench_generator.py or the same call of the generator, one process a case. The circuit
+placer's column comes from commit e5ef86d, with four processes on four cores, and the slot placer's
+from commit 31b7155, with three processes on three cores, both beside other jobs, so the wall times
+are a guide and not a measure. Work is CP-SAT deterministic time in seconds, summed over every model of the search, and a
 width's outcome names the slots, the cut limit of the sweep and the try that routed.
 
 .. csv-table::
@@ -240,13 +240,47 @@ width's outcome names the slots, the cut limit of the sweep and the try that rou
 Every model of the slot placer ended OPTIMAL or INFEASIBLE. Every case and cell that routed did so on
 its first try and under the tight cut limit, at the circuit placer's width or one slot wider.
 tdc_dff_1 and tg_flop take 16 slots where the circuit placer took 15 under the looser limit and on its
-second try, and both are still drawn in 21 sites. dff_reset's circuit placer row is its netlist before
-a fault in its reset was mended. That netlist put R on the master's forward NOR, so a reset released
-while CLK was high left Q at 1, and R now sits on the master's feedback NOR. Under both netlists no
-placement of the reset flop settles in a 21-site cell, and it stands as a listed miss with
-dff_set_reset and scan_flop, which are larger than a 21-site cell holds. Under the halved-spacing rule
-table every library cell routes as under the true table, tdc_dff_1 with 8.58 deterministic seconds
-and 13 rounds, so that fault's build remakes every cell.
+second try. dff_reset's circuit placer row is its netlist before a fault in its reset was mended.
+That netlist put R on the master's forward NOR, so a reset released while CLK was high left Q at 1,
+and R now sits on the master's feedback NOR. Under both netlists no placement of the reset flop
+settled in a 21-site cell.
+
+Since the slice pitch was set once more, every case is laid out at P = 19 sites. The next table gives
+the slot placer there, from tests/bench_generator.py under hash seed 1 in the commit that set P, one
+process a case pinned to its own core beside a characterisation run, so the wall times are again a
+guide. The four library cells' rows are those of make's build.
+
+.. csv-table::
+   :header: "Case", "Devices", "At 19 sites", "Work", "Rounds", "Wall (s)"
+   :widths: 16, 8, 34, 10, 10, 10
+
+   "tdc_dly_1", "10", "14 slots at 4, try 1", "2.12", "7", "13"
+   "tdc_dff_1", "24", "15 slots at 5, try 1", "25.20", "19", "104"
+   "tdc_latrd_1", "14", "11 slots at 4, try 1", "1.87", "4", "13"
+   "tristate_latch", "14", "11 slots at 4, try 1", "1.87", "4", "13"
+   "tg_flop", "24", "15 slots at 5, try 1", "25.20", "19", "103"
+   "aoi21", "6", "3 slots at 4, try 1", "0.34", "2", "3"
+   "oai22", "8", "4 slots at 4, try 1", "0.47", "4", "5"
+   "aoi221", "10", "6 slots at 4, try 1", "0.82", "2", "6"
+   "aoi222", "12", "7 slots at 4, try 1", "0.97", "4", "6"
+   "tg_mux2", "12", "7 slots at 4, try 1", "0.76", "3", "8"
+   "xor2", "12", "7 slots at 4, try 1", "0.44", "5", "5"
+   "latch_en", "16", "10 slots at 4, try 1", "0.91", "13", "7"
+   "latwe_draft", "12", "8 slots at 4, try 1", "0.50", "5", "5"
+   "tdet_draft", "6", "3 slots at 4, try 1", "0.08", "2", "4"
+   "xor3", "24", "15 slots at 4, try 1", "5.89", "8", "32"
+   "pdff_draft", "26", "no placement at 15 or 16 slots", "14.71", "0", "61"
+   "dff_reset", "26", "no placement at 15 slots", "1.56", "0", "10"
+   "scan_flop", "32", "row bound 18 past 16 slots", "0", "0", "1"
+   "dff_set_reset", "30", "row bound 18 past 15 slots", "0", "0", "1"
+   "inverter_chain16", "32", "row bound 23 past 16 slots", "0", "0", "1"
+
+The flop now routes under the full cut limit of 5, since no placement at 13 to 15 slots meets the
+tight limit of 4 with D's run to TD in the cut. Under the halved-spacing rule table every library cell
+routes at 19 sites as under the true table, tdc_dff_1 with 25.18 deterministic seconds and 5 rounds,
+so that fault's build remakes every cell. pdff_draft routes at 18 slots in a 2P cell of 38 sites, and
+it stands at P as a listed miss with dff_reset, dff_set_reset and scan_flop, which do not fit a cell
+at the slice pitch.
 
 The work limit of each model is four times the largest use measured on every case, cell and fault
 variant, rounded up to a whole second. The largest placement model was scan_flop's proof that it has
@@ -262,8 +296,9 @@ here is cut short by it.
 The next table gives the narrowest cell, in whole sites, in which each case routes, against the kit
 cell of the same function where the kit has one. It was measured with the circuit placer by
 tests/bench_generator.py with option --narrowest on one core, which lays a case out from 3 sites
-upward and stops at the first width that routes, and it was not measured again with the slot placer. The tries are those at that width, each as its slots, outcome, placement work and
-PathFinder rounds, and the work is CP-SAT deterministic time in seconds.
+upward and stops at the first width that routes, and it was not measured again with the slot
+placer. The tries are those at that width, each as its slots, outcome, placement work and PathFinder
+rounds, and the work is CP-SAT deterministic time in seconds.
 
 .. csv-table::
    :header: "Case", "Narrowest (sites)", "Kit cell", "Kit width (sites)", "Tries at the narrowest width", "Width, routing work"
@@ -285,7 +320,7 @@ The complex gates and the transition detector route in the kit's own width or on
 multiplexer in one site less. The two latch drafts, whose functions differ from sg13g2_dlhq_1's, are
 narrower than it. tdc_dly_1 is twice the width of the kit's delay cell, because its ten devices,
 with two fingers in each starving device, take 14 contact slots on the grid's 0.51 um column pitch,
-and it is drawn at the provisional slice pitch of 21 sites, which leaves four sites of routing room.
+and it was drawn at the provisional slice pitch of 21 sites, which left four sites of routing room.
 At 16 sites no placement of the latch in 11 slots meets the cut limit and the bitline split, which
 took 148.80 deterministic seconds to prove, and 12 slots route. tg_flop has no width at 16 and 17
 sites, and at 18 sites its first placement model, at 15 slots, ended UNKNOWN at the 204 second work
@@ -297,7 +332,7 @@ and there tdc_dly_1 routes from 16 sites and tdc_latrd_1, the library's form of 
 13. tdc_dff_1 has no width up to 18 sites, its placement model ended UNKNOWN at 19 sites and FEASIBLE
 at 20, both at the 204 second limit, and it routes at 21, which sets P.
 
-With the slot placer, spec/slice_widths.py, run cell by cell on one core each into a scratch file,
-found tdc_dff_1 narrowest at 19 sites, tdc_dly_1 at 16 and tdc_latrd_1 at 13, every width below
-ending with its models decided. The committed spec/slice_widths.toml and P stay at 21 sites until the
-slice pitch is set once more.
+With the slot placer, `make widths` found tdc_dff_1 narrowest at 19 sites, tdc_dly_1 at 16 and
+tdc_latrd_1 at 13, every width below ending with its models decided, in 233 s on one core. It wrote
+spec/slice_widths.toml, from which `make spec` took P = 19 sites and n = 4, and every slice cell is now
+drawn 19 sites wide.

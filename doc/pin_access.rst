@@ -9,8 +9,9 @@ LEF alone, before the full block tdc_bank16 is built. It is a small block of fiv
 rows of kit cells, placed and routed on the block's own tracks by the global and detailed routers of
 OpenROAD. Each slice pin that the router must reach is driven by an sg13g2_buf_1 or drives one, and
 the nets that the slices complete by abutment are marked special so that the router leaves them
-alone. Its sources are block/pinrow/pinrow.v, the structural netlist, and block/pinrow/pinrow.tcl,
-the OpenROAD script, which reads block/tdc_bank16/make_tracks.tcl for the tracks.
+alone. Its sources are tapbank/pinrow.py, which writes the structural netlist build/pinrow/pinrow.v
+for the slice spec's n, and block/pinrow/pinrow.tcl, the OpenROAD script, which takes the width of
+the slice rows from the delay array's LEF and reads block/tdc_bank16/make_tracks.tcl for the tracks.
 
 The slices stand at fixed places from the west die edge. The rows are listed below from the bottom,
 each mirrored against the one beneath so that neighbouring rows share a rail.
@@ -23,7 +24,7 @@ each mirrored against the one beneath so that neighbouring rows share a rail.
    "1", "MX", "tdc_array_dff", "each flop's D from the tap below"
    "2", "R0", "tdc_cap, tdc_dly_1, tdc_dff_1, tdc_latrd_1, tdc_cap", "VCTRL and the line input from the west edge, the flop's D from the stage above"
    "3", "MX", "tdc_cap, tdc_dff_1, tdc_dly_1, tdc_latrd_1, tdc_cap", "the flop's D from the stage below, the bitline to both rows beside it"
-   "4", "R0", "tdc_array_latrd", "the third bitline, down through both latch bits below"
+   "4", "R0", "tdc_array_latrd", "the third bitline, down through both latch bits below, which stand in the third slice column"
    "5 and 6", "MX, R0", "sg13g2_buf_1 and fill cells, placed by OpenROAD", "none"
 
 Rows 2 and 3 swap the stage and the flop, so that a tap meets its flop across the shared VDD rail in
@@ -60,25 +61,25 @@ of `signoff run` judges the pin row until tdc_bank16 exists.
 3 Results
 ---------
 
-The figures below come from `make pinrow` on the cells that the slot placer drew, in the commit that
-brought this section, with OpenROAD 26Q2 on one thread, whose run repeats exactly, and the routed
-check from `signoff run` on the same build. The run times are those of the circuit placer's cells,
-from a fresh clone of commit 1dc79f8 on two cores, where `make pinrow` run alone took 101 s, of
-which pin access took 65 s and detailed routing 34 s.
+The figures below come from `make pinrow` on the cells drawn at P = 19 sites with arrays of n = 4
+slices, in the commit that set the slice pitch once more, with OpenROAD 26Q2 on one thread, whose run
+repeats exactly, and the routed check from `signoff run` on the same build. The run times are those
+of the circuit placer's cells, from a fresh clone of commit 1dc79f8 on two cores, where `make pinrow`
+run alone took 101 s, of which pin access took 65 s and detailed routing 34 s.
 
 .. csv-table::
    :header: "Figure", "Value"
    :widths: 60, 40
 
-   "Instances, of which fill cells", "104, 59"
-   "Kit buffers placed by OpenROAD", "32"
-   "Slice pins reached by the router", "35"
-   "Routed signal nets", "65"
-   "Access points generated, valid planar, valid with a via", "731, 151, 433"
+   "Instances, of which fill cells", "113, 62"
+   "Kit buffers placed by OpenROAD", "38"
+   "Slice pins reached by the router", "41"
+   "Routed signal nets", "77"
+   "Access points generated, valid planar, valid with a via", "786, 163, 391"
    "Pins without an access point", "0"
    "Violations left by the detailed router", "0"
-   "Wire length, of which Metal2, Metal3 and Metal4", "787 um, 245, 487 and 54 um"
-   "signoff routed check", "every cell used as now drawn, DRC clean, LVS 368 devices match"
+   "Wire length, of which Metal2, Metal3 and Metal4", "964 um, 444, 468 and 51 um"
+   "signoff routed check", "every cell used as now drawn, DRC clean, LVS 440 devices match"
 
 4 Access points
 ---------------
@@ -88,45 +89,51 @@ Positions are in the cell's own frame, also for a mirrored row. The access direc
 the placed cell, where up is a via to the layer above. It is printed by
 `python -m tapbank.pinrow table build/pinrow` from the run of section 3.
 
-=============== ===== ====== ====== ====== ====== ============= ===========
-Cell            Pin   Orient Layer  x (um) y (um) Access        Instances
-=============== ===== ====== ====== ====== ====== ============= ===========
-tdc_array_dff   CLK1  MX     Metal1 9.840  2.180  up            dff_array
-tdc_array_dff   CLK2  MX     Metal1 19.920 2.180  up            dff_array
-tdc_array_dff   CLK3  MX     Metal1 30.000 2.180  up            dff_array
-tdc_array_dff   Q1    MX     Metal2 10.800 2.100  south east up dff_array
-tdc_array_dff   Q2    MX     Metal2 20.880 2.100  south east up dff_array
-tdc_array_dff   Q3    MX     Metal2 30.960 2.100  south east up dff_array
-tdc_array_dly   n3    R0     Metal3 26.460 1.680  north up      dly_array
-tdc_array_latrd BL1   R0     Metal2 7.200  0.000  south         latrd_array
-tdc_array_latrd BL2   R0     Metal2 17.280 0.000  south         latrd_array
-tdc_array_latrd BL3   R0     Metal2 27.360 0.000  south         latrd_array
-tdc_array_latrd D1    R0     Metal2 9.840  0.840  south east up latrd_array
-tdc_array_latrd D2    R0     Metal2 19.920 0.840  south east up latrd_array
-tdc_array_latrd D3    R0     Metal2 30.000 0.840  south east up latrd_array
-tdc_array_latrd G1    R0     Metal1 8.640  2.220  up            latrd_array
-tdc_array_latrd G2    R0     Metal1 18.720 2.220  up            latrd_array
-tdc_array_latrd G3    R0     Metal1 28.800 2.220  up            latrd_array
-tdc_array_latrd RE1   R0     Metal1 5.760  2.220  up            latrd_array
-tdc_array_latrd RE2   R0     Metal1 15.840 2.220  up            latrd_array
-tdc_array_latrd RE3   R0     Metal1 25.920 2.220  up            latrd_array
-tdc_dff_1       CLK   MX     Metal1 8.400  2.180  up            dff_1
-tdc_dff_1       CLK   R0     Metal1 8.400  2.180  up            dff_0
-tdc_dff_1       Q     MX     Metal2 9.360  2.100  south east up dff_1
-tdc_dff_1       Q     R0     Metal2 9.360  1.260  south east up dff_0
-tdc_dly_1       A     MX     Metal3 0.240  1.680  south west up dly_1
-tdc_dly_1       VCTRL MX     Metal3 0.240  0.840  north west up dly_1
-tdc_dly_1       Z     MX     Metal3 4.860  1.680  south up      dly_1
-tdc_dly_1       Z     R0     Metal3 4.860  1.680  north up      dly_0
-tdc_latrd_1     BL    MX     Metal2 5.760  3.780  south         latrd_1
-tdc_latrd_1     BL    R0     Metal2 5.760  0.000  south         latrd_0
-tdc_latrd_1     D     MX     Metal2 8.400  2.940  south up      latrd_1
-tdc_latrd_1     D     R0     Metal2 8.400  0.840  south east up latrd_0
-tdc_latrd_1     G     MX     Metal1 7.200  2.340  up            latrd_1
-tdc_latrd_1     G     R0     Metal1 7.200  2.340  up            latrd_0
-tdc_latrd_1     RE    MX     Metal1 4.320  2.100  up            latrd_1
-tdc_latrd_1     RE    R0     Metal1 4.320  2.100  up            latrd_0
-=============== ===== ====== ====== ====== ====== ============= ===========
+=============== ===== ====== ====== ====== ====== ================== ===========
+Cell            Pin   Orient Layer  x (um) y (um) Access             Instances
+=============== ===== ====== ====== ====== ====== ================== ===========
+tdc_array_dff   CLK1  MX     Metal1 8.820  2.220  up                 dff_array
+tdc_array_dff   CLK2  MX     Metal1 17.940 2.220  up                 dff_array
+tdc_array_dff   CLK3  MX     Metal1 27.060 2.220  up                 dff_array
+tdc_array_dff   CLK4  MX     Metal1 36.180 2.220  up                 dff_array
+tdc_array_dff   Q1    MX     Metal2 9.840  2.100  south east up      dff_array
+tdc_array_dff   Q2    MX     Metal2 18.960 2.100  south east up      dff_array
+tdc_array_dff   Q3    MX     Metal2 28.080 2.100  south east up      dff_array
+tdc_array_dff   Q4    MX     Metal2 37.200 2.100  south east up      dff_array
+tdc_array_dly   n4    R0     Metal3 34.020 1.680  west up            dly_array
+tdc_array_latrd BL1   R0     Metal2 6.720  0.000  south              latrd_array
+tdc_array_latrd BL2   R0     Metal2 15.840 0.000  south              latrd_array
+tdc_array_latrd BL3   R0     Metal2 24.960 0.000  south              latrd_array
+tdc_array_latrd BL4   R0     Metal2 34.080 0.000  south              latrd_array
+tdc_array_latrd D1    R0     Metal2 5.280  0.840  south east west up latrd_array
+tdc_array_latrd D2    R0     Metal2 14.400 0.840  south east west up latrd_array
+tdc_array_latrd D3    R0     Metal2 23.520 0.840  south east west up latrd_array
+tdc_array_latrd D4    R0     Metal2 32.640 0.840  south east west up latrd_array
+tdc_array_latrd G1    R0     Metal1 3.360  1.680  up                 latrd_array
+tdc_array_latrd G2    R0     Metal1 12.480 1.680  up                 latrd_array
+tdc_array_latrd G3    R0     Metal1 21.600 1.680  up                 latrd_array
+tdc_array_latrd G4    R0     Metal1 30.720 1.680  up                 latrd_array
+tdc_array_latrd RE1   R0     Metal1 8.160  1.740  up                 latrd_array
+tdc_array_latrd RE2   R0     Metal1 17.280 1.740  up                 latrd_array
+tdc_array_latrd RE3   R0     Metal1 26.400 1.740  up                 latrd_array
+tdc_array_latrd RE4   R0     Metal1 35.520 1.740  up                 latrd_array
+tdc_dff_1       CLK   MX     Metal1 7.380  2.180  up                 dff_1
+tdc_dff_1       CLK   R0     Metal1 7.380  2.180  up                 dff_0
+tdc_dff_1       Q     MX     Metal2 8.400  2.100  south east up      dff_1
+tdc_dff_1       Q     R0     Metal2 8.400  1.260  south east up      dff_0
+tdc_dly_1       A     MX     Metal3 0.360  1.680  south west up      dly_1
+tdc_dly_1       VCTRL MX     Metal3 0.360  0.840  north west up      dly_1
+tdc_dly_1       Z     MX     Metal3 5.400  1.680  south west up      dly_1
+tdc_dly_1       Z     R0     Metal3 5.280  1.680  north west up      dly_0
+tdc_latrd_1     BL    MX     Metal2 5.280  3.780  south              latrd_1
+tdc_latrd_1     BL    R0     Metal2 5.280  0.000  south              latrd_0
+tdc_latrd_1     D     MX     Metal2 3.840  2.520  west               latrd_1
+tdc_latrd_1     D     R0     Metal2 3.840  0.840  south east west up latrd_0
+tdc_latrd_1     G     MX     Metal1 1.920  1.680  up                 latrd_1
+tdc_latrd_1     G     R0     Metal1 1.920  1.680  up                 latrd_0
+tdc_latrd_1     RE    MX     Metal1 5.760  1.680  up                 latrd_1
+tdc_latrd_1     RE    R0     Metal1 5.760  1.680  up                 latrd_0
+=============== ===== ====== ====== ====== ====== ================== ===========
 
 
 A router pin whose net runs in Metal2 inside the cell carries that Metal2 in its LEF port, since the
@@ -139,7 +146,8 @@ the cell's west edge, open to the west and to a via, and each bitline takes a po
 5 Planted fault
 ---------------
 
-tests/faults/covered_flop_pin.patch is a deliberate test bug that gives pin D of tdc_dff_1 a Metal2
-rectangle over the whole of CLK's Metal1 in the committed LEF. It is a [[fault]] entry of
-signoff/tapbank.toml whose command is `make pinrow`. In the patched copy OpenROAD stops at pin access
-with no access point for dff_0/CLK and dff_1/CLK, and the command fails.
+tests/faults/covered_flop_pin.patch is a deliberate test bug in block/pinrow/pinrow.tcl. Once the
+library's LEF is read, it gives pin D of tdc_dff_1 a Metal2 rectangle over each Metal1 rectangle of
+CLK, so it covers CLK wherever the generator has drawn it and needs no edit when the flop is laid out
+again. It is a [[fault]] entry of signoff/tapbank.toml whose command is `make pinrow`. In the patched
+copy OpenROAD stops at pin access with no access point for dff_0/CLK, and the command fails.

@@ -28,19 +28,23 @@ the limits file, and the last, a check on the bench itself, in the sign-off conf
 2 Benches
 ---------
 
-benches/dly_range.sp drives a line of twelve extracted stages with a tdc_cap after every third, as
-in a tap column, so that the line's Metal3 crosses a cap between groups. The stage delay is the
-delay from n3 to n9 over six, the mean of the rising and falling edges, which covers two cap
+Both line decks are written into build/benches/ by `make benches`, from tapbank/benches.py and the
+slice spec's n, the most slices between two cap columns, so that the lines are capped as a tap column
+is. dly_range.sp drives a line of 4n extracted stages with a tdc_cap after each of the first three
+groups of n, so that the line's Metal3 crosses a cap between groups. The stage delay is the delay
+from node n to node 3n over 2n, the mean of the rising and falling edges, which covers two cap
 crossings, and every measured stage drives a real neighbour and its own tap buffer. One run holds
-VCTRL at VDD - 0.15 V and the next at 0.45 V.
+VCTRL at VDD - 0.15 V and the next at 0.45 V. The gaps between the input edges grow with the 3n
+stages before the last measured node, 10 ns and 100 ns for n = 3 and 14 ns and 134 ns for n = 4.
 
-benches/dly_lock.sp drives two capped lines of ten stages from one edge pair, the data line on
-vctrl_data and the clock line on vctrl_clock, and takes the stage delay from d3 to d9 over six. It
+dly_lock.sp drives two capped lines of 3n + 1 stages from one edge pair, the data line on
+vctrl_data and the clock line on vctrl_clock, and takes the stage delay over the same 2n stages. It
 first measures both lines at the stored biases, then bisects each bias over the VCTRL range in 8
 steps toward the plan's stage delay and prints the lock point found. The last interval is 2.3 mV
 wide at tt and 1.9 mV at ss. `make lock` runs this bench at both corners and writes the lock points
 into the corners to the millivolt. It refuses a lock point within one step of either end of the
-range, since the plan's delay then lies outside the range or at its end.
+range, since the plan's delay then lies outside the range or at its end. Sections 3 to 7 were
+measured with n = 3 and section 8 with n = 4.
 
 3 Sizing
 --------
@@ -114,7 +118,7 @@ above its floor. The lock rows were not run at ff.
 -----------------------
 
 The range bench also measures one stage between a driver and a load, alone and with a cap on its
-output, edge to edge, and weighs the two as the line's six measured stages are made up. The line's
+output, edge to edge, and weighs the two as the line's 2n measured stages are made up. The line's
 falling delay at 0.45 V over that second figure was 0.999 to 1.002 at tt and ss at both temperatures,
 in the sign-off run of section 4, and 1.008 and 1.010 at ff in the study. The row range_slow_second
 holds it within 1% at tt and ss, where the rising delay differs from the falling one by 3.1 to 7.0%,
@@ -155,3 +159,39 @@ the line delays at them are given in the next table.
    "ss 1.08 V, 125 C", "0.783", "0.685", "199.70", "250.37"
 
 The row range_slow_second gave 0.998 to 1.003 in the same run.
+
+8 At the slice pitch of 19 sites
+--------------------------------
+
+With P set once more at 19 sites, tdc_dly_1 is drawn again at sizing C in the same 14 slots, and the
+line benches cap the line after every fourth stage, since n is 4 at that pitch. Its extracted wiring
+fell from 23.50 to 21.39 fF in all, and its output Z from 3.06 to 2.27 fF. `make lock` then found the
+lock points below, and the figures come from the spec rows of `signoff run signoff/tapbank.toml` on
+the cells built from the commit that set the pitch. Sections 4 to 7 give the 21-site layouts.
+
+.. csv-table::
+   :header: "Corner", "Temperature", "Fast end (ps)", "Slow end (ps)"
+   :widths: 14, 12, 14, 14
+
+   "tt 1.20 V", "-40 C", "84.1", "1527.0"
+   "tt 1.20 V", "125 C", "91.9", "443.7"
+   "ss 1.08 V", "-40 C", "142.8", "7570.5"
+   "ss 1.08 V", "125 C", "145.6", "884.8"
+   "ff 1.32 V", "-40 C", "55.9", "568.1"
+   "ff 1.32 V", "125 C", "64.4", "268.6"
+
+The fast end at ss now leaves 16% to the 173.9 ps limit. The ff rows come from `signoff sim` of the
+same bench with a study configuration that is not committed, as in section 4, and there the slow end
+at 125 C misses 287.5 ps by 6.6%. ff is not a sign-off corner yet, so this stands on the pending
+list, and the starving devices must narrow before ff is signed off. The lock points and the line
+delays at them are given in the next table.
+
+.. csv-table::
+   :header: "Corner", "vctrl_data (V)", "vctrl_clock (V)", "Data line (ps)", "Clock line (ps)"
+   :widths: 16, 14, 14, 14, 14
+
+   "tt 1.20 V, 25 C", "0.629", "0.589", "200.01", "248.90"
+   "ss 1.08 V, 125 C", "0.717", "0.648", "200.30", "249.17"
+
+The row range_slow_second gave 0.996 to 1.001 in the same run, and 1.002 and 1.005 at ff in the
+study.

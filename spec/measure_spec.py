@@ -637,7 +637,8 @@ def measure(pdk_root=None, kit=KIT_NAME, pitch_sites=None, rules=None, widths=SL
     """The whole spec as a dict in um, at the given pitch or else at P from the slice widths."""
     if pitch_sites is None:
         pitch_sites, cell = slice_pitch(read_widths(widths))
-        note = f"the narrowest width of {cell}, the widest x1 slice cell, from {Path(widths).name}"
+        note = (f"the narrowest width of {cell}, the widest x1 slice cell, that make widths found with "
+                f"the slot placer, from {Path(widths).name}")
     else:
         note = "given to the spec script"
     if not isinstance(pitch_sites, int) or pitch_sites < 1:

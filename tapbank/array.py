@@ -198,6 +198,10 @@ def lef_cell(array, count, lef_dir, site):
         direction = "OUTPUT" if "OUTPUT" in kinds else "INPUT" if "INPUT" in kinds else "INOUT"
         for layer, box in shapes[net]:
             cell.add_pin(net, direction, layer, box, uses[net])
+    ports, _ = array.netlist(count)
+    if sorted(ports) != sorted(cell.pins):
+        raise DrawError(f"{array.name}: LEF pins {sorted(cell.pins)} differ from the schematic's ports {ports}")
+    cell.pin_order = ports
     return cell
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 from tapbank import ROOT
 from tapbank.errors import TapbankError
 from tapbank.files import replace_text
+from tapbank.spec import load_spec
 from tapbank.spice import corners_of, header, run
 
 # ------------------------------------------------------------------
@@ -27,7 +28,7 @@ CAP_SLEW_NS     = 0.1
 BISECTION_STEPS = 10
 TIME_STEP_PS    = 5
 SEARCH_STEP_PS  = 10
-SEARCH_NS       = (-0.4, 0.6)
+SEARCH_NS       = (-0.6, 0.6)
 SETTLED_NS      = 1.5
 PASS_SHARE      = 0.1
 START_SHARE     = 0.02
@@ -47,12 +48,16 @@ PULSE      = 4.6
 SECOND     = FIRST + PULSE + 2.6
 CONSTRAINT = 3.0
 
-# A delay stage settles within LINE_WINDOW of its input edge and the delay
-# array's third tap within ARRAY_WINDOW, at ss with the slowest slew and the
-# largest load.
+# slices of each tap-column array
+ARRAY_SLICES = load_spec().slice.max_slices_between_caps
+
+# A delay stage settles within LINE_WINDOW of its input edge, at ss with the
+# slowest slew and the largest load, and each further stage of the delay
+# array adds STAGE_WINDOW before its last tap settles.
 LINE_START   = 0.5
 LINE_WINDOW  = 3.0
-ARRAY_WINDOW = 3.5
+STAGE_WINDOW = 0.25
+ARRAY_WINDOW = LINE_WINDOW + STAGE_WINDOW * (ARRAY_SLICES - 1)
 
 LIMITS  = ROOT / "signoff" / "tapbank.limits.toml"
 NETLIST = ROOT / "build" / "extracted" / "{cell}.spice"
@@ -210,13 +215,17 @@ LATRD = CellModel(
              side("D", FIRST + PULSE + 1.25, 0), slewed("G", SECOND, 1), slewed("G", SECOND + PULSE, 0)),
             ((FIRST, "rise", "rise"), (SECOND, "rise", "fall")), high=LATRD_OPEN),
         # An enabled output starts at the other rail, so a switch holds BL
-        # there until just before RE rises.
+        # there until just before RE rises. The falling edge comes first, from
+        # a latch that the operating point has settled at 0. A 0 written while
+        # RE is low lifts the floating node between the PMOS devices to about
+        # 1.38 V, one written while RE is high leaves it at 0 V, and BL then
+        # falls 5% slower or faster than from the settled node.
         Arc("re_bl", "RE", "BL", "three_state_enable", "positive_unate", "",
-            (side("D", 0.1, 1), side("G", 0.2, 1), side("G", 0.6, 0), slewed("RE", FIRST, 1),
-             slewed("RE", FIRST + PULSE, 0), side("D", FIRST + PULSE + 0.4, 0), side("G", FIRST + PULSE + 0.8, 1),
+            (side("G", 0.6, 0), slewed("RE", FIRST, 1), slewed("RE", FIRST + PULSE, 0),
+             side("D", FIRST + PULSE + 0.4, 1), side("G", FIRST + PULSE + 0.8, 1),
              side("G", FIRST + PULSE + 1.2, 0), slewed("RE", SECOND, 1)),
-            ((FIRST, "rise", "rise"), (SECOND, "rise", "fall")),
-            precharge=((0.0, FIRST - 0.3, 0), (FIRST + PULSE + 1.9, SECOND - 0.3, 1))),
+            ((FIRST, "rise", "fall"), (SECOND, "rise", "rise")),
+            precharge=((0.0, FIRST - 0.3, 1), (FIRST + PULSE + 1.9, SECOND - 0.3, 0)), high=("G",)),
         # A released output is held at mid-rail by a source, and its delay ends
         # when the driver's current into it has fallen to RELEASE_SHARE of the
         # enabled current, as a load does not slow a driver turning off.
@@ -260,17 +269,20 @@ CAP = CellModel(
 
 # The delay array is measured as a cell, since each stage of it drives the
 # next. Its line nodes are outputs that follow n0.
+LINE_NODES = tuple(f"n{index}" for index in range(1, ARRAY_SLICES + 1))
+TAPS       = tuple(f"TP{index}" for index in range(1, ARRAY_SLICES + 1))
+
 DLY_ARRAY = CellModel(
     name="tdc_array_dly",
-    ports=("VCTRL", "n0", "n1", "TP1", "n2", "TP2", "n3", "TP3", "VDD", "VSS"),
+    ports=("VCTRL", "n0") + tuple(pin for pair in zip(LINE_NODES, TAPS) for pin in pair) + ("VDD", "VSS"),
     inputs=("n0",),
-    outputs=("n1", "n2", "n3", "TP1", "TP2", "TP3"),
+    outputs=LINE_NODES + TAPS,
     bias={"VCTRL": "vctrl_data"},
-    arcs=tuple(line_arc(f"n0_{pin.lower()}", "n0", pin, ARRAY_WINDOW) for pin in ("n1", "n2", "n3", "TP1", "TP2", "TP3")),
+    arcs=tuple(line_arc(f"n0_{pin.lower()}", "n0", pin, ARRAY_WINDOW) for pin in LINE_NODES + TAPS),
     constraints=(),
     leakage=(("!n0", ()), ("n0", (side("n0", 0.5, 1),))),
     capacitance=(("n0", ()), ("VCTRL", ())),
-    functions={pin: "n0" for pin in ("n1", "n2", "n3", "TP1", "TP2", "TP3")},
+    functions={pin: "n0" for pin in LINE_NODES + TAPS},
 )
 
 CELLS = {model.name: model for model in (CAP, DLY, DFF, LATRD, DLY_ARRAY)}
@@ -279,10 +291,9 @@ CELLS = {model.name: model for model in (CAP, DLY, DFF, LATRD, DLY_ARRAY)}
 # ------------------------------------------------------------------
 # composed arrays
 # ------------------------------------------------------------------
-# A flop or latch array is its member three times between two caps, so its
+# A flop or latch array is its member n times between two caps, so its
 # figures are the member's, renamed slice by slice, and its caps' wires.
 
-ARRAY_SLICES = 3
 COMPOSED = {"tdc_array_dff": "tdc_dff_1", "tdc_array_latrd": "tdc_latrd_1"}
 
 
@@ -313,9 +324,10 @@ def array_model(name, member):
         capacitance += [(table[pin], events) for pin, events in member.capacitance]
     for when, _ in member.leakage:
         leakage.append(("&".join(renamed(when, names(index)) for index in slices), ()))
-    wires = ("VCTRL0", "LINE0", "VCTRL4", "LINE4")
+    end = ARRAY_SLICES + 1
+    wires = ("VCTRL0", "LINE0", f"VCTRL{end}", f"LINE{end}")
     ports = ["VCTRL0", "LINE0"] + [f"{port}{index}" for index in slices for port in member.ports
-                                   if port not in ("VDD", "VSS")] + ["VCTRL4", "LINE4", "VDD", "VSS"]
+                                   if port not in ("VDD", "VSS")] + [f"VCTRL{end}", f"LINE{end}", "VDD", "VSS"]
     return CellModel(
         name=name, ports=tuple(ports),
         inputs=tuple(f"{pin}{index}" for index in slices for pin in member.inputs),
@@ -340,7 +352,8 @@ def compose(member, figures, cap):
         names = lambda index: {port: f"{port}{index}" for port in model.ports if port not in ("VDD", "VSS")}
         key = "&".join(renamed(when, names(index)) for index in range(1, ARRAY_SLICES + 1))
         composed["leakage"][key] = ARRAY_SLICES * figures["leakage"][when]
-    for wire, source in (("VCTRL0", "VCTRL"), ("LINE0", "LINE"), ("VCTRL4", "VCTRL"), ("LINE4", "LINE")):
+    end = ARRAY_SLICES + 1
+    for wire, source in (("VCTRL0", "VCTRL"), ("LINE0", "LINE"), (f"VCTRL{end}", "VCTRL"), (f"LINE{end}", "LINE")):
         composed["capacitance"][wire] = cap["capacitance"][source]
     return composed
 

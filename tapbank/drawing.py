@@ -80,6 +80,7 @@ class Cell:
         self.lef_class = lef_class
         self.shapes    = []
         self.pins      = {}
+        self.pin_order = None
 
     # --------------------------------------------------------------
     # geometry
@@ -149,8 +150,10 @@ class Cell:
             "  SYMMETRY X Y ;",
             f"  SITE {self.site} ;",
         ]
+        # A cell with a pin order writes its pins in that order, which signoff
+        # then takes as the order of its ports.
         pinned = set()
-        for name in sorted(self.pins):
+        for name in self.pin_order or sorted(self.pins):
             pin = self.pins[name]
             lines += [f"  PIN {name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
             if pin.use in ("POWER", "GROUND"):

@@ -23,7 +23,9 @@ from tapbank.toml_out import dumps
 
 FOLDER      = Path(__file__).parent / "cases"
 RECORD      = FOLDER / "layouts.toml"
-WIDTH_SITES = 21
+
+# Cases are laid out at the slice pitch, the width of every x1 slice cell.
+WIDTH_SITES = load_spec().slice.pitch_sites
 
 # The record is laid out serially under the first seed and every test session
 # under the second, so that each session compares the two.
@@ -66,14 +68,15 @@ CASES = {
 
 # Listed misses: cases that do not route yet, which stay in and do not fail CI.
 MISSES = {
-    "dff_reset":     "no placement of the reset flop settles in PathFinder at any width of a 21-site cell",
-    "dff_set_reset": "the row bound of the flop with set and reset exceeds the slots of a 21-site cell",
-    "scan_flop":     "the scan flop has no placement in the slots of a 21-site cell",
+    "dff_reset":     "the reset flop has no placement at 15 slots, the most a cell at the slice pitch holds",
+    "dff_set_reset": "the row bound of the flop with set and reset exceeds the slots of a cell at the slice pitch",
+    "scan_flop":     "the row bound of the scan flop exceeds the slots of a cell at the slice pitch",
+    "pdff_draft":    "the phase detector flop's draft has no placement at 15 or 16 slots in a cell at the slice pitch",
 }
 
 # cases that must fail, with the start of their message
 REFUSED = {
-    "inverter_chain16": "inverter_chain16: the row bound of 23 slots exceeds the cell's 18",
+    "inverter_chain16": "inverter_chain16: the row bound of 23 slots exceeds the cell's 16",
 }
 
 

@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import BUILD
-from tapbank import ROOT
+from tapbank import ROOT, slices
 from tapbank.array import ARRAYS, compose, read_lef
 from tapbank.drawing import to_dbu
 from tapbank.errors import DrawError
@@ -44,12 +44,33 @@ def test_schematic_instances_follow_the_labels():
     assert text.splitlines()[-1] == ".ends tdc_array_dly"
 
 
-def test_signoff_ports_match_the_schematic():
-    config = tomllib.loads((ROOT / "signoff" / "tapbank.toml").read_text())
+def test_signoff_takes_the_array_ports_from_the_lef():
+    for name in ("tapbank.toml", "tapbank_clock.toml"):
+        config = tomllib.loads((ROOT / "signoff" / name).read_text())
+        listed = {cell["name"]: cell.get("ports") for cell in config["cell"]}
+        assert all(listed.get(array) is None for array in ARRAYS), name
+
+
+def lef_pin_order(path):
+    return [line.split()[1] for line in path.read_text().splitlines() if line.startswith("  PIN ")]
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_array_lef_lists_the_schematic_ports_in_order(name):
     count = load_spec().slice.max_slices_between_caps
-    listed = {cell["name"]: cell.get("ports") for cell in config["cell"]}
-    for name, array in ARRAYS.items():
-        assert listed[name] == " ".join(array.netlist(count)[0]), name
+    ports, _ = ARRAYS[name].netlist(count)
+    assert lef_pin_order(BUILD / "lef" / f"{name}.lef") == ports
+    assert lef_pin_order(ROOT / "lef" / f"{name}.lef") == ports
+
+
+def test_committed_lef_widths_follow_the_slice_spec():
+    spec = load_spec()
+    pitch, count = to_dbu(spec.slice.pitch), spec.slice.max_slices_between_caps
+    for name in slices.CELLS:
+        assert read_lef(ROOT / "lef" / f"{name}.lef")[0][0] == pitch, name
+    cap_width = read_lef(ROOT / "lef" / "tdc_cap.lef")[0][0]
+    for name in ARRAYS:
+        assert read_lef(ROOT / "lef" / f"{name}.lef")[0][0] == 2 * cap_width + count * pitch, name
 
 
 # ------------------------------------------------------------------
@@ -67,12 +88,15 @@ def test_delay_row_is_two_caps_and_its_slices_wide():
     assert boundary.width() == 2 * cap_width + count * to_dbu(spec.slice.pitch)
     labels = {shape.text.string for index in layout.layer_indexes()
               for shape in top.shapes(index).each() if shape.is_text()}
-    assert labels == {"VDD", "VSS", "VCTRL", "n0", "n1", "n2", "n3", "TP1", "TP2", "TP3"}
+    slices_at = range(1, count + 1)
+    assert labels == {"VDD", "VSS", "VCTRL", "n0"} | {f"n{i}" for i in slices_at} | {f"TP{i}" for i in slices_at}
 
 
 def test_delay_row_lef_merges_the_joined_pins():
+    count = load_spec().slice.max_slices_between_caps
     size, pins, _ = read_lef(BUILD / "lef" / "tdc_array_dly.lef")
-    assert sorted(pins) == ["TP1", "TP2", "TP3", "VCTRL", "VDD", "VSS", "n0", "n1", "n2", "n3"]
+    slices_at = range(1, count + 1)
+    assert set(pins) == {"VCTRL", "VDD", "VSS", "n0"} | {f"n{i}" for i in slices_at} | {f"TP{i}" for i in slices_at}
     assert pins["n1"]["direction"] == "OUTPUT"
     assert pins["n0"]["direction"] == "INPUT"
     assert pins["VCTRL"]["direction"] == "INPUT"
@@ -80,8 +104,9 @@ def test_delay_row_lef_merges_the_joined_pins():
 
 
 def test_cap_wires_alone_stay_inout():
+    end = load_spec().slice.max_slices_between_caps + 1
     _, pins, _ = read_lef(BUILD / "lef" / "tdc_array_dff.lef")
-    assert {pins[name]["direction"] for name in ("VCTRL0", "LINE0", "VCTRL4", "LINE4")} == {"INOUT"}
+    assert {pins[name]["direction"] for name in ("VCTRL0", "LINE0", f"VCTRL{end}", f"LINE{end}")} == {"INOUT"}
     assert (pins["D2"]["direction"], pins["Q2"]["direction"]) == ("INPUT", "OUTPUT")
 
 

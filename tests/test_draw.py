@@ -142,7 +142,7 @@ def test_flip_check_finds_metal2_closer_than_its_space(inset, caught):
 # ------------------------------------------------------------------
 
 def test_unplaceable_width_writes_no_gds(tmp_path):
-    text = SLICE_SPEC.read_text().replace("pitch_sites             = 21", "pitch_sites             = 16")
+    text = re.sub(r"(?m)^pitch_sites( +)= \d+$", r"pitch_sites\1= 15", SLICE_SPEC.read_text())
     assert text != SLICE_SPEC.read_text()
     spec_path = tmp_path / "slice_spec.toml"
     spec_path.write_text(text)

@@ -163,6 +163,9 @@ def test_access_reserves_the_metal2_above_and_a_free_jog(latch_grid, spec):
 
 def test_cell_too_narrow_for_its_own_track_fails(rules, spec):
     pins = {"BL": PinPlan("OUTPUT", "BL")}
-    assert grid_columns("probe", Geometry(rules, spec, 13), spec, pins)[1] == 5760
-    with pytest.raises(DrawError, match="probe: track BL at x = 5760 nm lies outside the columns of a 5760 nm cell"):
-        grid_columns("probe", Geometry(rules, spec, 12), spec, pins)
+    track = round(spec.track.BL.x * 1000)
+    sites = track // 480
+    assert grid_columns("probe", Geometry(rules, spec, sites + 1), spec, pins)[1] == track
+    with pytest.raises(DrawError, match=f"probe: track BL at x = {track} nm lies outside the columns of a "
+                                        f"{sites * 480} nm cell"):
+        grid_columns("probe", Geometry(rules, spec, sites), spec, pins)

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from tapbank import ROOT, verilog
-from tapbank.characterise import (CONSTRAINT_NS, LIMITS, LOADS_PF, NETLIST, SLEWS_NS, CharacteriseError, Job,
-                                  collect)
+from tapbank.characterise import (CELLS, CONSTRAINT_NS, LIMITS, LOADS_PF, NETLIST, SLEWS_NS, CharacteriseError,
+                                  Job, collect)
 from tapbank.liberty import file_name, internal
 from tapbank.spice import SpiceError, corners_of, header, parse, run
 from tapbank.verilog import VerilogError, cell_timing, groups, model_text, read_liberty, sdf_text
@@ -372,3 +372,19 @@ def liberty_release_fall_ps(row):
 
 def test_release_delay_agrees_with_a_second_simulation(tmp_path):
     assert release_delay_ps(tmp_path, SLEWS_NS[1]) == pytest.approx(liberty_release_fall_ps(1), abs=2.0)
+
+
+# ------------------------------------------------------------------
+# enable arc of the latch bit
+# ------------------------------------------------------------------
+# The falling edge is measured from a latch that the operating point has
+# settled at 0, before any bit is written while RE is low.
+
+def test_enable_arc_falls_first_from_the_settled_latch():
+    arc = next(arc for arc in CELLS["tdc_latrd_1"].arcs if arc.name == "re_bl")
+    (first, _, first_out), (second, _, second_out) = arc.edges
+    assert (first_out, second_out) == ("fall", "rise") and first < second
+    assert arc.high == ("G",)
+    before = [(pin, time, level) for pin, time, level, _ in arc.events if time < first]
+    assert before == [("G", 0.6, 0)]
+    assert arc.precharge[0][2] == 1 and arc.precharge[0][1] < first

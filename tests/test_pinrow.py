@@ -10,6 +10,7 @@ import pytest
 from conftest import BUILD
 from tapbank import ROOT
 from tapbank.pinrow import ACCESS, LOG, MARKERS, PinrowError, access_rows, access_table, problems, read_access
+from tapbank.spec import load_spec
 from tapbank.stream import StreamError, stream
 
 CASE = ROOT / "tests" / "cases" / "pinrow"
@@ -47,7 +48,7 @@ def test_made_run_reaches_every_router_pin_of_the_slices():
         assert {(instance, "CLK"), (instance, "Q")} <= reached
     for instance in ("latrd_0", "latrd_1"):
         assert {(instance, name) for name in ("D", "G", "RE", "BL")} <= reached
-    for index in (1, 2, 3):
+    for index in range(1, load_spec().slice.max_slices_between_caps + 1):
         assert {("dff_array", f"CLK{index}"), ("dff_array", f"Q{index}")} <= reached
         assert {("latrd_array", f"{name}{index}") for name in ("D", "G", "RE", "BL")} <= reached
 

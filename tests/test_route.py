@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from layout_cases import CASES, REFUSED, cases, layout_of, read_record, side_by_side
+from layout_cases import CASES, MISSES, REFUSED, cases, layout_of, read_record, side_by_side
 from tapbank import dly, generator, route as router, slices, solver
 from tapbank.errors import DrawError, TapbankError
 from tapbank.generator import SearchSpent, layout
@@ -227,9 +227,8 @@ def test_blocked_access_names_the_pin_and_the_blocker(chain):
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("tg_flop", marks=pytest.mark.xfail(reason="the slot placer's flop placement also settles with "
-                                                           "the rules weighed as nothing")),
-    "pdff_draft",
+    "tg_flop",
+    pytest.param("pdff_draft", marks=pytest.mark.xfail(reason=MISSES["pdff_draft"])),
 ])
 def test_weighed_pathfinder_leaves_legal_routes_that_the_model_confirms(case_layouts, monkeypatch, name):
     result = layout_of(case_layouts, name)

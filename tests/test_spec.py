@@ -322,16 +322,20 @@ def test_count_failures():
 # the x4 stage alone between two caps
 # ------------------------------------------------------------------
 
-def test_wide_stage_band_by_hand():
+def test_wide_stage_distance_by_hand():
     spec = load_spec()
-    rise_a, rise_b = spec.slice.lu_a_rise, spec.slice.lu_b_rise
+    rise_a = spec.slice.lu_a_rise
     width = 4 * spec.slice.pitch
     assert spec.slice.wide_stage_width == pytest.approx(width)
     assert spec.slice.wide_lu_a_distance == pytest.approx(math.hypot(width / 2, rise_a), abs=1e-6)
-    assert spec.slice.wide_lu_a_distance > 20.0
-    # 40.32 - 2 sqrt(20^2 - 1.57^2) = 0.4434 um, up to the 5 nm grid
-    assert width - 2 * math.sqrt(400 - rise_a ** 2) == pytest.approx(0.4434, abs=1e-4)
-    assert spec.slice.wide_clear_band == 0.445
+    # 4 x 9.12 um, so the middle lies sqrt(18.24^2 + 1.57^2) = 18.307 um from a tie
+    assert spec.slice.wide_lu_a_distance == pytest.approx(18.3074, abs=1e-4)
+    assert spec.slice.wide_clear_band == 0.0
+
+
+def test_wide_stage_band_at_the_first_pitch_by_hand():
+    # 4 x 10.08 um - 2 sqrt(20^2 - 1.57^2) = 0.4434 um
+    assert clear_band(40.32, {"LU.a": (20.0, 1.57)}) == pytest.approx(0.4434, abs=1e-4)
 
 
 def test_wide_cell_just_inside_the_limit_needs_no_band():

@@ -11,8 +11,8 @@ module tdc_dff_1 (D, CLK, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2517, 0.2743);
-    $setuphold(posedge CLK, D, 0.0785, 0.0121);
+    (posedge CLK => (Q +: D)) = (0.2513, 0.2730);
+    $setuphold(posedge CLK, D, 0.0738, 0.0129);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module tdc_dly_1 (A, Z, TP, VCTRL);
   buf (TP, A);
 
   specify
-    (A => Z) = (0.2085, 0.1767);
-    (A => TP) = (0.3045, 0.2941);
+    (A => Z) = (0.2142, 0.1904);
+    (A => TP) = (0.3153, 0.3123);
   endspecify
 endmodule
 `endcelldefine

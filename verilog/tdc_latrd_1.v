@@ -13,10 +13,10 @@ module tdc_latrd_1 (D, G, RE, BL);
   bufif1 (BL, IQ, RE);
 
   specify
-    if (G&RE) (D => BL) = (0.4010, 0.2153);
-    if (RE) (posedge G => (BL +: D)) = (0.4217, 0.2226);
-    (RE => BL) = (0.1553, 0.0854, 0.0007, 0.1553, 0.0754, 0.0854);
-    $setuphold(negedge G, D, 0.3334, -0.2926);
+    if (G&RE) (D => BL) = (0.4304, 0.2296);
+    if (RE) (posedge G => (BL +: D)) = (0.4381, 0.2424);
+    (RE => BL) = (0.1603, 0.0841, 0.0010, 0.1603, 0.0786, 0.0841);
+    $setuphold(negedge G, D, 0.3586, -0.2906);
   endspecify
 endmodule
 `endcelldefine

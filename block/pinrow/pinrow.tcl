@@ -18,27 +18,27 @@ set run_dir $::env(RUN_DIR)
 set site_width 0.48
 set row_height 3.78
 
-# Slices start at the west die edge, so that the caps' Metal3 is the
-# block's VCTRL and line pins. Five slice rows and two kit rows sit
-# above a margin of one row height, and the east margin leaves room
-# for the pins.
-set slice_sites 21
-set cap_sites   3
-set slice_end   [expr {(2 * $cap_sites + 3 * $slice_sites) * $site_width}]
-set row_sites   [expr {2 * $cap_sites + 3 * $slice_sites + 40}]
-set core_width  [expr {$row_sites * $site_width}]
-set core_bottom $row_height
-set core_top    [expr {$core_bottom + 7 * $row_height}]
-set die_width   [expr {$core_width + 8 * $site_width}]
-set die_height  [expr {$core_top + $row_height}]
-
 read_lef $::env(TECH_LEF)
 read_lef $::env(KIT_LEF)
 foreach lef $::env(CELL_LEFS) {
     read_lef $lef
 }
-read_verilog block/pinrow/pinrow.v
+read_verilog $run_dir/pinrow.v
 link_design pinrow
+
+# Slices start at the west die edge, so that the caps' Metal3 is the
+# block's VCTRL and line pins. Five slice rows and two kit rows sit
+# above a margin of one row height, and the east margin leaves room
+# for the pins. The rows are as wide as the delay array, whose width
+# follows the slice spec.
+set array_width [ord::dbu_to_microns [[[ord::get_db] findMaster tdc_array_dly] getWidth]]
+set slice_end   $array_width
+set row_sites   [expr {round($array_width / $site_width) + 40}]
+set core_width  [expr {$row_sites * $site_width}]
+set core_bottom $row_height
+set core_top    [expr {$core_bottom + 7 * $row_height}]
+set die_width   [expr {$core_width + 8 * $site_width}]
+set die_height  [expr {$core_top + $row_height}]
 
 initialize_floorplan -site CoreSite \
     -die_area  [list 0 0 $die_width $die_height] \
@@ -104,8 +104,10 @@ check_placement -verbose
 # ------------------------------------------------------------------
 # abutment nets
 # ------------------------------------------------------------------
-foreach name {vctrl_a line_a vctrl line_in tap_a1 tap_a2 tap_a3 tap_0 tap_1} {
-    [[ord::get_db_block] findNet $name] setSpecial
+foreach net [[ord::get_db_block] getNets] {
+    if {[regexp {^(vctrl_a|line_a|vctrl|line_in|tap_.*)$} [$net getName]]} {
+        $net setSpecial
+    }
 }
 
 # ------------------------------------------------------------------

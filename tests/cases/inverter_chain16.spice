@@ -2,7 +2,7 @@
 * inverter_chain16.spice   sixteen inverters, too many for one slice
 * ------------------------------------------------------------------
 * A generator case, not a library cell. Every node is a router pin, and
-* the chain needs more contact slots than a 21-site cell has columns.
+* the chain needs more contact slots than a cell at the slice pitch has.
 .subckt inverter_chain16 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 VDD VSS
 XP1  n1   n0   VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XN1  n1   n0   VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1

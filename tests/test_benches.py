@@ -1,0 +1,109 @@
+# ------------------------------------------------------------------
+# test_benches.py   line decks and the pin-row netlist from n
+# ------------------------------------------------------------------
+import re
+
+import pytest
+
+from conftest import BUILD
+from tapbank import benches
+from tapbank.errors import SpecError
+from tapbank.pinrow import block_netlist
+from tapbank.spec import SLICE_SPEC, load_spec
+
+
+def instances(deck, cell):
+    return [line.split() for line in deck.splitlines() if line.startswith("X") and line.split()[-1] == cell]
+
+
+# ------------------------------------------------------------------
+# line decks
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("count", [3, 4])
+def test_range_line_caps_every_n_stages_and_measures_two_groups(count):
+    deck = benches.range_deck(count)
+    caps = [words[2] for words in instances(deck, "tdc_cap") if words[0].startswith("XC")]
+    assert caps == [f"n{count}", f"n{2 * count}", f"n{3 * count}"]
+    line = [words for words in instances(deck, "tdc_dly_1") if re.fullmatch(r"X\d+", words[0])]
+    assert len(line) == 4 * count
+    assert f"trig v(n{count}) val=$&half rise=1 targ v(n{3 * count})" in deck
+    assert f"fast_rise / {2 * count} * 1e12" in deck
+    assert f"({2 * count - 2} * plain_fall + 2 * capped_fall) / {2 * count}" in deck
+
+
+@pytest.mark.parametrize("count", [3, 4])
+def test_lock_lines_share_the_measured_span(count):
+    deck = benches.lock_deck(count)
+    for prefix, node in (("XD", "d"), ("XC", "c")):
+        stages = [words for words in instances(deck, "tdc_dly_1") if re.fullmatch(prefix + r"\d+", words[0])]
+        assert len(stages) == 3 * count + 1
+        caps = [words[2] for words in instances(deck, "tdc_cap") if words[0].startswith(prefix + "C")]
+        assert caps == [f"{node}{count}", f"{node}{2 * count}", f"{node}{3 * count}"]
+    assert deck.count(f"trig v(d{count}) val=$&half fall=1 targ v(d{3 * count})") == 2
+    assert f"(data_rise + data_fall) / {4 * count} * 1e12" in deck
+
+
+def test_edges_wait_longer_for_a_longer_span():
+    three, four = benches.range_deck(3), benches.range_deck(4)
+    assert "alterparam gap  = 100e-9" in three and "tran 20p 200n 0 50p" in three
+    assert "alterparam gap  = 134e-9" in four and "tran 20p 268n 0 50p" in four
+    assert "8e-9 {vdd} 8.05e-9 0)" in benches.lock_deck(3)
+
+
+def test_made_decks_follow_the_spec():
+    count = load_spec().slice.max_slices_between_caps
+    assert (BUILD / "benches" / "dly_range.sp").read_text() == benches.range_deck(count)
+    assert (BUILD / "benches" / "dly_lock.sp").read_text() == benches.lock_deck(count)
+
+
+@pytest.mark.parametrize("value", ["0", "-1", '"four"', "true"])
+def test_garbled_count_fails(tmp_path, value):
+    path = tmp_path / "slice_spec.toml"
+    path.write_text(re.sub(r"(?m)^max_slices_between_caps = \d+$", f"max_slices_between_caps = {value}",
+                           SLICE_SPEC.read_text()))
+    with pytest.raises(SpecError, match="max_slices_between_caps"):
+        benches.write(tmp_path / "out", load_spec(path))
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_count_fails(tmp_path):
+    path = tmp_path / "slice_spec.toml"
+    path.write_text(re.sub(r"(?m)^max_slices_between_caps = \d+\n", "", SLICE_SPEC.read_text()))
+    with pytest.raises(SpecError, match="key slice.max_slices_between_caps missing"):
+        benches.write(tmp_path / "out", load_spec(path))
+
+
+# ------------------------------------------------------------------
+# pin-row netlist
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("count", [3, 4, 5])
+def test_pinrow_arrays_take_n_slices(count):
+    text = block_netlist(count)
+    assert f".n{count}(z_a_pin)" in text
+    assert f".TP{count}(tap_a{count})" in text and f".TP{count + 1}(" not in text
+    assert f"output wire q_a{count}," in text
+    assert text.count("sg13g2_buf_1") == 4 * (count + 2) + 1 + (count + 2) + 3 + count
+
+
+# The single latches of rows 2 and 3 stand in the third slice column, so the
+# array's third bitline is theirs whatever n is.
+@pytest.mark.parametrize("count", [3, 4])
+def test_pinrow_third_bitline_runs_through_the_single_latches(count):
+    text = block_netlist(count)
+    assert ".BL3(bl)" in text and "bl_a3" not in text
+    assert ".BL2(bl_a2_pin)" in text and "output wire bl_a2," in text
+    if count > 3:
+        assert f".BL{count}(bl_a{count}_pin)" in text and f"output wire bl_a{count}," in text
+
+
+def test_made_pinrow_netlist_follows_the_spec():
+    count = load_spec().slice.max_slices_between_caps
+    assert (BUILD / "pinrow" / "pinrow.v").read_text() == block_netlist(count)
+
+
+@pytest.mark.parametrize("count", [2, 0, "4", True])
+def test_pinrow_garbled_count_fails(count):
+    with pytest.raises(SpecError, match="max_slices_between_caps"):
+        block_netlist(count)

@@ -26,7 +26,7 @@ point vctrl_clock, from their second Liberty files.
 
 ## 2 Cells
 
-The first release holds four central cells, all drawn. Three tap-column arrays, each a tdc_cap, three
+The first release holds four central cells, all drawn. Three tap-column arrays, each a tdc_cap, n
 slices of one cell and a tdc_cap, are built from them so that the kit's latch-up rules are judged
 across a column.
 
@@ -36,7 +36,7 @@ across a column.
 | tdc_dly_1 | current-starved delay stage with its tap buffer | drawn by the generator, signed off in its drawn and model checks at both biases and its range and lock rows |
 | tdc_dff_1 | sampling D flip-flop bit | drawn by the generator, signed off in its drawn and model checks |
 | tdc_latrd_1 | latch bit with a three-state read driver onto a Metal2 bitline | drawn by the generator, signed off in its drawn and model checks |
-| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, three slices and a cap | composed from the built cells, signed off in their drawn and model checks, the delay array at both biases |
+| tdc_array_dly, tdc_array_dff, tdc_array_latrd | a cap, n slices and a cap, n from the slice spec | composed from the built cells, signed off in their drawn and model checks, the delay array at both biases |
 
 ## 3 Other targets
 
@@ -46,6 +46,7 @@ The remaining targets are for work on the library.
 |--------|--------------|
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
+| `make benches` | writes the line decks of the range and lock rows into build/benches/, with a cap after every n stages |
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
 | `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/, with the delay cells' Liberty at vctrl_clock beside it |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
@@ -66,12 +67,11 @@ circuit change is committed together with its views.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
-| tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row check, the GDS writer of a routed block, the characteriser and the Liberty, Verilog and SDF writers |
-| benches/ | ngspice decks of the specification rows |
+| tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row netlist writer and check, the GDS writer of a routed block, the line bench writer, the characteriser and the Liberty, Verilog and SDF writers |
 | lef/ | committed LEF views |
 | lib/, verilog/ | committed Liberty, one file a corner and bias, and Verilog models with specify blocks |
 | block/tdc_bank16/ | the block's own track script |
-| block/pinrow/ | the pin-row block's netlist and OpenROAD script |
+| block/pinrow/ | the pin-row block's OpenROAD script |
 | signoff/ | the two sign-off configurations, the limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults and their builds |
 | doc/ | the design review table, the layout generator's description, the delay stage's timing, the pin access report and the characterisation's method |
