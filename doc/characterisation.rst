@@ -39,8 +39,10 @@ below.
    "Setup and hold", "a bisection of 10 steps over -0.6 to 0.6 ns at 2 related and 2 constrained slews, each run passing when the edge really captures, since the flop first stores the level that a passing run must replace"
    "Capacitance", "charge over swing of a 0.1 ns ramp up and down, with every other input low, a three-state output with its driver off and a bias pin from its own source"
    "Leakage", "the power of every source at DC, started from the inner node levels that a transient into the state left"
-   "Internal energy", "the supply's charge over the edge's window, less the leakage over the window and the load's CV² where the supply charges it"
+   "Internal energy", "the supply's charge over the edge's window, less the leakage over the window and the load's CV² where the supply charges it, taken from the output's own stage where one edge switches several outputs"
+   "Hidden energy", "the same charge for each edge of a clock or enable pin at every input slew, with the output held at 0 and then at 1, and the larger of the two"
    "Three-state release", "the time from RE's middle until the driver's current into a mid-rail source has fallen to a tenth, and the 90% to 10% fall of that current as its transition"
+   "Limits", "max_capacitance and max_transition of every output, and the library's default_max_transition, at the largest load and slew of the tables, 50 fF and 0.6 ns"
 
 Every measured output must rest within 2% of the supply of the rail it leaves 50 ps before its
 edge begins, or the run fails. The operating point leaves the latch bit's bitline floating high, and
@@ -65,7 +67,35 @@ The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightl
 by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read
 only a settled level, so they use 10 ps.
 
-3 Cells
+3 Energy
+--------
+
+One A edge of tdc_dly_1 switches both Z and TP, and a power tool adds the internal energy of every
+output that switches. Each timing run of the stage therefore feeds the tap buffer's PMOS devices from
+a source of their own, found as the devices whose drain or source lies on buf or TP, and the line
+stage keeps VDD with the wires that couple to the rail. Z's energy is what VDD gives and TP's what the
+tap buffer's source gives, so the two add up to the cell's. The delay array is split in the same way,
+each line node and tap taking its own stage. A second simulation of the whole stage at tt, with a
+0.08 ns A edge and 1 fF on both outputs, gave 12.82 fJ beyond leakage and both loads, and Z's and TP's
+rising energies at that point add up to 12.84 fJ (8.90 and 3.94 fJ). The same run of the delay array
+with 1 fF on all eight outputs gave 69.84 fJ against their sum of 69.90 fJ.
+
+signoff judges the energy of the last output in name order against the supplies less the other
+outputs' energy, which Z and n4 pass, and every other output against the whole, which TP and the
+array's other outputs fail. Those items stand on the pending list with a reason that starts with
+tool:, and the two second simulations above, which tests/test_models.py runs, stand in for them.
+
+An edge of CLK, G or RE that leaves the output where it was still charges the cell's inner nodes.
+Each such pin carries that energy in an internal_power group of its own, measured with the output
+held first at 0 and then at 1, and the larger figure at each slew is taken. A rising CLK with D unlike
+Q moves Q, whose own group already holds that edge's energy, so the flop's CLK carries its rising
+energy only when D equals Q and its falling energy always, as the kit's flops do. The latch bit's G is
+stated in the same way with BL in place of Q, and its RE with the bitline held at the stored level by
+a source, as a bus would hold it. A rising CLK with Q unchanged draws 10.97 fJ at 0.08 ns at tt, and a
+hand figure of the clkp net, its extracted wire capacitance of 3.09 fF and the drawn gate area of the
+four devices on it at the kit's oxide thickness, 3.86 fF, gives 10.01 fJ at 1.2 V.
+
+4 Cells
 -------
 
 tdc_cap, tdc_dly_1, tdc_dff_1 and tdc_latrd_1 are characterised as cells, and so is the delay array,
@@ -75,7 +105,7 @@ caps' wire capacitance on their through pins. A released bitline's delay can lea
 slow RE edge, since the NMOS driver fades before RE reaches half the supply, so a release arc may hold
 negative delays where no other arc may.
 
-4 Run
+5 Run
 -----
 
 The data bias takes 96 jobs for both corners, which run 126 ngspice processes because each leakage

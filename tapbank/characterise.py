@@ -103,12 +103,32 @@ class Constraint:
 
 
 @dataclass(frozen=True)
+class Hidden:
+    """A clock or enable pin toggled with its output held at each level in turn.
+
+    Each state is (level, events), the events setting the output there
+    before the pin rises at FIRST and falls at FIRST + PULSE. A held output
+    is pinned at its level by a source, as a bitline that another bit drives.
+    groups holds (when, edges) for each Liberty group, the edges that the
+    condition leaves without an output move and so count here.
+    """
+    pin:    str
+    output: str
+    states: tuple
+    held:   bool = False
+    groups: tuple = (("", ("rise", "fall")),)
+
+
+@dataclass(frozen=True)
 class CellModel:
     """A cell's pins and logic as Liberty states them, with what is measured on it.
 
     functions maps each output to the one signal it follows, storage holds
     (kind, state, control, data) for each flop or latch, and three_state maps
-    an output to the enable that drives it.
+    an output to the enable that drives it. stages maps each output of a cell
+    whose edge switches several outputs to the nets on the drains and sources
+    of its own stage, and hidden lists the pins whose edges draw energy with
+    the outputs unchanged.
     """
     name:        str
     ports:       tuple
@@ -123,6 +143,8 @@ class CellModel:
     storage:     tuple = ()
     three_state: dict = field(default_factory=dict)
     wires:       tuple = ()
+    stages:      dict = field(default_factory=dict)
+    hidden:      tuple = ()
 
 
 def slewed(pin, time, level):
@@ -155,6 +177,7 @@ DLY = CellModel(
     leakage=(("!A", ()), ("A", (side("A", 0.5, 1),))),
     capacitance=(("A", ()), ("VCTRL", ())),
     functions={"Z": "A", "TP": "A"},
+    stages={"Z": ("mid", "s1", "s2", "Z"), "TP": ("buf", "TP")},
 )
 
 # The flop starts with a clock pulse on D low, so the first measured edge
@@ -190,10 +213,14 @@ DFF = CellModel(
     capacitance=(("D", ()), ("CLK", ())),
     functions={"Q": "IQ"},
     storage=(("ff", "IQ", "CLK", "D"),),
+    # A rising CLK with D unlike Q moves Q, and Q's own energy holds it.
+    hidden=(Hidden("CLK", "Q", ((0, DFF_START), (1, (side("D", 0.1, 1),) + DFF_START)),
+                   groups=(("D&Q | !D&!Q", ("rise", "fall")), ("D&!Q | !D&Q", ("fall",)))),),
 )
 
 # The latch bit opens its driver at once and stores D low, so BL starts low.
 LATRD_START = (side("RE", 0.2, 1), side("G", 0.4, 1), side("G", 0.8, 0))
+LATRD_WRITE = (side("G", 0.4, 1), side("G", 0.8, 0))
 
 # A bitline that the operating point leaves floating high takes over 2 ns to
 # fall through 50 fF at ss, so the bitline arcs start with the latch open and
@@ -250,6 +277,11 @@ LATRD = CellModel(
     functions={"BL": "IQ"},
     storage=(("latch", "IQ", "G", "D"),),
     three_state={"BL": "RE"},
+    hidden=(
+        Hidden("G", "BL", ((0, LATRD_START), (1, (side("D", 0.1, 1),) + LATRD_START)),
+               groups=(("!RE | D&BL | !D&!BL", ("rise", "fall")), ("RE&D&!BL | RE&!D&BL", ("fall",)))),
+        Hidden("RE", "BL", ((0, LATRD_WRITE), (1, (side("D", 0.1, 1),) + LATRD_WRITE)), held=True),
+    ),
 )
 
 # The end cap has no transistor, so it has only the capacitance of the two
@@ -272,6 +304,11 @@ CAP = CellModel(
 LINE_NODES = tuple(f"n{index}" for index in range(1, ARRAY_SLICES + 1))
 TAPS       = tuple(f"TP{index}" for index in range(1, ARRAY_SLICES + 1))
 
+def array_stage(index, member, pin):
+    """Nets of a stage's own devices in the array, where its output is pin."""
+    return tuple(pin if net == member else f"x{index}_{net}" for net in DLY.stages[member])
+
+
 DLY_ARRAY = CellModel(
     name="tdc_array_dly",
     ports=("VCTRL", "n0") + tuple(pin for pair in zip(LINE_NODES, TAPS) for pin in pair) + ("VDD", "VSS"),
@@ -283,6 +320,9 @@ DLY_ARRAY = CellModel(
     leakage=(("!n0", ()), ("n0", (side("n0", 0.5, 1),))),
     capacitance=(("n0", ()), ("VCTRL", ())),
     functions={pin: "n0" for pin in LINE_NODES + TAPS},
+    stages={pin: array_stage(index, member, pin)
+            for index, (line, tap) in enumerate(zip(LINE_NODES, TAPS), 1)
+            for member, pin in (("Z", line), ("TP", tap))},
 )
 
 CELLS = {model.name: model for model in (CAP, DLY, DFF, LATRD, DLY_ARRAY)}
@@ -308,7 +348,7 @@ def array_model(name, member):
         signals = list(member.ports) + [state for _, state, _, _ in member.storage]
         return {signal: f"{signal}{index}" for signal in signals if signal not in ("VDD", "VSS")}
 
-    arcs, constraints, functions, storage, three_state, leakage, capacitance = [], [], {}, [], {}, [], []
+    arcs, constraints, functions, storage, three_state, leakage, capacitance, hidden = [], [], {}, [], {}, [], [], []
     for index in slices:
         table = names(index)
         arcs += [replace(arc, name=f"{arc.name}{index}", related=table[arc.related], pin=table[arc.pin],
@@ -322,6 +362,12 @@ def array_model(name, member):
         storage += [(kind, table[state], table[control], table[data]) for kind, state, control, data in member.storage]
         three_state.update({table[pin]: table[enable] for pin, enable in member.three_state.items()})
         capacitance += [(table[pin], events) for pin, events in member.capacitance]
+        hidden += [replace(entry, pin=table[entry.pin], output=table[entry.output],
+                           states=tuple((level, tuple((table[pin], time, value, graded)
+                                                      for pin, time, value, graded in events))
+                                        for level, events in entry.states),
+                           groups=tuple((renamed(when, table), edges) for when, edges in entry.groups))
+                   for entry in member.hidden]
     for when, _ in member.leakage:
         leakage.append(("&".join(renamed(when, names(index)) for index in slices), ()))
     end = ARRAY_SLICES + 1
@@ -334,16 +380,18 @@ def array_model(name, member):
         outputs=tuple(f"{pin}{index}" for index in slices for pin in member.outputs),
         bias={}, arcs=tuple(arcs), constraints=tuple(constraints), leakage=tuple(leakage),
         capacitance=tuple(capacitance) + tuple((wire, ()) for wire in wires), functions=functions,
-        storage=tuple(storage), three_state=three_state, wires=wires)
+        storage=tuple(storage), three_state=three_state, wires=wires, hidden=tuple(hidden))
 
 
 def compose(member, figures, cap):
     """An array's figures from its member's and the cap's, slice by slice."""
     model = CELLS[member]
-    composed = {"arcs": {}, "constraints": {}, "leakage": {}, "capacitance": {}}
+    composed = {"arcs": {}, "constraints": {}, "leakage": {}, "capacitance": {}, "hidden": {}}
     for index in range(1, ARRAY_SLICES + 1):
         for arc, edges in figures["arcs"].items():
             composed["arcs"][f"{arc}{index}"] = edges
+        for pin, energies in figures.get("hidden", {}).items():
+            composed["hidden"][f"{pin}{index}"] = energies
         for constraint, edges in figures["constraints"].items():
             composed["constraints"][f"{constraint}{index}"] = edges
         for pin, values in figures["capacitance"].items():
@@ -422,12 +470,84 @@ def tran(end_ns, step_ps=TIME_STEP_PS):
     return f"tran 1p {end_ns}n 0 {step_ps}p"
 
 
+# ------------------------------------------------------------------
+# outputs on supplies of their own
+# ------------------------------------------------------------------
+# Where one input edge switches several outputs, each output's energy is
+# what its own stage draws, so that the sum over the outputs is the cell's.
+# The first output's stage keeps VDD, with the wires that couple to the rail.
+
+def stage_supply(model, pin):
+    """The source that feeds an output's own stage in a timing deck."""
+    if not model.stages or pin == model.outputs[0]:
+        return "vdd"
+    return f"vdd_{pin.lower()}"
+
+
+def split_netlist(model):
+    """The extracted cell as a subcircuit whose later output stages each take a VDD port of their own."""
+    if set(model.stages) != set(model.outputs):
+        raise CharacteriseError(f"{model.name}: stages are given for {sorted(model.stages)}, "
+                                f"not for every output {sorted(model.outputs)}")
+    owners = {}
+    for pin, nets in model.stages.items():
+        for net in nets:
+            if owners.setdefault(net, pin) != pin:
+                raise CharacteriseError(f"{model.name}: net {net} lies in the stages of {owners[net]} and {pin}")
+    extra = [f"VDD_{pin}" for pin in model.outputs[1:]]
+    lines, found = [], False
+    for line in cell_netlist(model).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", model.name]:
+            if words[2:] != list(model.ports):
+                raise CharacteriseError(f"{model.name}: extracted ports {words[2:]} differ from {list(model.ports)}")
+            line, found = " ".join([".subckt", f"{model.name}_split"] + words[2:] + extra), True
+        elif words[:2] == [".ends", model.name]:
+            line = f".ends {model.name}_split"
+        elif words and words[0][0] in "Xx":
+            drain, _, source, bulk = words[1:5]
+            pins = {owners[net] for net in (drain, source) if net in owners}
+            if len(pins) != 1:
+                raise CharacteriseError(f"{model.name}: device {words[0]} lies on {len(pins)} output stages, "
+                                        f"not one")
+            pin = pins.pop()
+            if pin != model.outputs[0]:
+                words[1], words[3], words[4] = (f"VDD_{pin}" if net == "VDD" else net
+                                                for net in (drain, source, bulk))
+            line = " ".join(words)
+        lines.append(line)
+    if not found:
+        raise CharacteriseError(f"{cell_netlist(model)}: no .subckt {model.name}")
+    return lines
+
+
+def split_deck(model, lines):
+    """A timing deck's lines with the cell on its split supplies."""
+    include = f".include {cell_netlist(model)}"
+    cell = next(line for line in lines if line.startswith("Xdut "))
+    supplies = [f"Vdd_{pin.lower()} vdd_{pin.lower()} 0 {{vdd}}" for pin in model.outputs[1:]]
+    ports = " ".join(f"vdd_{pin.lower()}" for pin in model.outputs[1:])
+    joined = cell.rsplit(" ", 1)[0] + f" {ports} {model.name}_split"
+    result = []
+    for line in lines:
+        if line == include:
+            result += split_netlist(model) + supplies
+        elif line == cell:
+            result.append(joined)
+        else:
+            result.append(line)
+    return result
+
+
 def timing_deck(model, arc, corner, bias_name=None):
     """Delay, slew and energy of one arc at every grid point, in one ngspice process."""
     extra = precharge_lines(arc.pin, arc.precharge) if arc.precharge else ()
     if arc.release:
         extra = (f"Vmid {arc.pin.lower()} 0 {{vdd/2}}",)
     lines = skeleton(model, corner, arc.events, (arc.pin,), bias_name, extra, arc.high)
+    if model.stages:
+        lines = split_deck(model, lines)
+    supply = stage_supply(model, arc.pin)
     lines.append(".control")
     half, low, high = (f"{corner.vdd * share:.6g}" for share in (0.5, 0.2, 0.8))
     related, pin = arc.related.lower(), arc.pin.lower()
@@ -453,8 +573,8 @@ def timing_deck(model, arc, corner, bias_name=None):
                     f"meas tran t_out when v({pin})={half} {out_edge}=1 {td}",
                     f"meas tran t_low when v({pin})={low} {out_edge}=1 {td}",
                     f"meas tran t_high when v({pin})={high} {out_edge}=1 {td}",
-                    f"meas tran charge integ i(vdd) from={time - 0.05}n to={time + arc.window}n",
-                    f"meas tran quiet avg i(vdd) from={time - 0.25}n to={time - 0.05}n",
+                    f"meas tran charge integ i({supply}) from={time - 0.05}n to={time + arc.window}n",
+                    f"meas tran quiet avg i({supply}) from={time - 0.25}n to={time - 0.05}n",
                     "let delay = t_out - t_in",
                     "let transition = abs(t_high - t_low)",
                     f"let energy = -(charge - quiet * {arc.window + 0.05}e-9) * {corner.vdd}",
@@ -463,6 +583,27 @@ def timing_deck(model, arc, corner, bias_name=None):
                     f'echo "@ transition_{key} $&transition"',
                     f'echo "@ energy_{key} $&energy"',
                 ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def hidden_deck(model, hidden, corner, level, events):
+    """Energy of each edge of a clock or enable pin with the output kept at one level."""
+    toggles = events + (slewed(hidden.pin, FIRST, 1), slewed(hidden.pin, FIRST + PULSE, 0))
+    extra = (f"Vheld {hidden.output.lower()} 0 {{{level}*vdd}}",) if hidden.held else ()
+    lines = skeleton(model, corner, toggles, (), None, extra)
+    lines.append(".control")
+    output = hidden.output.lower()
+    checks = (FIRST - 0.05, FIRST + PULSE - 0.05, FIRST + PULSE + ENERGY_NS)
+    for i, slew in enumerate(SLEWS_NS):
+        lines += [f"alterparam slew = {slew}n", "reset", tran(FIRST + PULSE + ENERGY_NS + 0.1)]
+        for time, edge in ((FIRST, "rise"), (FIRST + PULSE, "fall")):
+            lines += [f"meas tran charge integ i(vdd) from={time - 0.05}n to={time + ENERGY_NS}n",
+                      f"meas tran quiet avg i(vdd) from={time - 0.25}n to={time - 0.05}n",
+                      f"let energy = -(charge - quiet * {ENERGY_NS + 0.05}e-9) * {corner.vdd}",
+                      f'echo "@ {edge}_{i} $&energy"']
+        for index, time in enumerate(checks):
+            lines += [f"meas tran level find v({output}) at={time}n", f'echo "@ level_{index}_{i} $&level"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -654,6 +795,11 @@ class Job:
             return state_deck(model, self.corner, events, bias)
         if self.kind == "capacitance":
             return capacitance_deck(model, self.corner, self.item.split("_", 1)[1], bias)
+        if self.kind == "hidden":
+            _, pin, state = self.item.split("_")
+            hidden = next(entry for entry in model.hidden if entry.pin == pin)
+            level, events = hidden.states[int(state)]
+            return hidden_deck(model, hidden, self.corner, level, events)
         raise CharacteriseError(f"unknown job kind {self.kind}")
 
 
@@ -664,6 +810,8 @@ def jobs_of(cell, corner, bias):
              for constraint in model.constraints for edge in ("rise", "fall")]
     jobs += [Job(cell, corner, bias, "leakage", f"state_{index}") for index in range(len(model.leakage))]
     jobs += [Job(cell, corner, bias, "capacitance", f"pin_{pin}") for pin, _ in model.capacitance]
+    jobs += [Job(cell, corner, bias, "hidden", f"hidden_{hidden.pin}_{index}")
+             for hidden in model.hidden for index in range(len(hidden.states))]
     return jobs
 
 
@@ -714,10 +862,37 @@ def check_start(levels, out_edge, vdd, where):
                                         f"the {out_edge} edge at point {i}, {j}, so the edge would start early")
 
 
+def worse(first, second):
+    """The larger energy of two runs, point by point."""
+    return [max(a, b) for a, b in zip(first, second, strict=True)]
+
+
+def hidden_energies(model, job, results, where):
+    """Rise and fall energies of one hidden run, once its output is seen not to move."""
+    _, pin, state = job.item.split("_")
+    hidden = next(entry for entry in model.hidden if entry.pin == pin)
+    level = hidden.states[int(state)][0] * job.corner.vdd
+    energies = {}
+    for edge in ("rise", "fall"):
+        keys = [f"{edge}_{i}" for i in range(len(SLEWS_NS))]
+        missing = [key for key in keys if key not in results]
+        if missing:
+            raise CharacteriseError(f"{where}: no result {missing[0]}")
+        energies[edge] = [results[key] for key in keys]
+    for key, value in sorted(results.items()):
+        if key.startswith("level_") and abs(value - level) > PASS_SHARE * job.corner.vdd:
+            raise CharacteriseError(f"{where}: {hidden.output} stands at {value:.3g} V, not at {level:.3g} V, "
+                                    f"so an edge of {pin} moved it")
+    if sum(key.startswith("level_") for key in results) != 3 * len(SLEWS_NS):
+        raise CharacteriseError(f"{where}: levels of {hidden.output} missing")
+    return pin, energies
+
+
 def collect(cell, runs):
     """One cell's figures at one corner from its jobs' results, in SI units."""
     model = CELLS[cell]
-    figures = {"arcs": {}, "constraints": {}, "leakage": {}, "capacitance": {}}
+    figures = {"arcs": {}, "constraints": {}, "leakage": {}, "capacitance": {}, "hidden": {}}
+    states = {}
     for job, results in runs:
         where = f"{job.folder}"
         if job.kind == "arc":
@@ -756,6 +931,18 @@ def collect(cell, runs):
             if "rise" not in results or "fall" not in results:
                 raise CharacteriseError(f"{where}: no capacitance result")
             figures["capacitance"][pin] = {"rise": results["rise"], "fall": results["fall"]}
+        elif job.kind == "hidden":
+            pin, energies = hidden_energies(model, job, results, where)
+            known = figures["hidden"].get(pin)
+            figures["hidden"][pin] = energies if known is None else \
+                {edge: worse(known[edge], energies[edge]) for edge in energies}
+            states[pin] = states.get(pin, 0) + 1
+    # A pin with no hidden run at all is left to the Liberty writer, which
+    # fails naming it, so that one job's results can still be collected.
+    for hidden in model.hidden:
+        if 0 < states.get(hidden.pin, 0) != len(hidden.states):
+            raise CharacteriseError(f"{cell}: {states[hidden.pin]} of the {len(hidden.states)} hidden runs of "
+                                    f"{hidden.pin} came back")
     return figures
 
 

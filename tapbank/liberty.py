@@ -72,6 +72,40 @@ def capacitance_lines(capacitance, pin, name):
             f"      rise_capacitance : {number(rise * PF)};", f"      fall_capacitance : {number(fall * PF)};"]
 
 
+# The largest load and slew that every table holds, which signoff's
+# re-simulation judges, so that no tool stretches a table past its grid.
+MAX_CAPACITANCE_PF = max(LOADS_PF)
+MAX_TRANSITION_NS  = max(SLEWS_NS)
+
+
+def limit_lines(pin, max_capacitance, max_transition, loads=LOADS_PF, slews=SLEWS_NS):
+    """An output's load and slew limits, which must end where its tables end."""
+    if max_capacitance != max(loads):
+        raise LibertyError(f"pin {pin}: max_capacitance {max_capacitance} pF is not the largest load of its "
+                           f"tables, {max(loads)} pF")
+    if max_transition != max(slews):
+        raise LibertyError(f"pin {pin}: max_transition {max_transition} ns is not the largest slew of the "
+                           f"tables, {max(slews)} ns")
+    return [f"      max_capacitance : {number(max_capacitance)};", f"      max_transition : {number(max_transition)};"]
+
+
+def hidden_lines(hidden, figures, name):
+    """Energy of a clock or enable pin's edges that leave its output unchanged."""
+    energies = figures.get("hidden", {}).get(hidden.pin)
+    if energies is None or set(energies) != {"rise", "fall"}:
+        raise LibertyError(f"{name}: no hidden energy for pin {hidden.pin}")
+    lines = []
+    for when, edges in hidden.groups:
+        lines.append("      internal_power () {")
+        if when:
+            lines.append(f'        when : "{when}";')
+        for edge in ("rise", "fall"):
+            values = ", ".join(number(value * PJ if edge in edges else 0.0) for value in energies[edge])
+            lines += [f"        {edge}_power (passive_energy_4) {{", f'          values ("{values}");', "        }"]
+        lines.append("      }")
+    return lines
+
+
 def cell_lines(name, figures, vdd, bias_text):
     model = MODELS[name]
     lines = [f"  cell ({name}) {{", f"    area : {number(area_of(name))};",
@@ -98,6 +132,9 @@ def cell_lines(name, figures, vdd, bias_text):
             lines.append(f'      comment : "bias, held at {bias_text}";')
         if pin in controls:
             lines.append("      clock : true;")
+        for hidden in model.hidden:
+            if hidden.pin == pin:
+                lines += hidden_lines(hidden, figures, name)
         for constraint in model.constraints:
             if constraint.pin != pin:
                 continue
@@ -114,6 +151,7 @@ def cell_lines(name, figures, vdd, bias_text):
 
     for pin in model.outputs:
         lines += pin_head(pin, "output") + [f'      function : "{model.functions[pin]}";']
+        lines += limit_lines(pin, MAX_CAPACITANCE_PF, MAX_TRANSITION_NS)
         if pin in model.three_state:
             lines.append(f'      three_state : "!{model.three_state[pin]}";')
             lines += capacitance_lines(capacitance, pin, name)
@@ -164,7 +202,8 @@ def library_text(name, corner, bias, figures, cells):
              "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
              "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
              "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
-             "  slew_derate_from_library : 1;", "  nom_process : 1;", f"  nom_temperature : {number(temp)};",
+             "  slew_derate_from_library : 1;", f"  default_max_transition : {number(MAX_TRANSITION_NS)};",
+             "  nom_process : 1;", f"  nom_temperature : {number(temp)};",
              f"  nom_voltage : {number(vdd)};", f"  voltage_map (VDD, {number(vdd)});", "  voltage_map (VSS, 0);",
              f"  operating_conditions ({corner['name']}) {{", "    process : 1;",
              f"    temperature : {number(temp)};", f"    voltage : {number(vdd)};", "  }",
@@ -177,6 +216,8 @@ def library_text(name, corner, bias, figures, cells):
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{", ".join(number(value) for value in SLEWS_NS)}");',
              f'    index_2 ("{", ".join(number(value) for value in LOADS_PF)}");', "  }",
+             "  power_lut_template (passive_energy_4) {", "    variable_1 : input_transition_time;",
+             f'    index_1 ("{", ".join(number(value) for value in SLEWS_NS)}");', "  }",
              "  lu_table_template (constraint_2x2) {", "    variable_1 : related_pin_transition;",
              "    variable_2 : constrained_pin_transition;",
              f'    index_1 ("{", ".join(number(value) for value in CONSTRAINT_NS)}");',

@@ -3,15 +3,17 @@
 # ------------------------------------------------------------------
 import json
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from tapbank import ROOT, verilog
 from tapbank.characterise import (CELLS, CONSTRAINT_NS, LIMITS, LOADS_PF, NETLIST, SLEWS_NS, CharacteriseError,
-                                  Job, collect)
-from tapbank.liberty import file_name, internal
-from tapbank.spice import SpiceError, corners_of, header, parse, run
+                                  Job, collect, split_netlist, worse)
+from tapbank.liberty import LibertyError, file_name, hidden_lines, internal, limit_lines
+from tapbank.kit import kit_root
+from tapbank.spice import MODELS, SpiceError, corners_of, header, parse, run
 from tapbank.verilog import VerilogError, cell_timing, groups, model_text, read_liberty, sdf_text
 
 CASE    = ROOT / "tests" / "cases" / "models"
@@ -388,3 +390,177 @@ def test_enable_arc_falls_first_from_the_settled_latch():
     before = [(pin, time, level) for pin, time, level, _ in arc.events if time < first]
     assert before == [("G", 0.6, 0)]
     assert arc.precharge[0][2] == 1 and arc.precharge[0][1] < first
+
+
+# ------------------------------------------------------------------
+# delay energy once, against a second simulation
+# ------------------------------------------------------------------
+# Each output's group holds its own stage, so the sum over the outputs for
+# one input edge must be the whole cell's energy with every output loaded.
+
+ENERGY_DECK = """{cell} energy, second simulation
+{header}
+.include {netlist}
+Vdd   vdd   0 {{vdd}}
+Vctrl vctrl 0 {vctrl}
+Vin   in    0 pwl(0 0 1n 0 {{1n + {ramp}n}} {{vdd}})
+Xdut {ports} vdd 0 {cell}
+{loads}
+.control
+tran 1p 6n 0 5p
+meas tran charge integ i(vdd) from=0.95n to=5.5n
+meas tran quiet avg i(vdd) from=0.75n to=0.95n
+let energy = -(charge - quiet * 4.55e-9) * {vdd}
+echo "@ energy $&energy"
+.endc
+.end
+"""
+
+
+def whole_energy(tmp_path, cell):
+    """Energy of one rising input edge with 1 fF on every output, beyond leakage and the loads."""
+    model = CELLS[cell]
+    nets = {model.inputs[0]: "in", "VCTRL": "vctrl"}
+    ports = " ".join(nets.get(port, port.lower()) for port in model.ports[:-2])
+    loads = "\n".join(f"C{pin} {pin.lower()} 0 1f" for pin in model.outputs)
+    deck = ENERGY_DECK.format(cell=cell, header=header(CORNER).rstrip(), netlist=Path(str(NETLIST).format(cell=cell)),
+                              vctrl=CORNER.params["vctrl_data"], ramp=SLEWS_NS[1] / 0.6, vdd=CORNER.vdd,
+                              ports=ports, loads=loads)
+    return run(deck, tmp_path)["energy"] - len(model.outputs) * 1e-15 * CORNER.vdd ** 2
+
+
+@pytest.mark.parametrize("cell", ["tdc_dly_1", "tdc_array_dly"])
+def test_energy_is_stated_once(tmp_path, cell):
+    stated = sum(liberty_table(cell, pin, "rise_power")[1][0] for pin in CELLS[cell].outputs) * 1e-12
+    assert stated == pytest.approx(whole_energy(tmp_path, cell), rel=0.10)
+
+
+def test_tap_buffer_holds_less_than_the_line_stage():
+    assert liberty_table("tdc_dly_1", "TP", "rise_power")[1][0] < liberty_table("tdc_dly_1", "Z", "rise_power")[1][0]
+
+
+# ------------------------------------------------------------------
+# hidden clock power against a hand figure
+# ------------------------------------------------------------------
+# A rising CLK with Q unchanged charges clkp from VDD, so its energy is about
+# the clkp net's capacitance times VDD². The net's wire capacitors come from
+# the extracted flop and each gate on it from the kit's oxide thickness over
+# its drawn area. Overlaps, junctions and crowbar current are left out.
+
+def oxide_thickness(device):
+    text = (kit_root() / MODELS / "sg13g2_moslv_parm.lib").read_text()
+    section = text[text.index(f".model sg13g2_lv_{device}_psp "):]
+    return float(re.search(r"\btoxo\s*=\s*'?([\d.eE+-]+)", section).group(1))
+
+
+def clock_capacitance(net):
+    wire, gates = 0.0, 0.0
+    for line in Path(str(NETLIST).format(cell="tdc_dff_1")).read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("Cw") and net in words[1:3]:
+            wire += float(words[3])
+        elif words and words[0].startswith("X") and words[2] == net:
+            device = "pmos" if "pmos" in words[5] else "nmos"
+            sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+            width, length = (float(sizes[key].rstrip("u")) * 1e-6 for key in ("w", "l"))
+            gates += 3.9 * 8.854e-12 / oxide_thickness(device) * width * length
+    return wire, gates
+
+
+def test_hidden_clock_energy_matches_the_clock_net_by_hand():
+    wire, gates = clock_capacitance("clkp")
+    assert wire > 0 and gates > 0
+    hand = (wire + gates) * CORNER.vdd ** 2
+    text = TT.read_text()
+    cell = text[text.index("cell (tdc_dff_1)"):]
+    group = cell[cell.index("pin (CLK)"):cell.index("pin (Q)")]
+    rise = re.search(r"rise_power \(passive_energy_4\) \{\s*values \(\"([^\"]*)\"\);", group).group(1)
+    measured = float(rise.split(",")[1]) * 1e-12
+    assert 0.7 < measured / hand < 1.4
+
+
+# ------------------------------------------------------------------
+# split supplies, hidden runs and limits
+# ------------------------------------------------------------------
+
+def test_split_netlist_feeds_the_tap_buffer_alone():
+    lines = split_netlist(CELLS["tdc_dly_1"])
+    moved = [line.split() for line in lines if "VDD_TP" in line.split()[1:5]]
+    assert lines[1].split()[-1] == "VDD_TP"
+    assert len(moved) == 2 and all("pmos" in words[5] and {"buf", "TP"} & set(words[1:4]) for words in moved)
+
+
+def test_device_on_no_stage_fails():
+    with pytest.raises(CharacteriseError, match="lies on 0 output stages"):
+        split_netlist(replace(CELLS["tdc_dly_1"], stages={"Z": ("mid", "s1", "s2", "Z"), "TP": ("TP",)}))
+
+
+def test_net_in_two_stages_fails():
+    with pytest.raises(CharacteriseError, match="net buf lies in the stages of Z and TP"):
+        split_netlist(replace(CELLS["tdc_dly_1"], stages={"Z": ("mid", "s1", "s2", "Z", "buf"), "TP": ("buf", "TP")}))
+
+
+def test_stages_missing_an_output_fail():
+    with pytest.raises(CharacteriseError, match="not for every output"):
+        split_netlist(replace(CELLS["tdc_dly_1"], stages={"Z": ("mid", "s1", "s2", "Z", "buf", "TP")}))
+
+
+@pytest.mark.parametrize("first, second", [([1.0, 5.0], [3.0, 2.0]), ([3.0, 2.0], [1.0, 5.0])])
+def test_worse_hidden_energy_is_taken_in_either_order(first, second):
+    assert worse(first, second) == [3.0, 5.0]
+
+
+HIDDEN_JOB = Job("tdc_dff_1", CORNER, "vctrl_data", "hidden", "hidden_CLK_1")
+
+
+def hidden_results(level):
+    results = {f"{edge}_{i}": 1e-14 for edge in ("rise", "fall") for i in range(len(SLEWS_NS))}
+    results.update({f"level_{k}_{i}": level for k in range(3) for i in range(len(SLEWS_NS))})
+    return results
+
+
+def test_hidden_run_with_its_output_in_place_collects():
+    energies = collect("tdc_dff_1", [(HIDDEN_JOB, hidden_results(CORNER.vdd)),
+                                     (replace(HIDDEN_JOB, item="hidden_CLK_0"), hidden_results(0.0))])["hidden"]
+    assert energies["CLK"]["rise"] == [1e-14] * len(SLEWS_NS)
+
+
+def test_hidden_run_whose_output_moved_fails():
+    with pytest.raises(CharacteriseError, match="Q stands at 0.6 V, not at 1.2 V"):
+        collect("tdc_dff_1", [(HIDDEN_JOB, hidden_results(0.6))])
+
+
+def test_hidden_run_missing_a_state_fails():
+    with pytest.raises(CharacteriseError, match="1 of the 2 hidden runs of CLK came back"):
+        collect("tdc_dff_1", [(HIDDEN_JOB, hidden_results(CORNER.vdd))])
+
+
+def test_hidden_run_missing_an_energy_fails():
+    results = hidden_results(CORNER.vdd)
+    del results["fall_2"]
+    with pytest.raises(CharacteriseError, match="no result fall_2"):
+        collect("tdc_dff_1", [(HIDDEN_JOB, results)])
+
+
+def test_liberty_writer_fails_on_a_pin_without_hidden_energy():
+    with pytest.raises(LibertyError, match="tdc_latrd_1: no hidden energy for pin RE"):
+        hidden_lines(CELLS["tdc_latrd_1"].hidden[1], {"hidden": {"G": {"rise": [], "fall": []}}}, "tdc_latrd_1")
+
+
+@pytest.mark.parametrize("capacitance, transition, message", [
+    (max(LOADS_PF) * 0.99, max(SLEWS_NS), "max_capacitance"),
+    (max(LOADS_PF) * 1.01, max(SLEWS_NS), "max_capacitance"),
+    (max(LOADS_PF), max(SLEWS_NS) * 0.99, "max_transition"),
+])
+def test_limits_other_than_the_tables_end_fail(capacitance, transition, message):
+    with pytest.raises(LibertyError, match=f"pin Q: {message}"):
+        limit_lines("Q", capacitance, transition)
+
+
+def test_committed_outputs_carry_the_tables_limits():
+    text = TT.read_text()
+    outputs = len(re.findall(r"direction : output;", text))
+    assert outputs > 0
+    assert len(re.findall(rf"(?m)^ +max_capacitance : {max(LOADS_PF):g};", text)) == outputs
+    assert len(re.findall(rf"(?m)^ +max_transition : {max(SLEWS_NS):g};", text)) == outputs
+    assert f"default_max_transition : {max(SLEWS_NS):g};" in text
