@@ -108,10 +108,22 @@ negative delays where no other arc may.
 5 Run
 -----
 
-The data bias takes 96 jobs for both corners, which run 126 ngspice processes because each leakage
-state takes a transient and a DC run, and the clock bias takes 36 jobs. In .ci/run on a fresh clone
-on two cores (taskset -c 0,1), the data bias took 412 s and the clock bias 167 s at commit e5ef86d,
-and 384 s and 154 s at commit 31b7155, whose cells the slot placer drew. At e5ef86d signoff passed
-logic, liberty, arcs (409 of 409 items) and rebuilt for all seven cells, and logic, liberty, arcs
-(160 of 160) and the spec rows at vctrl_clock for the delay cells. In make's characterisation at
-e5ef86d no measured output stood more than 0.26% of the supply from its rail before its edge.
+The data bias takes 112 jobs for both corners, which run 142 ngspice processes because each leakage
+state takes a transient and a DC run, and the clock bias takes 40 jobs. The next table gives their
+times on two cores (taskset -c 0,1) in fresh clones. The runs at c7f173f, the first at P = 19 sites
+with four-slice arrays, were a `make models` alone, and the others are the characterisation steps of
+.ci/run.
+
+.. csv-table::
+   :header: "Commit", "Cells", "Data bias (s)", "Clock bias (s)"
+   :widths: 14, 46, 14, 14
+
+   "e5ef86d", "circuit placer's layouts, three-slice arrays", "412", "167"
+   "31b7155", "slot placer's layouts at 21 sites", "384", "154"
+   "c7f173f", "19 sites, four-slice arrays", "559", "372"
+   "c4ba3fe", "with split supplies and hidden runs", "629", "326"
+
+At e5ef86d signoff passed logic, liberty, arcs (409 of 409 items) and rebuilt for all seven cells, and
+logic, liberty, arcs (160 of 160) and the spec rows at vctrl_clock for the delay cells. In make's
+characterisation at e5ef86d no measured output stood more than 0.26% of the supply from its rail
+before its edge.

@@ -327,10 +327,10 @@ sites, and at 18 sites its first placement model, at 15 slots, ended UNKNOWN at 
 limit, so its search failed there. Widths of 19 and 20 sites were not tried in this run.
 
 These widths were laid out with the tracks of the 21-site slice spec. spec/slice_widths.py lays the
-x1 slice cells out again with the spec measured for each pitch, where TD and BL move with the pitch,
-and there tdc_dly_1 routes from 16 sites and tdc_latrd_1, the library's form of tristate_latch, from
-13. tdc_dff_1 has no width up to 18 sites, its placement model ended UNKNOWN at 19 sites and FEASIBLE
-at 20, both at the 204 second limit, and it routes at 21, which sets P.
+x1 slice cells out again with the spec measured for each pitch, where TD and BL move with the pitch.
+With the circuit placer tdc_dly_1 routed there from 16 sites and tdc_latrd_1, the library's form of
+tristate_latch, from 13. tdc_dff_1 had no width up to 18 sites, its placement model ended UNKNOWN at
+19 sites and FEASIBLE at 20, both at the 204 second limit, and it routed at 21, which set P then.
 
 With the slot placer, `make widths` found tdc_dff_1 narrowest at 19 sites, tdc_dly_1 at 16 and
 tdc_latrd_1 at 13, every width below ending with its models decided, in 233 s on one core. It wrote
