@@ -35,7 +35,7 @@ def line(prefix, tap, bias, groups, count, extra):
     width = len(str(last))
     for stage in range(1, last + 1):
         name = f"X{prefix.upper()}{stage}".ljust(1 + len(prefix) + width)
-        node = (prefix or "n").ljust(1)
+        node = prefix or "n"
         rows.append(f"{name} {(node + str(stage - 1)).ljust(len(node) + width)} "
                     f"{(node + str(stage)).ljust(len(node) + width)} {(tap + str(stage)).ljust(len(tap) + width)} "
                     f"{bias} vdd 0 tdc_dly_1")

@@ -211,8 +211,8 @@ def block_netlist(count):
     separate = [end for index, end in enumerate(array, 1) if index != SHARED_COLUMN]
     ends = array + ["0", "1"]
 
-    def names(stem, suffixes, tail=""):
-        return [f"{stem}_{suffix}{tail}" for suffix in suffixes]
+    def names(stem, suffixes):
+        return [f"{stem}_{suffix}" for suffix in suffixes]
 
     inputs  = ["vctrl_a", "line_a", "vctrl", "line_in", "vctrl_1", "line_1"]
     inputs += [name for stem in ("clk", "d", "g", "re") for name in names(stem, ends)]
