@@ -539,6 +539,13 @@ def split_deck(model, lines):
     return result
 
 
+def energy_lines(supply, time, window, vdd):
+    """The supply's energy over an edge's window, less the leakage before the edge."""
+    return [f"meas tran charge integ i({supply}) from={time - 0.05}n to={time + window}n",
+            f"meas tran quiet avg i({supply}) from={time - 0.25}n to={time - 0.05}n",
+            f"let energy = -(charge - quiet * {window + 0.05}e-9) * {vdd}"]
+
+
 def timing_deck(model, arc, corner, bias_name=None):
     """Delay, slew and energy of one arc at every grid point, in one ngspice process."""
     extra = precharge_lines(arc.pin, arc.precharge) if arc.precharge else ()
@@ -573,11 +580,9 @@ def timing_deck(model, arc, corner, bias_name=None):
                     f"meas tran t_out when v({pin})={half} {out_edge}=1 {td}",
                     f"meas tran t_low when v({pin})={low} {out_edge}=1 {td}",
                     f"meas tran t_high when v({pin})={high} {out_edge}=1 {td}",
-                    f"meas tran charge integ i({supply}) from={time - 0.05}n to={time + arc.window}n",
-                    f"meas tran quiet avg i({supply}) from={time - 0.25}n to={time - 0.05}n",
+                    *energy_lines(supply, time, arc.window, corner.vdd),
                     "let delay = t_out - t_in",
                     "let transition = abs(t_high - t_low)",
-                    f"let energy = -(charge - quiet * {arc.window + 0.05}e-9) * {corner.vdd}",
                     f'echo "@ start_{key} $&v_start"',
                     f'echo "@ delay_{key} $&delay"',
                     f'echo "@ transition_{key} $&transition"',
@@ -598,10 +603,7 @@ def hidden_deck(model, hidden, corner, level, events):
     for i, slew in enumerate(SLEWS_NS):
         lines += [f"alterparam slew = {slew}n", "reset", tran(FIRST + PULSE + ENERGY_NS + 0.1)]
         for time, edge in ((FIRST, "rise"), (FIRST + PULSE, "fall")):
-            lines += [f"meas tran charge integ i(vdd) from={time - 0.05}n to={time + ENERGY_NS}n",
-                      f"meas tran quiet avg i(vdd) from={time - 0.25}n to={time - 0.05}n",
-                      f"let energy = -(charge - quiet * {ENERGY_NS + 0.05}e-9) * {corner.vdd}",
-                      f'echo "@ {edge}_{i} $&energy"']
+            lines += energy_lines("vdd", time, ENERGY_NS, corner.vdd) + [f'echo "@ {edge}_{i} $&energy"']
         for index, time in enumerate(checks):
             lines += [f"meas tran level find v({output}) at={time}n", f'echo "@ level_{index}_{i} $&level"']
     lines += [".endc", ".end"]

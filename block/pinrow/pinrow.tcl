@@ -31,9 +31,8 @@ link_design pinrow
 # above a margin of one row height, and the east margin leaves room
 # for the pins. The rows are as wide as the delay array, whose width
 # follows the slice spec.
-set array_width [ord::dbu_to_microns [[[ord::get_db] findMaster tdc_array_dly] getWidth]]
-set slice_end   $array_width
-set row_sites   [expr {round($array_width / $site_width) + 40}]
+set slice_end   [ord::dbu_to_microns [[[ord::get_db] findMaster tdc_array_dly] getWidth]]
+set row_sites   [expr {round($slice_end / $site_width) + 40}]
 set core_width  [expr {$row_sites * $site_width}]
 set core_bottom $row_height
 set core_top    [expr {$core_bottom + 7 * $row_height}]
