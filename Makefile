@@ -10,7 +10,7 @@ CLOCK_CONFIG := signoff/tapbank_clock.toml
 CELLS     := tdc_cap tdc_dly_1 tdc_dff_1 tdc_latrd_1
 GENERATED := tdc_dly_1 tdc_dff_1 tdc_latrd_1
 # The cell build imports every module but these, which have rules of their own.
-OWN_RULES := array benches lock pinrow stream characterise spice liberty verilog
+OWN_RULES := array benches lock characterise spice liberty verilog
 SOURCES   := $(filter-out $(OWN_RULES:%=tapbank/%.py),$(wildcard tapbank/*.py))
 INPUTS    := rules/rule_table.toml spec/slice_spec.toml $(SOURCES)
 
@@ -39,9 +39,9 @@ VERILOG   := $(LIBRARY:%=build/verilog/%.v)
 CLOCK_CELLS   := tdc_cap tdc_dly_1 tdc_array_dly
 CLOCK_LIBERTY := build/lib/tapbank_clock_tt_1p20V_25C.lib build/lib/tapbank_clock_ss_1p08V_125C.lib
 
-.PHONY: all cells arrays pinrow benches models lef views lock test unit signoff rules spec widths clean
+.PHONY: all cells arrays pinrow block bank benches models lef views lock test unit signoff rules spec widths clean
 
-all: cells arrays pinrow benches models
+all: cells arrays pinrow benches models block
 
 # ------------------------------------------------------------------
 # python environment
@@ -91,22 +91,57 @@ PINROW_RUN := $(PINROW)/pinrow.odb $(PINROW)/pinrow.def $(PINROW)/access.toml $(
 pinrow: $(PINROW)/pinrow.gds
 
 # OpenROAD places and routes the rows on one thread in a fresh run folder,
-# and the run stands only once tapbank.pinrow has judged its reports.
-$(PINROW_RUN) &: spec/slice_spec.toml tapbank/pinrow.py block/pinrow/pinrow.tcl block/tdc_bank16/make_tracks.tcl \
+# and the run stands only once tapbank.block.pinrow has judged its reports.
+$(PINROW_RUN) &: spec/slice_spec.toml tapbank/block/pinrow.py block/pinrow/pinrow.tcl block/report_access.tcl block/tdc_bank16/make_tracks.tcl \
 		$(LIBRARY_LEF) | $(VENV)/installed
 	rm -rf $(PINROW)
 	mkdir -p $(PINROW)
-	$(PYTHON) -m tapbank.pinrow verilog $(PINROW)
+	$(PYTHON) -m tapbank.block.pinrow verilog $(PINROW)
 	RUN_DIR=$(PINROW) TECH_LEF=$(KIT_REF)/lef/sg13g2_tech.lef KIT_LEF=$(KIT_REF)/lef/sg13g2_stdcell.lef \
 	CELL_LEFS="$(LIBRARY_LEF)" openroad -threads 1 -no_splash -no_init -exit block/pinrow/pinrow.tcl \
 		> $(PINROW)/run.log 2>&1 || { tail -n 20 $(PINROW)/run.log; exit 1; }
 
-$(PINROW)/checked: $(PINROW_RUN) tapbank/pinrow.py | $(VENV)/installed
-	$(PYTHON) -m tapbank.pinrow check $(PINROW)
+$(PINROW)/checked: $(PINROW_RUN) tapbank/block/pinrow.py tapbank/block/route_check.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.pinrow check $(PINROW)
 	touch $@
 
-$(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/stream.py | $(VENV)/installed
-	$(PYTHON) -m tapbank.stream $(PINROW)/pinrow.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
+$(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/block/stream.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.stream $(PINROW)/pinrow.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
+
+# ------------------------------------------------------------------
+# tdc_bank16
+# ------------------------------------------------------------------
+BANK         := build/tdc_bank16
+BANK_SOURCES := $(wildcard block/tdc_bank16/*) block/report_access.tcl
+BANK_RESULTS := $(BANK)/results/ihp-sg13g2/tdc_bank16/base
+BANK_RUN     := $(BANK_RESULTS)/6_final.odb $(BANK_RESULTS)/6_final.def $(BANK_RESULTS)/6_final.v
+KIT_LIBERTY  := $(KIT_REF)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BANK_CORES   ?= $(shell nproc)
+
+block: $(BANK)/tdc_bank16.gds
+
+# Rewrites the bank's netlist, places and floorplan from the slice spec.
+bank: | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.bank
+
+# Yosys maps the periphery, and the flow runs in its own folder from the
+# committed LEF and Liberty and the built GDS. The flow is a make of its
+# own, so none of this make's flags reach it.
+$(BANK_RUN) &: $(BANK_SOURCES) $(LIBRARY_LEF) lib/tapbank_tt_1p20V_25C.lib $(GDS) $(ARRAY_GDS)
+	rm -rf $(BANK)
+	mkdir -p $(BANK)
+	KIT_LIBERTY=$(KIT_LIBERTY) PERIPHERY_NETLIST=$(BANK)/periphery.v \
+		yosys -q -l $(BANK)/periphery.log -c block/tdc_bank16/periphery.tcl > /dev/null
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath block/tdc_bank16/config.mk) WORK_HOME=$(abspath $(BANK)) NUM_CORES=$(BANK_CORES) \
+		finish > $(BANK)/flow.log 2>&1 || { tail -n 30 $(BANK)/flow.log; exit 1; }
+
+$(BANK)/checked: $(BANK_RUN) $(wildcard tapbank/block/*.py) | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.routed $(BANK)
+	touch $@
+
+$(BANK)/tdc_bank16.gds: $(BANK)/checked $(GDS) $(ARRAY_GDS) tapbank/block/stream.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.stream $(BANK_RESULTS)/6_final.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
 
 # ------------------------------------------------------------------
 # line benches

@@ -182,6 +182,20 @@ the runs below.
    :header: "No.", "Failing case", "Severity", "Fix", "Test or run, and where it stands"
    :widths: 6, 30, 7, 31, 26
 
+   "GR-11", "A hit clocked the register that samples the hit's own line, so the hit time cancelled and
+   every hit gave the same code.", "high", "The hit runs in the data line and the stop input clocks the
+   register through the sample clock buffer, and a sweep of the hit against the stop on the routed
+   netlist checks one tap a Δt_d.", "tapbank.block.routed fails a bank whose flops are not clocked from
+   stop; tests/test_block.py sweeps the hit against the stop on the routed netlist with the line's SDF
+   from the Liberty at tt (code 0 to 16, one tap each 210.0 ps), and the planted patch
+   tests/faults/stop_from_hit.patch, applied to a copy of the bank's netlist, leaves the code at 0 and
+   fails the sweep (tapbank block tdc_bank16, section 6)"
+   "GR-12", "Bitlines and VCTRL were marked special, so 32 pins would be left unwired.", "high", "Only
+   nets whose every terminal is joined by abutment are special. Bitlines, lock taps and periphery nets
+   are routed by OpenROAD. VCTRL, on which the detailed router stops with DRT-0206, is drawn by the
+   placement script from its pin to both delay rows.", "signoff's routed check passes on tdc_bank16
+   with 2086 devices matching in LVS, and tapbank.block.routed fails any net of two terms or more that
+   is neither special nor routed"
    "GR-14", "The study's route of tdc_dff_1 at 19 sites came from a model that left D's run to its TD
    track out of the cut. With the run counted the model had placements only at the full cut limit, so
    P = 19 and n = 4 were not shown.", "medium", "P is set by the project's own narrowest-width run of

@@ -5,11 +5,11 @@ tapbank pin access
 --------
 
 The pin-row block proves that OpenROAD reaches every router pin of the central cells from the cells'
-LEF alone, before the full block tdc_bank16 is built. It is a small block of five slice rows and two
+LEF alone, in a run much shorter than the full block tdc_bank16. It is a small block of five slice rows and two
 rows of kit cells, placed and routed on the block's own tracks by the global and detailed routers of
 OpenROAD. Each slice pin that the router must reach is driven by an sg13g2_buf_1 or drives one, and
 the nets that the slices complete by abutment are marked special so that the router leaves them
-alone. Its sources are tapbank/pinrow.py, which writes the structural netlist build/pinrow/pinrow.v
+alone. Its sources are tapbank/block/pinrow.py, which writes the structural netlist build/pinrow/pinrow.v
 for the slice spec's n, and block/pinrow/pinrow.tcl, the OpenROAD script, which takes the width of
 the slice rows from the delay array's LEF and reads block/tdc_bank16/make_tracks.tcl for the tracks.
 
@@ -39,7 +39,7 @@ stand on the north, south and east edges.
 `make pinrow` runs the script in a fresh folder, build/pinrow, with one thread, and is part of
 `make`. It reads the committed LEF in lef/, which is the view a library user's router reads, and
 `signoff run` compares that LEF with the one just built. The run stands only if
-`python -m tapbank.pinrow check build/pinrow` passes on its reports. That check fails on any of the
+`python -m tapbank.block.pinrow check build/pinrow` passes on its reports. That check fails on any of the
 items below, and on a missing or garbled report, log line or violation file.
 
 .. csv-table::
@@ -53,19 +53,20 @@ items below, and on a missing or garbled report, log line or violation file.
    "Routed nets", "access.toml, every signal net", "each net of two terms or more that is not special has wiring"
 
 A pin-access failure stops OpenROAD with an error, so `make pinrow` fails there before the check is
-reached. Once the check passes, `python -m tapbank.stream` writes build/pinrow/pinrow.gds from the
+reached. Once the check passes, `python -m tapbank.block.stream` writes build/pinrow/pinrow.gds from the
 routed DEF, taking every cell from the drawn GDS in build/gds and the kit's GDS, never from a LEF. The
-[routed] entry of signoff/tapbank.toml names that GDS and the routed database, so that the routed check
-of `signoff run` judges the pin row until tdc_bank16 exists.
+routed check of `signoff run` judged the pin row until tdc_bank16 was built, and now judges the bank
+(tapbank block tdc_bank16). The pin row stays as the quick run of the covered-pin fault.
 
 3 Results
 ---------
 
 The figures below come from `make pinrow` on the cells drawn at P = 19 sites with arrays of n = 4
 slices, in the commit that set the slice pitch once more, with OpenROAD 26Q2 on one thread, whose run
-repeats exactly, and the routed check from `signoff run` on the same build. The run times are those
-of the circuit placer's cells, from a fresh clone of commit 1dc79f8 on two cores, where `make pinrow`
-run alone took 101 s, of which pin access took 65 s and detailed routing 34 s.
+repeats exactly, and the routed check from `signoff run` on the same build, when the pin row was the
+routed block. The run times are those of the circuit placer's cells, from a fresh clone of commit
+1dc79f8 on two cores, where `make pinrow` run alone took 101 s, of which pin access took 65 s and
+detailed routing 34 s.
 
 .. csv-table::
    :header: "Figure", "Value"
@@ -87,7 +88,7 @@ run alone took 101 s, of which pin access took 65 s and detailed routing 34 s.
 The table gives the access point that the detailed router chose for each slice pin on a routed net.
 Positions are in the cell's own frame, also for a mirrored row. The access directions are those of
 the placed cell, where up is a via to the layer above. It is printed by
-`python -m tapbank.pinrow table build/pinrow` from the run of section 3.
+`python -m tapbank.block.pinrow table build/pinrow` from the run of section 3.
 
 =============== ===== ====== ====== ====== ====== ================== ===========
 Cell            Pin   Orient Layer  x (um) y (um) Access             Instances

@@ -8,7 +8,7 @@ import pytest
 from conftest import BUILD
 from tapbank import benches
 from tapbank.errors import SpecError
-from tapbank.pinrow import block_netlist
+from tapbank.block.pinrow import block_netlist
 from tapbank.spec import SLICE_SPEC, load_spec
 
 

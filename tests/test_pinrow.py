@@ -9,9 +9,10 @@ import pytest
 
 from conftest import BUILD
 from tapbank import ROOT
-from tapbank.pinrow import ACCESS, LOG, MARKERS, PinrowError, access_rows, access_table, problems, read_access
+from tapbank.block.pinrow import ACCESS, LOG, MARKERS, access_rows, access_table
+from tapbank.block.route_check import RouteError, problems, read_access
+from tapbank.block.stream import StreamError, stream
 from tapbank.spec import load_spec
-from tapbank.stream import StreamError, stream
 
 CASE = ROOT / "tests" / "cases" / "pinrow"
 RUN  = BUILD / "pinrow"
@@ -26,6 +27,10 @@ def run(tmp_path):
     return tmp_path
 
 
+def judged(run_dir):
+    return problems(run_dir / LOG, run_dir / MARKERS, run_dir / ACCESS)
+
+
 def edit(path, old, new, count=1):
     """Replaces the first count occurrences of old, or all of them for -1."""
     text = path.read_text()
@@ -38,7 +43,7 @@ def edit(path, old, new, count=1):
 # ------------------------------------------------------------------
 
 def test_made_run_passes():
-    assert problems(RUN) == []
+    assert judged(RUN) == []
 
 
 def test_made_run_reaches_every_router_pin_of_the_slices():
@@ -104,7 +109,7 @@ def test_doc_table_is_the_made_run_table():
 # ------------------------------------------------------------------
 
 def test_case_passes(run):
-    assert problems(run) == []
+    assert judged(run) == []
 
 
 # One edit past each limit, and the single problem it must raise.
@@ -122,24 +127,24 @@ def test_case_passes(run):
 ], ids=["pin access", "macro access", "router error", "pin without points", "unrouted net"])
 def test_one_edit_past_a_limit_fails(run, name, old, new, problem):
     edit(run / name, old, new)
-    assert problems(run) == [problem]
+    assert judged(run) == [problem]
 
 
 def test_last_violation_count_decides(run):
     edit(run / LOG, "Number of violations = 3.", "Number of violations = 0.")
     edit(run / LOG, "Number of violations = 0.\n[INFO DRT-0180]", "Number of violations = 1.\n[INFO DRT-0180]")
-    assert problems(run) == ["1 violations left by the detailed router"]
+    assert judged(run) == ["1 violations left by the detailed router"]
 
 
 def test_one_marker_fails(run):
     (run / MARKERS).write_text("violation type: Short\n\tsrcs: net1 net2\n")
-    assert problems(run) == [f"1 violations in {MARKERS}"]
+    assert judged(run) == [f"1 violations in {MARKERS}"]
 
 
 def test_unrouted_special_and_single_term_nets_pass(run):
     report = read_access(run / ACCESS)[1]
     assert {net["name"] for net in report if not net["routed"]} == {"tap_0", "spare"}
-    assert problems(run) == []
+    assert judged(run) == []
 
 
 @pytest.mark.parametrize("name, old, new, message", [
@@ -162,21 +167,21 @@ def test_garbled_run_file_fails(run, name, old, new, message):
         edit(run / name, old, new, count=-1)
     else:
         (run / name).write_text(new)
-    with pytest.raises(PinrowError, match=re.escape(message)):
-        problems(run)
+    with pytest.raises(RouteError, match=re.escape(message)):
+        judged(run)
 
 
 @pytest.mark.parametrize("name", [LOG, ACCESS, MARKERS])
 def test_missing_run_file_fails(run, name):
     (run / name).unlink()
-    with pytest.raises(PinrowError, match="missing"):
-        problems(run)
+    with pytest.raises(RouteError, match="missing"):
+        judged(run)
 
 
 def test_report_without_pins_fails(run):
     (run / ACCESS).write_text('[[net]]\nname = "a"\nterms = 2\nspecial = false\nrouted = true\n')
-    with pytest.raises(PinrowError, match="no router pin"):
-        problems(run)
+    with pytest.raises(RouteError, match="no router pin"):
+        judged(run)
 
 
 # ------------------------------------------------------------------

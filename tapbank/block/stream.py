@@ -69,7 +69,7 @@ def stream(def_path, lef_paths, gds_paths, output, pdk_root=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m tapbank.stream")
+    parser = argparse.ArgumentParser(prog="python -m tapbank.block.stream")
     parser.add_argument("def_file")
     parser.add_argument("output")
     parser.add_argument("--lef", nargs="*", default=[])
@@ -78,7 +78,7 @@ def main(argv=None):
     try:
         stream(args.def_file, args.lef, args.gds, args.output)
     except TapbankError as error:
-        print(f"tapbank.stream: {error}", file=sys.stderr)
+        print(f"tapbank.block.stream: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}")
     return 0

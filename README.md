@@ -8,11 +8,12 @@ a slice spec measured on the kit's standard cells.
 
 ## 1 Set-up and use
 
-Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT`.
+Two commands do all the set-up on a fresh machine with the kit under `PDK_ROOT` and
+OpenROAD-flow-scripts' flow folder under `FLOW_HOME`.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | builds every cell and view into build/, characterises the cells into Liberty and Verilog, and places and routes the pin-row block |
+| `make` | builds every cell and view into build/, characterises the cells into Liberty and Verilog, places and routes the pin-row block, and builds the block tdc_bank16 with OpenROAD-flow-scripts |
 | `make test` | builds, runs the unit tests, then `signoff run` once on each of the two configurations |
 
 `make` first creates the project's Python environment in .venv from requirements.txt, with
@@ -48,6 +49,8 @@ The remaining targets are for work on the library.
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
 | `make benches` | writes the line decks of the range and lock rows into build/benches/, with a cap after every n stages |
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
+| `make block` | maps the periphery with Yosys, builds tdc_bank16 with OpenROAD-flow-scripts into build/tdc_bank16/, fails on any router fault, slice off its place or part of the rows missing, and writes the block's GDS |
+| `make bank` | rewrites the bank's netlist, slice places and floorplan in block/tdc_bank16/ from the slice spec |
 | `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/, with the delay cells' Liberty at vctrl_clock beside it |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make views` | copies the built Liberty and Verilog over the committed views in lib/ and verilog/ |
@@ -67,11 +70,13 @@ circuit change is committed together with its views.
 | cells/ | schematic netlists, one .spice a cell |
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
-| tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the pin-row netlist writer and check, the GDS writer of a routed block, the line bench writer, the characteriser and the Liberty, Verilog and SDF writers |
+| tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the line bench writer, the characteriser and the Liberty, Verilog and SDF writers |
+| tapbank/block/ | the blocks' Python: the bank's source writer, the routed-block checks shared with the pin row, the census of the bank's netlist, the place and track checks, the hit-against-stop sweep, the pin-row netlist writer and the GDS writer of a routed block |
 | lef/ | committed LEF views |
 | lib/, verilog/ | committed Liberty, one file a corner and bias, and Verilog models with specify blocks |
-| block/tdc_bank16/ | the block's own track script |
+| block/tdc_bank16/ | the block's netlist, periphery RTL, constraints, flow configuration and hook scripts |
+| block/report_access.tcl | the router pin and net report that both blocks write |
 | block/pinrow/ | the pin-row block's OpenROAD script |
 | signoff/ | the two sign-off configurations, the limits and the pending list |
 | tests/ | unit tests, tests/cases/ for inputs the project writes, tests/faults/ for planted faults and their builds |
-| doc/ | the design review table, the layout generator's description, the delay stage's timing, the pin access report and the characterisation's method |
+| doc/ | the design review table, the layout generator's description, the delay stage's timing, the pin access report, the characterisation's method and the block's description |
