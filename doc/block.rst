@@ -92,18 +92,18 @@ the slices' Metal2 and Metal3 tracks. The straps carry the VDD and VSS pins.
 block/tdc_bank16 are listed below.
 
 .. csv-table::
-   :header: "File", "Written by", "Content"
+   :header: "File", "Source", "Content"
    :widths: 20, 24, 56
 
-   "tdc_bank16.v", "python -m tapbank.block.bank", "the structural top: rows, replica, kit cells and the periphery instance"
-   "slices.tcl", "python -m tapbank.block.bank", "the place and orientation of every slice, cap, fill and lock buffer, the special and kept nets, the edge pins and the VCTRL wires"
-   "floorplan.mk", "python -m tapbank.block.bank", "die and core areas and the slice rows' width"
-   "periphery.v", "hand", "write pointer, write-word and read-word decoders"
-   "periphery.tcl", "hand", "Yosys script that maps the periphery onto kit cells"
-   "tdc_bank16.sdc", "hand", "the stop clock at 2.0 ns and the read path"
-   "config.mk", "hand", "the flow's configuration, with the library's views added"
-   "make_tracks.tcl", "hand", "Metal2 at 0.48 um and Metal3 at 0.42 um, the slice spec's tracks"
-   "keep.tcl, place_slices.tcl, pdn.tcl, pins.tcl, report.tcl", "hand", "the flow's hooks"
+   "tdc_bank16.v", "written by python -m tapbank.block.bank", "the structural top: rows, replica, kit cells and the periphery instance"
+   "slices.tcl", "written by python -m tapbank.block.bank", "the place and orientation of every slice, cap, fill and lock buffer, the special and kept nets, the edge pins and the VCTRL wires"
+   "floorplan.mk", "written by python -m tapbank.block.bank", "die and core areas and the slice rows' width"
+   "periphery.v", "kept as source", "write pointer, write-word and read-word decoders"
+   "periphery.tcl", "kept as source", "Yosys script that maps the periphery onto kit cells"
+   "tdc_bank16.sdc", "kept as source", "the stop clock at 2.0 ns and the read path"
+   "config.mk", "kept as source", "the flow's configuration, with the library's views added"
+   "make_tracks.tcl", "kept as source", "Metal2 at 0.48 um and Metal3 at 0.42 um, the slice spec's tracks"
+   "keep.tcl, place_slices.tcl, pdn.tcl, pins.tcl, report.tcl", "kept as source", "the flow's hooks"
 
 `make bank` writes the first three from the slice spec's P and n, and a unit test holds the committed
 files equal to what it writes. Yosys maps the periphery first, because its check counts the four
@@ -140,8 +140,10 @@ the hit, and the sweep of the patched netlist finds the code stuck at 0.
 7 Results
 ---------
 
-The figures below are from `make block` on a work tree of this commit with eight cores, and from
-`signoff run signoff/tapbank.toml --only routed` on its result.
+The figures below are from `make block` at commit c1ca267 with eight cores, `signoff run
+signoff/tapbank.toml --only routed` on its result, and `python -m tapbank.block.sweep` on its routed
+netlist. The two-core times are from a fresh clone of the same commit on two cores, with the other
+cores of the machine busy.
 
 .. csv-table::
    :header: "Figure", "Value"
@@ -152,6 +154,6 @@ The figures below are from `make block` on a work tree of this commit with eight
    "Cell area, with the clock trees", "5492 um²"
    "Utilisation of the core", "68%"
    "Routed wire length", "4178 um"
-   "Flow time, eight cores", "115 s"
-   "signoff routed check", "pass, 2086 devices match in LVS, no DRC violation, 26 s"
-   "Hit against stop", "code 0 to 16, one tap each 210.0 ps"
+   "make block, eight cores and two cores", "115 s and 159 s"
+   "signoff routed check, two cores", "pass, 2086 devices match in LVS, no DRC violation, 26 s"
+   "Hit against stop", "180 offsets, code 0 to 16, one tap each 210.0 ps"

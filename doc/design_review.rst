@@ -196,6 +196,12 @@ the runs below.
    placement script from its pin to both delay rows.", "signoff's routed check passes on tdc_bank16
    with 2086 devices matching in LVS, and tapbank.block.routed fails any net of two terms or more that
    is neither special nor routed"
+   "GR-13", "The CI budget did not close, with the block, the extracted lines and the second
+   configuration not counted.", "high", "The plan holds a budget table with a bound for each step to
+   come, the kit-cell block runs outside CI, and a step over its bound is a pending row with its
+   figure.", "on a fresh clone of c1ca267 with two cores, make block took 159 s and signoff's routed
+   check alone 26 s, against the bound of 600 s for both; .ci/run took 51 min 2 s, of which make test
+   1952 s, which stands on the pending list as budget:make-test"
    "GR-14", "The study's route of tdc_dff_1 at 19 sites came from a model that left D's run to its TD
    track out of the cut. With the run counted the model had placements only at the full cut limit, so
    P = 19 and n = 4 were not shown.", "medium", "P is set by the project's own narrowest-width run of

@@ -338,9 +338,9 @@ def test_routed_code_advances_one_tap_a_hop(tmp_path):
     assert sweep.problems(samples, taps) == []
 
 
-def test_sweep_mean_hop_against_the_liberty_by_hand(tmp_path):
-    # The mean step of the code equals the taps' spacing that the Liberty's
-    # rising arcs give, summed by hand here over the line's cells.
+def test_sweep_span_against_the_liberty_arcs(tmp_path):
+    # The span from the first tap to the sixteenth equals the spacing that the
+    # Liberty's rising arcs give, added up here over the line's cells.
     lines, _ = sweep.simulate([RUN.netlist], tmp_path)
     samples = sweep.read_samples(lines)
     edges = [next(offset for offset, code in samples if code >= tap) for tap in (1, 16)]
@@ -424,9 +424,9 @@ def test_missing_samples_fail():
 # the block's figures
 # ------------------------------------------------------------------
 
-def test_made_figures_agree_with_the_floorplan_by_hand():
+def test_made_figures_agree_with_the_floorplan():
     # The die comes from the floorplan's DIE_AREA and the utilisation is the
-    # flow's cell area over the core of CORE_AREA, worked here by hand.
+    # flow's cell area over the core of CORE_AREA, computed here apart.
     values = routed.figures(RUN)
     text = (SOURCES / "floorplan.mk").read_text()
     die = [float(value) for value in re.search(r"DIE_AREA\s+=\s+(.*)", text).group(1).split()]

@@ -26,7 +26,7 @@ export ADDITIONAL_LIBS     = $(PROJECT)/lib/tapbank_tt_1p20V_25C.lib
 export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export ADDITIONAL_GDS      = $(TAPBANK_CELLS:%=$(PROJECT)/build/gds/%.gds)
 
-# The slices are placed by hand and never chosen by synthesis or repair.
+# The slices stand at fixed places and are never chosen by synthesis or repair.
 export DONT_USE_CELLS += $(TAPBANK_CELLS)
 
 # Decap cells break rule M1.b beside the slices, so the rows take fill only.
