@@ -39,9 +39,9 @@ VERILOG   := $(LIBRARY:%=build/verilog/%.v)
 CLOCK_CELLS   := tdc_cap tdc_dly_1 tdc_array_dly
 CLOCK_LIBERTY := build/lib/tapbank_clock_tt_1p20V_25C.lib build/lib/tapbank_clock_ss_1p08V_125C.lib
 
-.PHONY: all cells arrays pinrow block bank benches models lef views lock test unit signoff rules spec widths clean
+.PHONY: all cells arrays pinrow block bank lines kit-block benches models lef views lock test unit signoff rules spec widths clean
 
-all: cells arrays pinrow benches models block
+all: cells arrays pinrow benches models block lines
 
 # ------------------------------------------------------------------
 # python environment
@@ -142,6 +142,36 @@ $(BANK)/checked: $(BANK_RUN) $(wildcard tapbank/block/*.py) | $(VENV)/installed
 
 $(BANK)/tdc_bank16.gds: $(BANK)/checked $(GDS) $(ARRAY_GDS) tapbank/block/stream.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.block.stream $(BANK_RESULTS)/6_final.def $@ --lef $(LIBRARY_LEF) --gds $(GDS) $(ARRAY_GDS)
+
+# ------------------------------------------------------------------
+# the bank of kit cells, outside make and CI
+# ------------------------------------------------------------------
+KIT_BANK     := build/tdc_bank16_kit
+KIT_BANK_RUN := $(KIT_BANK)/results/ihp-sg13g2/tdc_bank16_kit/base/6_final.odb
+
+kit-block: $(KIT_BANK_RUN) | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.kitbank --report $(KIT_BANK)
+
+# The same flow and periphery as tdc_bank16, with the kit's tap cells.
+$(KIT_BANK_RUN): $(wildcard block/tdc_bank16_kit/*) block/tdc_bank16/tdc_bank16.sdc $(BANK_RUN)
+	rm -rf $(KIT_BANK)
+	mkdir -p $(KIT_BANK)
+	cp $(BANK)/periphery.v $(KIT_BANK)/periphery.v
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(abspath block/tdc_bank16_kit/config.mk) WORK_HOME=$(abspath $(KIT_BANK)) \
+		NUM_CORES=$(BANK_CORES) finish > $(KIT_BANK)/flow.log 2>&1 || { tail -n 30 $(KIT_BANK)/flow.log; exit 1; }
+
+# ------------------------------------------------------------------
+# lines extracted from tdc_bank16
+# ------------------------------------------------------------------
+LINES := build/lines/tdc_bank16_lines.spice
+
+lines: $(LINES)
+
+# The data line, the replica and their loads are cut from the routed GDS and
+# extracted with the kit's Magic rules for the line bench that signoff runs.
+$(LINES): $(BANK)/tdc_bank16.gds block/tdc_bank16/slices.tcl $(LIBRARY_LEF) tapbank/block/lines.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.block.lines $(BANK)/tdc_bank16.gds build/lines
 
 # ------------------------------------------------------------------
 # line benches

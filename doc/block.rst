@@ -81,6 +81,14 @@ it to the first cap of the data line and, through a jog in the west margin, to t
 replica line, and marks VCTRL special. signoff's routed LVS proves every join. The hit and the
 replica input are placed on their rows' T2 at the same edge and routed.
 
+A stage whose output crosses a cap column also drives the cap's 1.44 um of T2. Every other hop of
+both lines therefore carries a Metal3 stub of the same length and 0.2 um wide, rising from T2 at the
+join of the two stages into the half of the row away from T1, where the slices hold no other Metal3.
+The detailed placer's checks refuse special wiring on a layer of the pins beneath it, so from global
+routing on each stub's place is a routing obstruction (reserve_stubs.tcl), and before the final
+report the stubs are drawn as the hop nets' special wiring (draw_stubs.tcl). The array's own hops
+are nets of the netlist for that reason.
+
 The rails are Metal1 followpins across every row. Two Metal4 straps stand east of the slice columns
 and join the rails through via stacks there, because a via stack on a rail over a slice would meet
 the slices' Metal2 and Metal3 tracks. The straps carry the VDD and VSS pins.
@@ -103,7 +111,7 @@ block/tdc_bank16 are listed below.
    "tdc_bank16.sdc", "kept as source", "the stop clock at 2.0 ns and the read path"
    "config.mk", "kept as source", "the flow's configuration, with the library's views added"
    "make_tracks.tcl", "kept as source", "Metal2 at 0.48 um and Metal3 at 0.42 um, the slice spec's tracks"
-   "keep.tcl, place_slices.tcl, pdn.tcl, pins.tcl, report.tcl", "kept as source", "the flow's hooks"
+   "keep.tcl, place_slices.tcl, pdn.tcl, pins.tcl, reserve_stubs.tcl, report.tcl, draw_stubs.tcl", "kept as source", "the flow's hooks"
 
 `make bank` writes the first three from the slice spec's P and n, and a unit test holds the committed
 files equal to what it writes. Yosys maps the periphery first, because its check counts the four
@@ -137,13 +145,45 @@ each tap arrives within one step of the spacing that the Liberty's arcs give, an
 lies within 10% of Δt_d. The planted patch tests/faults/stop_from_hit.patch clocks the register from
 the hit, and the sweep of the patched netlist finds the code stuck at 0.
 
-7 Results
+7 Extracted lines and their rows
+--------------------------------
+
+`make lines` cuts the four bottom rows out of the routed GDS, with the lock buffers, the replica, the
+data line, the flops and every top-level wire in those rows, and extracts them flat with the kit's
+Magic rules, capacitance only, into build/lines/tdc_bank16_lines.spice. Labels name each tap, each
+hop, the line's output, the replica's lock taps and lock pins, the flops' clocks, the inputs and the
+rails. A wire cut at the edge of the rows is left with capacitance alone, so it goes to ground, and
+every transistor is marked pre_layout=0, as signoff marks the cells' netlists, since the kit's models
+otherwise add estimated layout parasitics to the extracted ones. Without that mark the stage ran 24%
+slow.
+
+`python -m tapbank.block.linebench`, run by `signoff run` as the command of bench routed_line at tt
+and ss with each corner's vctrl_data, drives the hit and the reference clock with one rising and one
+falling edge, holds the flops' clocks low and measures where every probe crosses half the supply. Its
+second simulation sets the stage that signoff extracts between a driver and a load, once alone and
+once with a tdc_cap on its output. The rows below judge its figures. Stage 1 is driven by the input
+pin and the last tap by the output pin's route, so the equality leaves stage 1 out and the tap rows
+print the sixteenth delay without judging it.
+
+.. csv-table::
+   :header: "Row", "Figure", "Bound"
+   :widths: 18, 56, 26
+
+   "hop_equality", "mean delay of the stages whose output crosses a cap column over that of the others, less one, on the worse edge", "within 1%"
+   "replica_lock", "replica from lock_1 to lock_11, mean of the rising and falling spans", "10 Δt_d within 2%, 1960 to 2040 ps"
+   "tap_to_tap_1 to 16", "rising delay from each tap to the next, the last to line_out", "printed"
+
+The planted patch tests/faults/no_hop_stubs.patch leaves the stubs undrawn, and signoff's faults
+check runs the flow again in a copy and finds hop_equality failing. A unit test cuts the stubs out of
+a copy of the block and holds the line's equality figure, then on the crossing stages' side, within
+a factor of 1.6 of the second simulation's.
+
+8 Results
 ---------
 
-The figures below are from `make block` at commit c1ca267 with eight cores, `signoff run
-signoff/tapbank.toml --only routed` on its result, and `python -m tapbank.block.sweep` on its routed
-netlist. The two-core times are from a fresh clone of the same commit on two cores, with the other
-cores of the machine busy.
+The figures below are from `make block` and `make lines` on the work tree that brought this section,
+with eight cores, `signoff run signoff/tapbank.toml --only routed` and `--only spec` on them, and
+`python -m tapbank.block.sweep` on the routed netlist.
 
 .. csv-table::
    :header: "Figure", "Value"
@@ -153,7 +193,30 @@ cores of the machine busy.
    "Die area a tap", "709.4 um²"
    "Cell area, with the clock trees", "5492 um²"
    "Utilisation of the core", "68%"
-   "Routed wire length", "4178 um"
-   "make block, eight cores and two cores", "115 s and 159 s"
-   "signoff routed check, two cores", "pass, 2086 devices match in LVS, no DRC violation, 26 s"
+   "Routed wire length", "4173 um"
+   "signoff routed check", "pass, no DRC violation, LVS matching"
    "Hit against stop", "180 offsets, code 0 to 16, one tap each 210.0 ps"
+   "hop_equality at tt and ss", "0.515% and 0.367%, and 1.235% and 0.895% without the stubs in the faults check"
+   "replica_lock at tt and ss", "2011.3 ps and 2019.3 ps"
+   "Rising tap-to-tap delays 1 to 15", "204.05 to 206.44 ps, the lower of tt and ss"
+
+9 Beside the kit-cell bank
+--------------------------
+
+`make kit-block`, which is not part of `make`, builds the same bank from kit cells alone with the same
+flow and periphery: an sg13g2_dlygate4sd1_1 line and replica, an sg13g2_dfrbpq_1 register, and
+sg13g2_dlhq_1 latches with sg13g2_ebufn_2 drivers, placed by the flow. Its tap-to-tap delays come
+from OpenSTA on the routed kit line with the flow's SPEF and the kit's typical Liberty, since the kit's
+delay cell has no bias to lock. The figures below are from `make kit-block` on the same work tree,
+and not a gate.
+
+.. csv-table::
+   :header: "Figure", "tdc_bank16", "Kit cells"
+   :widths: 40, 30, 30
+
+   "Die", "187.68 um by 60.48 um", "150.82 um by 80.21 um"
+   "Die area a tap", "709.4 um²", "756.1 um²"
+   "Cell area, with the clock trees", "5492 um²", "6066 um²"
+   "Utilisation of the core", "68%", "67%"
+   "Routed wire length", "4173 um", "7023 um"
+   "Rising tap-to-tap delays 1 to 15", "204.05 to 206.44 ps, extracted line, lower of tt and ss", "128.0 to 158.1 ps, by OpenSTA at typical"

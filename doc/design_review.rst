@@ -226,7 +226,8 @@ the runs below.
 ----------------------------
 
 Each case below was worked through with the plan's numbers, and all four hold. Its rule goes into the
-description of the part named, and the case stays on the pending list until that part is built.
+description of the part named, and the case stays on the pending list until that part is built. Cases
+1, 3 and 4 are built in tdc_bank16 (tapbank block tdc_bank16).
 
 .. csv-table::
    :header: "Case", "Failing case", "Holds for the plan", "Rule adopted", "Pending"
@@ -237,7 +238,8 @@ description of the part named, and the case stays on the pending list until that
    vctrl_data.", "Holds. A loop on the two ends locks only where 16 stages span whole periods, 16 x 125
    ps or 16 x 250 ps, and 250 ps lies inside the 174 to 287.5 ps that the range rows demand.", "The block
    carries a ten-stage replica line on the same VCTRL with the same stage loads, whose input and buffered
-   end are the loop's lock pins (issue 6, the block tdc_bank16).", "pending, brief:lock-replica"
+   end are the loop's lock pins (issue 6, the block tdc_bank16).", "built; the row replica_lock gives
+   2011.3 and 2019.3 ps from lock_1 to lock_11 at tt and ss on the routed replica"
    "2", "Doubling W and L in tdc_dly_4 keeps its drive but quadruples its gate load, so the unstarved
    pair takes about 250 ps at ss against 174 ps, and a line at 400 and 500 ps passes a 25 ps sigma
    limit.", "Holds at first order. Half the load four times over gives 2.5 times the 100 ps of a kit
@@ -250,11 +252,12 @@ description of the part named, and the case stays on the pending list until that
    At 0.18 fF per um of Metal3 and 2.3 fF for a sg13g2_buf_1 input the parent adds about 20 fF, three
    times the normal 6.5 fF, and the extracted block has no parent load to show it.", "A dummy 17th stage
    follows tap 16 and the line's output pin comes from its TP buffer, so every tap stage drives a stage
-   input and the same wire (issue 6, the block tdc_bank16).", "pending, brief:line-end-load"
+   input and the same wire (issue 6, the block tdc_bank16).", "built; tap 16 meets its flop like every
+   other tap, and only the line-end stage's TP drives the pin"
    "4", "A stub of cap width c in every stage's T2 segment turns hops of w and w + c into w + c and w +
    2c, so every n-th hop stays heavier and neither the lock nor the sigma row sees
    it.", "Holds. The stub is in every copy of the cell, so the difference stays c. With tdc_cap three sites
    wide, c is 1.44 um, about 0.26 fF or 4% of 6.5 fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
    site.", "The block script adds a Metal3 stub of the cap's width only to hops that cross no cap, and a
    row of the routed line holds the mean hop delays within 2 ps, 1% of Δt_d, of each other (issue
-   6).", "pending, brief:hop-equality"
+   6).", "built; the row hop_equality gives 0.515% at tt, and 1.235% with no stubs drawn"

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import BUILD
 from tapbank import ROOT
-from tapbank.block import bank, census, placed, routed, sweep
+from tapbank.block import bank, census, kitbank, placed, routed, sweep
 from tapbank.errors import SpecError
 from tapbank.kit import kit_file
 from tapbank.spec import load_spec
@@ -452,3 +452,37 @@ def test_figures_without_their_line_fail(tmp_path, name, old, new, what):
         target.write_text(text.replace(old, new) if attribute == name else text)
     with pytest.raises(routed.route_check.RouteError, match=what):
         routed.figures(run)
+
+
+# ------------------------------------------------------------------
+# the kit-cell bank
+# ------------------------------------------------------------------
+
+def test_committed_kit_netlist_follows_its_writer():
+    assert kitbank.main(["--check"]) == 0
+
+
+def test_kit_netlist_holds_the_same_rows_of_kit_cells():
+    text = (ROOT / "block" / "tdc_bank16_kit" / "tdc_bank16_kit.v").read_text()
+    counts = {cell: len(re.findall(rf"^\s+{cell}\s", text, re.M))
+              for cell in (kitbank.STAGE, kitbank.FLOP, kitbank.LATCH, kitbank.DRIVER)}
+    assert counts == {kitbank.STAGE: 17 + 12, kitbank.FLOP: 16, kitbank.LATCH: 64, kitbank.DRIVER: 64}
+
+
+def arrivals_text(stages):
+    return "".join(f"stage {stage}\n(hit_clock ^) r {0.1 * stage:.3f}:{0.1 * stage:.3f} f 0.2:0.2\n"
+                   for stage in stages)
+
+
+def test_kit_arrivals_are_read_per_stage():
+    arrivals = kitbank.read_arrivals(arrivals_text(range(1, 18)))
+    assert arrivals[3] == (pytest.approx(300.0), pytest.approx(200.0))
+
+
+@pytest.mark.parametrize("text, message", [
+    (arrivals_text(range(1, 17)), r"no arrival for stages \[17\]"),
+    ("(hit_clock ^) r 0.1:0.1 f 0.2:0.2\n", "an arrival before any stage"),
+])
+def test_kit_arrivals_missing_or_out_of_place_fail(text, message):
+    with pytest.raises(kitbank.KitError, match=message):
+        kitbank.read_arrivals(text)

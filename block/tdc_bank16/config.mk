@@ -48,6 +48,8 @@ export GPL_TIMING_DRIVEN = 0
 # ------------------------------------------------------------------
 # routing
 # ------------------------------------------------------------------
+export PRE_GLOBAL_ROUTE_TCL        = $(BANK)/reserve_stubs.tcl
 export POST_DETAIL_ROUTE_TCL       = $(BANK)/report.tcl
+export PRE_FINAL_REPORT_TCL        = $(BANK)/draw_stubs.tcl
 export DETAILED_ROUTE_END_ITERATION = 64
 export OR_SEED                      = 1

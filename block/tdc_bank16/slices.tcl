@@ -148,6 +148,9 @@ set fill_places {
 }
 
 set special_nets {
+    {line_hop_1}
+    {line_hop_2}
+    {line_hop_3}
     {line_hop_4}
     {line_hop_5}
     {line_hop_6}
@@ -178,6 +181,9 @@ set special_nets {
     {tap_14}
     {tap_15}
     {tap_16}
+    {replica_hop_1}
+    {replica_hop_2}
+    {replica_hop_3}
     {replica_hop_4}
     {replica_hop_5}
     {replica_hop_6}
@@ -199,6 +205,30 @@ set vctrl_wires {
     {Metal3 0.000 15.860 4.800 16.060}
     {Metal3 2.300 14.180 4.800 14.380}
     {Metal3 2.300 14.180 2.500 16.060}
+}
+
+set hop_stubs {
+    {line_hop_1 Metal3 15.260 16.900 15.460 18.340}
+    {line_hop_2 Metal3 24.380 16.900 24.580 18.340}
+    {line_hop_3 Metal3 33.500 16.900 33.700 18.340}
+    {line_hop_5 Metal3 53.180 16.900 53.380 18.340}
+    {line_hop_6 Metal3 62.300 16.900 62.500 18.340}
+    {line_hop_7 Metal3 71.420 16.900 71.620 18.340}
+    {line_hop_9 Metal3 91.100 16.900 91.300 18.340}
+    {line_hop_10 Metal3 100.220 16.900 100.420 18.340}
+    {line_hop_11 Metal3 109.340 16.900 109.540 18.340}
+    {line_hop_13 Metal3 129.020 16.900 129.220 18.340}
+    {line_hop_14 Metal3 138.140 16.900 138.340 18.340}
+    {line_hop_15 Metal3 147.260 16.900 147.460 18.340}
+    {replica_hop_1 Metal3 15.260 11.900 15.460 13.340}
+    {replica_hop_2 Metal3 24.380 11.900 24.580 13.340}
+    {replica_hop_3 Metal3 33.500 11.900 33.700 13.340}
+    {replica_hop_5 Metal3 53.180 11.900 53.380 13.340}
+    {replica_hop_6 Metal3 62.300 11.900 62.500 13.340}
+    {replica_hop_7 Metal3 71.420 11.900 71.620 13.340}
+    {replica_hop_9 Metal3 91.100 11.900 91.300 13.340}
+    {replica_hop_10 Metal3 100.220 11.900 100.420 13.340}
+    {replica_hop_11 Metal3 109.340 11.900 109.540 13.340}
 }
 
 set kept_nets {

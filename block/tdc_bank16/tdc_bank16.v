@@ -18,12 +18,12 @@ module tdc_bank16 (
     output wire [16:1] data_out
 );
 
-    wire line_hop_4, line_hop_5, line_hop_6, line_hop_7, line_hop_8, line_hop_9, line_hop_10, line_hop_11, line_hop_12, line_hop_13, line_hop_14, line_hop_15, line_hop_16;
+    wire line_hop_1, line_hop_2, line_hop_3, line_hop_4, line_hop_5, line_hop_6, line_hop_7, line_hop_8, line_hop_9, line_hop_10, line_hop_11, line_hop_12, line_hop_13, line_hop_14, line_hop_15, line_hop_16;
     wire tap_1, tap_2, tap_3, tap_4, tap_5, tap_6, tap_7, tap_8, tap_9, tap_10, tap_11, tap_12, tap_13, tap_14, tap_15, tap_16;
     wire sample_1, sample_2, sample_3, sample_4, sample_5, sample_6, sample_7, sample_8, sample_9, sample_10, sample_11, sample_12, sample_13, sample_14, sample_15, sample_16;
     wire bitline_1, bitline_2, bitline_3, bitline_4, bitline_5, bitline_6, bitline_7, bitline_8, bitline_9, bitline_10, bitline_11, bitline_12, bitline_13, bitline_14, bitline_15, bitline_16;
     wire line_hop_17;
-    wire replica_hop_4, replica_hop_5, replica_hop_6, replica_hop_7, replica_hop_8, replica_hop_9, replica_hop_10, replica_hop_11, replica_hop_12;
+    wire replica_hop_1, replica_hop_2, replica_hop_3, replica_hop_4, replica_hop_5, replica_hop_6, replica_hop_7, replica_hop_8, replica_hop_9, replica_hop_10, replica_hop_11, replica_hop_12;
     wire sample_clock, replica_tap_1, replica_tap_11;
     wire [3:0] write_gate, read_enable;
 
@@ -31,7 +31,7 @@ module tdc_bank16 (
     // row 0, data line
     // ------------------------------------------------------------------
     tdc_array_dly line_array (
-        .VCTRL(vctrl), .n0(hit), .n4(line_hop_4),
+        .VCTRL(vctrl), .n0(hit), .n1(line_hop_1), .n2(line_hop_2), .n3(line_hop_3), .n4(line_hop_4),
         .TP1(tap_1),
         .TP2(tap_2),
         .TP3(tap_3),
@@ -189,7 +189,7 @@ module tdc_bank16 (
     // replica line
     // ------------------------------------------------------------------
     tdc_array_dly replica_array (
-        .VCTRL(vctrl), .n0(replica_in), .n4(replica_hop_4),
+        .VCTRL(vctrl), .n0(replica_in), .n1(replica_hop_1), .n2(replica_hop_2), .n3(replica_hop_3), .n4(replica_hop_4),
         .TP1(replica_tap_1),
         .TP2(),
         .TP3(),

@@ -193,12 +193,36 @@ class Plan:
         x0, y0, _, _ = self.core()
         return (round(x0 + place.site * self.site_width, 3), round(y0 + place.row * self.row_height, 3))
 
-    # nets joined by abutment alone
+    # nets joined by abutment alone, with the hops' stubs
     def special_nets(self):
-        nets  = [f"line_hop_{column}" for column in range(self.count, self.columns + 1)]
+        nets  = [f"line_hop_{column}" for column in range(1, self.columns + 1)]
         nets += [f"tap_{column}" for column in range(1, TAPS + 1)]
-        nets += [f"replica_hop_{column}" for column in range(self.count, REPLICA + 1)]
+        nets += [f"replica_hop_{column}" for column in range(1, REPLICA + 1)]
         return nets
+
+    def hop_stubs(self):
+        """A Metal3 stub of the cap's T2 length on each hop that crosses no cap.
+
+        A hop that crosses a cap column carries the cap's T2 as well, so every
+        other hop gets as much Metal3. The stub rises from T2 at the join of
+        the two stages into the half of the row away from T1, which holds no
+        other Metal3 of the slices.
+        """
+        length = round(cap.WIDTH_SITES * self.site_width, 3)
+        half = WIRE_WIDTH / 2
+        stubs = []
+        for stem, row, last in (("line", ROW_LINE, self.columns), ("replica", ROW_REPLICA, REPLICA)):
+            bottom = self.core()[1] + row * self.row_height
+            near, far = self.t2_y + half, self.t2_y + half + length
+            if row % 2:
+                near, far = self.row_height - far, self.row_height - near
+            for column in range(1, last):
+                if cap_after(column, self.count, last):
+                    continue
+                x = self.location(Place("", "", row, self.column_site(column + 1), ""))[0]
+                stubs.append((f"{stem}_hop_{column}", WIRE_LAYER, round(x - half, 3), round(bottom + near, 3),
+                               round(x + half, 3), round(bottom + far, 3)))
+        return stubs
 
     # nets that no repair step may buffer
     def kept_nets(self):
@@ -226,10 +250,37 @@ def array_lines(cell, name, pairs):
 
 
 def line_pairs(plan, stem, source, hop, tap):
-    """Array ports of a delay row: the line input, its n-th node, and each tap."""
-    pairs = [[("VCTRL", "vctrl"), ("n0", source), (f"n{plan.count}", f"{hop}_{plan.count}")]]
+    """Array ports of a delay row: the line input, its nodes, and each tap."""
+    pairs = [[("VCTRL", "vctrl"), ("n0", source)] + [(f"n{index}", f"{hop}_{index}")
+                                                      for index in range(1, plan.count + 1)]]
     pairs += [[(f"TP{column}", tap(column))] for column in range(1, plan.count + 1)]
     return pairs
+
+
+def port_lines():
+    """The bank's ports, which the kit-cell bank shares."""
+    return [
+        "    input  wire        hit",
+        "    input  wire        stop",
+        "    input  wire        replica_in",
+        "    input  wire        vctrl",
+        "    input  wire        reset_n",
+        "    input  wire        read",
+        f"    input  wire [{(WORDS - 1).bit_length() - 1}:0]  read_address",
+        "    output wire        line_out",
+    ] + [f"    output wire        lock_{stage}" for stage in LOCK_STAGES] + [f"    output wire [{TAPS}:1] data_out"]
+
+
+def periphery_lines(instance):
+    """The sample clock buffer, each bitline's keeper and output buffer, and the periphery."""
+    lines = [instance(CLOCK_BUFFER, "sample_clock_buffer", [("A", "stop"), ("X", "sample_clock")])]
+    for column in range(1, TAPS + 1):
+        lines.append(instance(KEEPER, f"bitline_keeper_{column}", [("SH", f"bitline_{column}")]))
+        lines.append(instance(OUTPUT_BUFFER, f"bitline_buffer_{column}", [("A", f"bitline_{column}"),
+                                                                           ("X", f"data_out[{column}]")]))
+    pairs = [(name, name) for name in ("stop", "reset_n", "read", "read_address", "write_gate", "read_enable")]
+    lines.append(f"    {DESIGN}_periphery periphery ({connections(pairs)});")
+    return lines
 
 
 def netlist_text(plan):
@@ -301,32 +352,15 @@ def netlist_text(plan):
 
     # periphery
     section("periphery")
-    lines.append(instance(CLOCK_BUFFER, "sample_clock_buffer", [("A", "stop"), ("X", "sample_clock")]))
-    for column in range(1, TAPS + 1):
-        lines.append(instance(KEEPER, f"bitline_keeper_{column}", [("SH", f"bitline_{column}")]))
-        lines.append(instance(OUTPUT_BUFFER, f"bitline_buffer_{column}", [("A", f"bitline_{column}"),
-                                                                           ("X", f"data_out[{column}]")]))
-    lines.append(f"    {DESIGN}_periphery periphery ({connections([('stop', 'stop'), ('reset_n', 'reset_n'), ('read', 'read'), ('read_address', 'read_address'), ('write_gate', 'write_gate'), ('read_enable', 'read_enable')])});")
+    lines += periphery_lines(instance)
 
     wires  = ["line_hop", "tap", "sample", "bitline"]
-    scalar = [", ".join(f"{stem}_{column}" for column in range(1, TAPS + 1) if not (stem == "line_hop" and column < count))
-              for stem in wires]
+    scalar = [", ".join(f"{stem}_{column}" for column in range(1, TAPS + 1)) for stem in wires]
     scalar.append(f"line_hop_{plan.columns}")
-    scalar.append(", ".join(f"replica_hop_{column}" for column in range(count, REPLICA + 1)))
+    scalar.append(", ".join(f"replica_hop_{column}" for column in range(1, REPLICA + 1)))
     scalar.append(", ".join(["sample_clock"] + [f"replica_tap_{stage}" for stage in LOCK_STAGES]))
 
-    ports = [
-        "    input  wire        hit",
-        "    input  wire        stop",
-        "    input  wire        replica_in",
-        "    input  wire        vctrl",
-        "    input  wire        reset_n",
-        "    input  wire        read",
-        f"    input  wire [{(WORDS - 1).bit_length() - 1}:0]  read_address",
-        "    output wire        line_out",
-    ] + [f"    output wire        lock_{stage}" for stage in LOCK_STAGES] + [
-        f"    output wire [{TAPS}:1] data_out",
-    ]
+    ports = port_lines()
 
     header = f"""\
 // ------------------------------------------------------------------
@@ -384,6 +418,8 @@ def places_text(plan):
         + tcl_list("edge_pins", [f"{name} {layer} {y:.3f}" for name, layer, y in plan.edge_pins()]) + "\n"
         + tcl_list("vctrl_wires", [f"{layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}"
                                    for layer, x1, y1, x2, y2 in plan.vctrl_wires()]) + "\n"
+        + tcl_list("hop_stubs", [f"{net} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}"
+                                 for net, layer, x1, y1, x2, y2 in plan.hop_stubs()]) + "\n"
         + tcl_list("kept_nets", plan.kept_nets()) + "\n"
         + tcl_list("kept_instances", kept))
 

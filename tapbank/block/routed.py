@@ -18,11 +18,11 @@ VARIANT  = "base"
 class Run:
     """The files of one flow run under its work folder."""
 
-    def __init__(self, work):
+    def __init__(self, work, design=DESIGN):
         self.work = Path(work)
-        self.results = self.work / "results" / PLATFORM / DESIGN / VARIANT
-        self.logs    = self.work / "logs" / PLATFORM / DESIGN / VARIANT
-        self.reports = self.work / "reports" / PLATFORM / DESIGN / VARIANT
+        self.results = self.work / "results" / PLATFORM / design / VARIANT
+        self.logs    = self.work / "logs" / PLATFORM / design / VARIANT
+        self.reports = self.work / "reports" / PLATFORM / design / VARIANT
 
     @property
     def route_log(self):

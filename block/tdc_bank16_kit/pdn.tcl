@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------
+# pdn.tcl   rails and straps of the kit-cell bank
+# ------------------------------------------------------------------
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.0 -pitch 24.0 -offset 6.0 -extend_to_boundary
+add_pdn_connect -grid grid -layers {Metal1 Metal4}

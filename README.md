@@ -51,6 +51,8 @@ The remaining targets are for work on the library.
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
 | `make block` | maps the periphery with Yosys, builds tdc_bank16 with OpenROAD-flow-scripts into build/tdc_bank16/, fails on any router fault, slice off its place or part of the rows missing, and writes the block's GDS |
 | `make bank` | rewrites the bank's netlist, slice places and floorplan in block/tdc_bank16/ from the slice spec |
+| `make lines` | cuts the data line, the replica and their loads from the bank's GDS and extracts them with the kit's Magic rules into build/lines/, for the routed line's bench |
+| `make kit-block` | builds the same bank from kit cells alone with the same flow into build/tdc_bank16_kit/ and prints its area, utilisation, wire length and tap-to-tap delays; not part of `make` |
 | `make models` | extracts every cell with `signoff extract`, characterises it in ngspice at the limits file's corners, and writes Liberty into build/lib/ and Verilog models into build/verilog/, with the delay cells' Liberty at vctrl_clock beside it |
 | `make lef` | copies the built LEF over the committed views in lef/, after a layout change |
 | `make views` | copies the built Liberty and Verilog over the committed views in lib/ and verilog/ |
@@ -71,10 +73,11 @@ circuit change is committed together with its views.
 | rules/ | the rule list, the rule table and the script that recomputes it |
 | spec/ | the slice spec, the slice cells' narrowest widths and the scripts that write them |
 | tapbank/ | the Python package: drawing layer, netlist reader, slot placer, routing grid, router, drawing of placed cells, cell generators, loaders, the line bench writer, the characteriser and the Liberty, Verilog and SDF writers |
-| tapbank/block/ | the blocks' Python: the bank's source writer, the routed-block checks shared with the pin row, the census of the bank's netlist, the place and track checks, the hit-against-stop sweep, the pin-row netlist writer and the GDS writer of a routed block |
+| tapbank/block/ | the blocks' Python: the bank's source writer, the routed-block checks shared with the pin row, the census of the bank's netlist, the place and track checks, the hit-against-stop sweep, the line extraction and its bench, the kit-cell bank, the pin-row netlist writer and the GDS writer of a routed block |
 | lef/ | committed LEF views |
 | lib/, verilog/ | committed Liberty, one file a corner and bias, and Verilog models with specify blocks |
 | block/tdc_bank16/ | the block's netlist, periphery RTL, constraints, flow configuration and hook scripts |
+| block/tdc_bank16_kit/ | the kit-cell bank's netlist and flow configuration |
 | block/report_access.tcl | the router pin and net report that both blocks write |
 | block/pinrow/ | the pin-row block's OpenROAD script |
 | signoff/ | the two sign-off configurations, the limits and the pending list |
