@@ -176,12 +176,12 @@ $(LINES): $(BANK)/tdc_bank16.gds block/tdc_bank16/slices.tcl $(LIBRARY_LEF) tapb
 # ------------------------------------------------------------------
 # line benches
 # ------------------------------------------------------------------
-BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp
+BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp build/benches/dly_sigma.sp build/benches/bitline_read.sp
 
 benches: $(BENCHES)
 
-# The line decks place a cap after every n stages, so they are written from
-# the slice spec.
+# The line decks place a cap after every n stages, so the benches are written
+# from the slice spec.
 $(BENCHES) &: spec/slice_spec.toml tapbank/benches.py | $(VENV)/installed
 	$(PYTHON) -m tapbank.benches
 

@@ -173,6 +173,23 @@ print the sixteenth delay without judging it.
    "replica_lock", "replica from lock_1 to lock_11, mean of the rising and falling spans", "10 Δt_d within 2%, 1960 to 2040 ps"
    "tap_to_tap_1 to 16", "rising delay from each tap to the next, the last to line_out", "printed"
 
+The bitline bench build/benches/bitline_read.sp, which tapbank.benches writes, sets four extracted
+tdc_latrd_1 on one bitline with the block's sg13g2_sighold keeper and sg13g2_buf_1 output buffer. It
+writes 1, 0, 1 and 0 into words 0 to 3 and reads them in turn, word 3 first as well, so that every
+read moves the bitline, with a gap after each read in which no word drives it. Its rows are listed
+below with the figures of `signoff sim signoff/tapbank.toml bitline_read`.
+
+.. csv-table::
+   :header: "Row", "Figure", "Bound", "tt", "ss"
+   :widths: 16, 40, 16, 14, 14
+
+   "bitline_read", "distance of the bitline from its rail at the end of each read, over VDD, worst word", "at most 0.1", "0.0228", "0.0203"
+   "bitline_hold", "drift of the held bitline in each gap, over VDD, worst gap", "at most 0.1", "0.0001", "0.0006"
+   "bitline_read_delay", "read enable to the bitline's half swing, slowest word", "printed", "1340.5 ps", "1015.8 ps"
+
+The slowest read is a rising one, in which the read driver pulls the bitline up against the keeper,
+which still holds the low level of the word before. A falling read takes 116 to 198 ps.
+
 The planted patch tests/faults/no_hop_stubs.patch leaves the stubs undrawn, and signoff's faults
 check runs the flow again in a copy and finds hop_equality failing. A unit test cuts the stubs out of
 a copy of the block and holds the line's equality figure, then on the crossing stages' side, within
@@ -181,7 +198,7 @@ a factor of 1.6 of the second simulation's.
 8 Results
 ---------
 
-The figures below are from `make block` and `make lines` on the work tree that brought this section,
+The figures below are from `make block` and `make lines` on the work tree committed as 7e5e26d,
 with eight cores, `signoff run signoff/tapbank.toml --only routed` and `--only spec` on them, and
 `python -m tapbank.block.sweep` on the routed netlist.
 
@@ -208,7 +225,7 @@ flow and periphery: an sg13g2_dlygate4sd1_1 line and replica, an sg13g2_dfrbpq_1
 sg13g2_dlhq_1 latches with sg13g2_ebufn_2 drivers, placed by the flow. Its tap-to-tap delays come
 from OpenSTA on the routed kit line with the flow's SPEF and the kit's typical Liberty, since the kit's
 delay cell has no bias to lock. The figures below are from `make kit-block` on the same work tree,
-and not a gate.
+and are not a gate.
 
 .. csv-table::
    :header: "Figure", "tdc_bank16", "Kit cells"

@@ -11,8 +11,8 @@ range of 0.45 V to VDD - 0.15 V at every corner and temperature, with 15% to spa
 This description gives the stage delays over that range on the extracted cell, the lock points that
 become the corner parameters vctrl_data and vctrl_clock, and the sizing that makes both fit.
 
-The rows below are judged by `signoff run` on the extracted cells at tt and ss. The first six stand in
-the limits file, and the last, a check on the bench itself, in the sign-off configuration.
+The rows below are judged by `signoff run` on the extracted cells at tt and ss. The first seven stand
+in the limits file, and the last, a check on the bench itself, in the sign-off configuration.
 
 .. csv-table::
    :header: "Row", "Bench figure", "Limit", "Temperatures"
@@ -22,6 +22,7 @@ the limits file, and the last, a check on the bench itself, in the sign-off conf
    "range_slow", "dly_range.dly_slow_ps", "at least 287.5 ps, 1.15 Δt_c", "-40 C and 125 C"
    "lock_data", "dly_lock.dly_data_ps", "196 to 204 ps, Δt_d within 2%", "the corner's own"
    "lock_clock", "dly_lock.dly_clock_ps", "245 to 255 ps, Δt_c within 2%", "the corner's own"
+   "sub_gate_step", "dly_lock.sub_gate_step_ps", "45 to 55 ps, Δt_r = Δt_c - Δt_d within 10% of 50 ps", "the corner's own"
    "lock_point_data, lock_point_clock", "dly_lock.lock_data_v, lock_clock_v", "at least 0.45 V, printed only", "the corner's own"
    "range_slow_second", "dly_range.slow_fall_to_second", "0.99 to 1.01", "-40 C and 125 C"
 
@@ -195,3 +196,32 @@ delays at them are given in the next table.
 
 The row range_slow_second gave 0.996 to 1.001 in the same run, and 1.002 and 1.005 at ff in the
 study.
+
+The sub-gate step of the lock bench, the clock line's stage less the data line's at the stored
+biases, was 48.887 ps at tt and 48.872 ps at ss in `signoff sim signoff/tapbank.toml dly_lock` on the
+cells of the commit that added the row, which equals 248.90 - 200.01 and 249.17 - 200.30 ps from the
+table above.
+
+9 Spread of the taps
+--------------------
+
+The bench dly_sigma, which tapbank.benches writes, sets a line capped as the block's data line is,
+a cap after every n stages and a line-end stage after tap 16, at vctrl_data, and takes each tap's
+delay from the line's input on the rising edge, the edge that the converter times. It also measures
+one stage between a driver and a load. `signoff run` draws 30 mismatch samples at tt for the rows
+below. The figures are from `signoff sim signoff/tapbank.toml dly_sigma --samples 30` on the cells of
+the commit that added the bench.
+
+.. csv-table::
+   :header: "Row or goal", "Figure", "Bound", "Value"
+   :widths: 30, 36, 18, 16
+
+   "tap_sigma", "sigma of tap 16's delay", "at most 12.5 ps", "40.65 ps"
+   "stage_sigma", "sigma of one stage's delay", "printed", "8.87 ps"
+   "tap_sigma_to_sixteen_stages", "tap_sigma over four times stage_sigma", "0.7 to 1.4", "1.15"
+   "tap_sigma_within_quarter_step", "a quarter of sub_gate_step less tap_sigma", "at least 0", "-28.4 ps"
+
+Sixteen stages that vary apart spread by four times one stage, 35.5 ps, and the line spreads by
+40.65 ps, so the goal on the ratio holds the bench against its own second figure. The tap spread
+misses its limit by a factor of 3.3. It stands on the pending list, and the starving devices of the
+x1 stage must grow before the row can pass.

@@ -9,6 +9,7 @@ from pathlib import Path
 from tapbank import ROOT
 from tapbank.errors import SpecError, TapbankError
 from tapbank.files import replace_file
+from tapbank.kit import kit_file
 from tapbank.spec import load_spec
 
 OUTPUT = ROOT / "build" / "benches"
@@ -187,7 +188,8 @@ let half = v(vdd)[0] / 2
 {spans}
 let dly_data_ps  = (data_rise + data_fall) / {2 * stages} * 1e12
 let dly_clock_ps = (clock_rise + clock_fall) / {2 * stages} * 1e12
-print dly_data_ps dly_clock_ps
+let sub_gate_step_ps = dly_clock_ps - dly_data_ps
+print dly_data_ps dly_clock_ps sub_gate_step_ps
 
 * bisection of both biases over the range
 let top = v(vdd)[0] - 0.15
@@ -231,9 +233,155 @@ def indent(text):
     return "\n".join("  " + row for row in text.splitlines())
 
 
+# ------------------------------------------------------------------
+# dly_sigma.sp
+# ------------------------------------------------------------------
+
+TAPS = 16
+
+
+def sigma_deck(count):
+    """A 16-tap line capped as in the block, and one stage alone, for mismatch samples."""
+    groups = TAPS // count
+    extra = TAPS - groups * count + 1
+    measures = []
+    for tap in range(1, TAPS + 1):
+        measures += [f"meas tran tap{tap} trig v(n0) val=$&half rise=1 targ v(tp{tap}) val=$&half rise=1",
+                     f"let tap_{tap}_ps = tap{tap} * 1e12"]
+    printed = " ".join(f"tap_{tap}_ps" for tap in range(1, TAPS + 1))
+    return f"""\
+tdc_dly_1 tap delays of a capped line
+* ------------------------------------------------------------------
+* dly_sigma.sp   tap delays and one stage, for mismatch samples
+* ------------------------------------------------------------------
+* Written by python -m tapbank.benches from the slice spec, where n is {count}.
+* Do not edit. The line is capped as the block's data line is, a cap after
+* every {count} stages and a line-end stage after tap {TAPS}, at vctrl_data. Each tap's
+* delay is taken from the line's input on the rising edge, which the
+* converter times. One stage between a driver and a load is measured too,
+* so that the taps' spread can be held against the stage's.
+
+* supplies, bias and the rising edge
+Vdd   vdd   0  {{vdd}}
+Vctrl vctrl 0  {{vctrl_data}}
+Vin   n0    0  pwl(0 0 1e-9 0 1.05e-9 {{vdd}})
+
+* line of {groups} groups of {count} stages, each closed by a cap, and the line end
+{line("", "tp", "vctrl", groups, count, extra)}
+
+* one stage between a driver and a load
+XS0 n0 sa sp0 vctrl vdd 0 tdc_dly_1
+XS1 sa sb sp1 vctrl vdd 0 tdc_dly_1
+XS2 sb sc sp2 vctrl vdd 0 tdc_dly_1
+
+.control
+tran 5p {1 + (TAPS + 2) * 0.3:.1f}n
+let half = v(vdd)[0] / 2
+{chr(10).join(measures)}
+meas tran stage trig v(sa) val=$&half rise=1 targ v(sb) val=$&half rise=1
+let stage_ps = stage * 1e12
+print {printed} stage_ps
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------
+# bitline read
+# ------------------------------------------------------------------
+
+WORDS         = 4
+STORED        = (1, 0, 1, 0)
+READ_START_NS = 6
+READ_NS       = 2
+GAP_NS        = 2
+KIT_SPICE     = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def largest(name, stem):
+    """Control lines that set name to the largest of stem0 to stem3."""
+    lines = [f"let {name} = {stem}0"]
+    for word in range(1, WORDS):
+        lines += [f"if {stem}{word} > {name}", f"  let {name} = {stem}{word}", "end"]
+    return "\n".join(lines)
+
+
+def bitline_deck():
+    """Four latch bits on one bitline with the block's keeper and output buffer."""
+    words = []
+    for word, level in enumerate(STORED):
+        words.append(f"XW{word} d{word} g {f're{word}'} bl vdd 0 tdc_latrd_1")
+        words.append(f"Vd{word} d{word} 0 {{{'vdd' if level else '0'}}}")
+    # word 3 is read first as well, so that each of the four reads moves the bitline
+    order = [WORDS - 1] + list(range(WORDS))
+    windows = {word: [] for word in range(WORDS)}
+    for slot, word in enumerate(order):
+        windows[word].append(READ_START_NS + slot * (READ_NS + GAP_NS))
+    enables = []
+    for word in range(WORDS):
+        points = ["0 0"]
+        for start in windows[word]:
+            points += [f"{start}n 0", f"{start + 0.05:.2f}n {{vdd}}", f"{start + READ_NS}n {{vdd}}",
+                       f"{start + READ_NS + 0.05:.2f}n 0"]
+        enables.append(f"Vre{word} re{word} 0 pwl({' '.join(points)})")
+    checks = []
+    for word in range(WORDS):
+        start = windows[word][-1]
+        level = "v(vdd)[0]" if STORED[word] else "0"
+        edge = "rise" if STORED[word] else "fall"
+        checks += [
+            f"meas tran read{word} find v(bl) at={start + READ_NS - 0.1:.2f}n",
+            f"meas tran held{word} find v(bl) at={start + READ_NS + GAP_NS - 0.1:.2f}n",
+            f"meas tran delay{word} trig v(re{word}) val=$&half rise={len(windows[word])} "
+            f"targ v(bl) val=$&half {edge}=1 td={start}n",
+            f"let miss{word} = abs(read{word} - {level}) / v(vdd)[0]",
+            f"let drift{word} = abs(held{word} - {level}) / v(vdd)[0]",
+        ]
+    stop = READ_START_NS + len(order) * (READ_NS + GAP_NS)
+    return f"""\
+tdc_latrd_1 bitline read
+* ------------------------------------------------------------------
+* bitline_read.sp   four latch bits, keeper and output buffer
+* ------------------------------------------------------------------
+* Written by python -m tapbank.benches. Do not edit. The four bits of one
+* bitline are written at once, with {' '.join(str(level) for level in STORED)} in words 0 to 3, and read in
+* turn, word 3 first as well, each read followed by a gap in which no word
+* drives the bitline and the keeper holds it. The bitline carries the
+* block's sg13g2_sighold keeper and sg13g2_buf_1 output buffer.
+.include {kit_file(KIT_SPICE)}
+
+* supplies, write gate and data
+Vdd vdd 0 {{vdd}}
+Vg  g   0 pwl(0 0 1n 0 1.05n {{vdd}} 3n {{vdd}} 3.05n 0)
+{chr(10).join(words)}
+
+* read enables
+{chr(10).join(enables)}
+
+* keeper, output buffer and its load
+XK bl vdd 0 sg13g2_sighold
+XB out bl vdd 0 sg13g2_buf_1
+CL out 0 5f
+
+.control
+tran 5p {stop}n
+let half = v(vdd)[0] / 2
+{chr(10).join(checks)}
+{largest("bitline_miss", "miss")}
+{largest("bitline_drift", "drift")}
+{largest("read_delay", "delay")}
+let read_delay_ps = read_delay * 1e12
+print bitline_miss bitline_drift read_delay_ps
+.endc
+.end
+"""
+
+
 DECKS = {
-    "dly_range.sp": range_deck,
-    "dly_lock.sp":  lock_deck,
+    "dly_range.sp":     range_deck,
+    "dly_lock.sp":      lock_deck,
+    "dly_sigma.sp":     sigma_deck,
+    "bitline_read.sp":  lambda count: bitline_deck(),
 }
 
 

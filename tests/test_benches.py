@@ -44,6 +44,48 @@ def test_lock_lines_share_the_measured_span(count):
     assert f"(data_rise + data_fall) / {4 * count} * 1e12" in deck
 
 
+def test_sub_gate_step_is_the_clock_stage_less_the_data_stage():
+    # Δt_r = Δt_c - Δt_d, so a swapped sense would print a negative step.
+    deck = benches.lock_deck(4)
+    assert "let sub_gate_step_ps = dly_clock_ps - dly_data_ps" in deck
+    assert deck.index("let sub_gate_step_ps") > deck.index("let dly_clock_ps")
+    assert "print dly_data_ps dly_clock_ps sub_gate_step_ps" in deck
+
+
+@pytest.mark.parametrize("count", [3, 4])
+def test_sigma_line_is_capped_as_the_block_line(count):
+    deck = benches.sigma_deck(count)
+    line = [words for words in instances(deck, "tdc_dly_1") if re.fullmatch(r"X\d+", words[0])]
+    assert len(line) == benches.TAPS + 1
+    caps = [words[2] for words in instances(deck, "tdc_cap")]
+    assert caps == [f"n{stage}" for stage in range(count, benches.TAPS + 1, count)]
+    for tap in (1, benches.TAPS):
+        assert f"meas tran tap{tap} trig v(n0) val=$&half rise=1 targ v(tp{tap}) val=$&half rise=1" in deck
+    assert "meas tran stage trig v(sa) val=$&half rise=1 targ v(sb) val=$&half rise=1" in deck
+    assert "{vctrl_data}" in deck
+
+
+def test_bitline_reads_each_word_after_one_that_left_the_other_level():
+    deck = benches.bitline_deck()
+    starts = {word: [float(value) for value in re.findall(r"(\d+)n 0 \S+n \{vdd\}", line)]
+              for word, line in enumerate(l for l in deck.splitlines() if l.startswith("Vre"))}
+    reads = sorted((start, word) for word, times in starts.items() for start in times)
+    levels = [benches.STORED[word] for _, word in reads]
+    assert [word for _, word in reads] == [3, 0, 1, 2, 3]
+    assert all(first != second for first, second in zip(levels, levels[1:]))
+    # every read is followed by a gap in which no enable is high
+    for (start, _), (following, _) in zip(reads, reads[1:]):
+        assert following - start == benches.READ_NS + benches.GAP_NS
+
+
+def test_bitline_figures_take_the_worst_word_against_the_stored_rail():
+    deck = benches.bitline_deck()
+    assert "let miss0 = abs(read0 - v(vdd)[0]) / v(vdd)[0]" in deck
+    assert "let miss1 = abs(read1 - 0) / v(vdd)[0]" in deck
+    for name, stem in (("bitline_miss", "miss"), ("bitline_drift", "drift"), ("read_delay", "delay")):
+        assert all(f"if {stem}{word} > {name}" in deck for word in range(1, 4))
+
+
 def test_edges_wait_longer_for_a_longer_span():
     three, four = benches.range_deck(3), benches.range_deck(4)
     assert "alterparam gap  = 100e-9" in three and "tran 20p 200n 0 50p" in three
@@ -55,6 +97,8 @@ def test_made_decks_follow_the_spec():
     count = load_spec().slice.max_slices_between_caps
     assert (BUILD / "benches" / "dly_range.sp").read_text() == benches.range_deck(count)
     assert (BUILD / "benches" / "dly_lock.sp").read_text() == benches.lock_deck(count)
+    assert (BUILD / "benches" / "bitline_read.sp").read_text() == benches.bitline_deck()
+    assert (BUILD / "benches" / "dly_sigma.sp").read_text() == benches.sigma_deck(count)
 
 
 @pytest.mark.parametrize("value", ["0", "-1", '"four"', "true"])
