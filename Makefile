@@ -176,7 +176,8 @@ $(LINES): $(BANK)/tdc_bank16.gds block/tdc_bank16/slices.tcl $(LIBRARY_LEF) tapb
 # ------------------------------------------------------------------
 # line benches
 # ------------------------------------------------------------------
-BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp build/benches/dly_sigma.sp build/benches/bitline_read.sp
+BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp build/benches/dly_sigma.sp \
+           build/benches/vernier.sp build/benches/aperture.sp build/benches/bitline_read.sp
 
 benches: $(BENCHES)
 

@@ -205,12 +205,16 @@ table above.
 9 Spread of the taps
 --------------------
 
-The bench dly_sigma, which tapbank.benches writes, sets a line capped as the block's data line is,
+The benches of this section are written by tapbank.benches. The bench dly_sigma sets a line capped as the block's data line is,
 a cap after every n stages and a line-end stage after tap 16, at vctrl_data, and takes each tap's
 delay from the line's input on the rising edge, the edge that the converter times. It also measures
-one stage between a driver and a load. `signoff run` draws 30 mismatch samples at tt for the rows
-below. The figures are from `signoff sim signoff/tapbank.toml dly_sigma --samples 30` on the cells of
-the commit that added the bench.
+one stage between a driver and a load. The bench vernier sends one rising edge into a data line at
+vctrl_data and a clock line at vctrl_clock, and takes the time from the data line's tap 10 to the
+clock line's at the pins of the tdc_dff_1 that compares them. The bench aperture moves D across the
+second rising edge of CLK in ten bisection steps from -150 to 150 ps, for a rising and a falling D,
+and finds the offset of D's middle from CLK's past which Q keeps the old level. `signoff run` draws
+30 mismatch samples at tt for the rows below. The figures are from `signoff sim` of each bench with
+30 samples on the cells of the commits that added them.
 
 .. csv-table::
    :header: "Row or goal", "Figure", "Bound", "Value"
@@ -220,7 +224,13 @@ the commit that added the bench.
    "stage_sigma", "sigma of one stage's delay", "printed", "8.87 ps"
    "tap_sigma_to_sixteen_stages", "tap_sigma over four times stage_sigma", "0.7 to 1.4", "1.15"
    "tap_sigma_within_quarter_step", "a quarter of sub_gate_step less tap_sigma", "at least 0", "-28.4 ps"
+   "vernier_sigma", "sigma of the clock line's tap 10 less the data line's at the flop's pins", "at most 12.5 ps", "55.26 ps"
+   "vernier_mean", "mean of the same", "printed", "515.7 ps"
+   "aperture_mean_rise, aperture_mean_fall", "mean offset of D's middle from CLK's past which Q keeps the old level", "-140 to 140 ps", "-50.58 ps, -13.72 ps"
+   "aperture_sigma_rise, aperture_sigma_fall", "sigma of the same", "at most 12.5 ps", "2.80 ps, 4.09 ps"
 
+Each spread is held to a quarter of the sub-gate step by a goal of the same form as
+tap_sigma_within_quarter_step. The aperture spreads meet it, and the tap and vernier spreads do not.
 Sixteen stages that vary apart spread by four times one stage, 35.5 ps, and the line spreads by
 40.65 ps, so the goal on the ratio holds the bench against its own second figure. The tap spread
 misses its limit by a factor of 3.3. It stands on the pending list, and the starving devices of the

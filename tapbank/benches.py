@@ -287,6 +287,121 @@ print {printed} stage_ps
 
 
 # ------------------------------------------------------------------
+# vernier.sp and aperture.sp
+# ------------------------------------------------------------------
+
+VERNIER_TAP = 10
+APERTURE_STEPS = 10
+APERTURE_SPAN_PS = 150
+
+
+def vernier_deck(count):
+    """Data and clock lines of ten taps from one edge, each tap 10 on a flop pin."""
+    groups = VERNIER_TAP // count
+    extra = VERNIER_TAP - groups * count + 1
+    return f"""\
+vernier tap position at tap {VERNIER_TAP}
+* ------------------------------------------------------------------
+* vernier.sp   clock line less data line at tap {VERNIER_TAP}, for mismatch samples
+* ------------------------------------------------------------------
+* Written by python -m tapbank.benches from the slice spec, where n is {count}.
+* Do not edit. One rising edge enters a data line at vctrl_data and a clock
+* line at vctrl_clock, each capped after every {count} stages with a stage past tap
+* {VERNIER_TAP}. Tap {VERNIER_TAP} of the data line drives D of a tdc_dff_1 and tap {VERNIER_TAP} of the clock
+* line its CLK, and the tap position is the time from the first to the second
+* at the flop's pins.
+
+* supplies, biases and the rising edge
+Vdd    vdd    0  {{vdd}}
+Vdata  vdata  0  {{vctrl_data}}
+Vclock vclock 0  {{vctrl_clock}}
+Vin    n0     0  pwl(0 0 1e-9 0 1.05e-9 {{vdd}})
+Vk0    k0     0  pwl(0 0 1e-9 0 1.05e-9 {{vdd}})
+
+* data line
+{line("", "dp", "vdata", groups, count, extra)}
+
+* clock line
+{line("k", "kp", "vclock", groups, count, extra)}
+
+* the flop that compares them
+XF dp{VERNIER_TAP} kp{VERNIER_TAP} q vdd 0 tdc_dff_1
+
+.control
+tran 5p {1 + (VERNIER_TAP + 2) * 0.35:.1f}n
+let half = v(vdd)[0] / 2
+meas tran data_tap  trig v(n0) val=$&half rise=1 targ v(dp{VERNIER_TAP}) val=$&half rise=1
+meas tran clock_tap trig v(k0) val=$&half rise=1 targ v(kp{VERNIER_TAP}) val=$&half rise=1
+let vernier_ps = (clock_tap - data_tap) * 1e12
+let data_tap_ps = data_tap * 1e12
+let clock_tap_ps = clock_tap * 1e12
+print vernier_ps data_tap_ps clock_tap_ps
+.endc
+.end
+"""
+
+
+def aperture_deck():
+    """tdc_dff_1 with D moved across CLK by bisection, for a rising and a falling D."""
+    first = -APERTURE_SPAN_PS
+    last = APERTURE_SPAN_PS
+    return f"""\
+tdc_dff_1 aperture offset
+* ------------------------------------------------------------------
+* aperture.sp   the data-to-clock offset at which the flop takes D
+* ------------------------------------------------------------------
+* Written by python -m tapbank.benches. Do not edit. CLK rises at 1 ns,
+* where both flops take the old level, and again at 3 ns. D moves to the new
+* level with its middle offset from CLK's middle, rising in one flop and
+* falling in the other, and {APERTURE_STEPS} bisection steps from {first} to {last} ps find the
+* offset past which Q keeps the old level after the second edge.
+
+.param rise_at = 0
+.param fall_at = 0
+
+* supplies, clock and data
+Vdd vdd 0 {{vdd}}
+Vck ck  0 pwl(0 0 1n 0 1.05n {{vdd}} 2n {{vdd}} 2.05n 0 3n 0 3.05n {{vdd}})
+Vdr dr  0 pwl(0 0 {{3n + rise_at}} 0 {{3.05n + rise_at}} {{vdd}})
+Vdf df  0 pwl(0 {{vdd}} {{3n + fall_at}} {{vdd}} {{3.05n + fall_at}} 0)
+XR  dr ck qr vdd 0 tdc_dff_1
+XF  df ck qf vdd 0 tdc_dff_1
+
+.control
+let rise_low  = {first}e-12
+let rise_high = {last}e-12
+let fall_low  = {first}e-12
+let fall_high = {last}e-12
+repeat {APERTURE_STEPS}
+  let rise_try = (rise_low + rise_high) / 2
+  let fall_try = (fall_low + fall_high) / 2
+  alterparam rise_at = $&rise_try
+  alterparam fall_at = $&fall_try
+  reset
+  tran 5p 4n
+  let half = v(vdd)[0] / 2
+  meas tran rise_q find v(qr) at=3.9n
+  meas tran fall_q find v(qf) at=3.9n
+  if rise_q > half
+    let rise_low = rise_try
+  else
+    let rise_high = rise_try
+  end
+  if fall_q < half
+    let fall_low = fall_try
+  else
+    let fall_high = fall_try
+  end
+end
+let aperture_rise_ps = (rise_low + rise_high) / 2 * 1e12
+let aperture_fall_ps = (fall_low + fall_high) / 2 * 1e12
+print aperture_rise_ps aperture_fall_ps
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------
 # bitline read
 # ------------------------------------------------------------------
 
@@ -381,6 +496,8 @@ DECKS = {
     "dly_range.sp":     range_deck,
     "dly_lock.sp":      lock_deck,
     "dly_sigma.sp":     sigma_deck,
+    "vernier.sp":       vernier_deck,
+    "aperture.sp":      lambda count: aperture_deck(),
     "bitline_read.sp":  lambda count: bitline_deck(),
 }
 

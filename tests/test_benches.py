@@ -65,6 +65,28 @@ def test_sigma_line_is_capped_as_the_block_line(count):
     assert "{vctrl_data}" in deck
 
 
+@pytest.mark.parametrize("count", [3, 4])
+def test_vernier_lines_meet_on_the_flop_at_tap_ten(count):
+    deck = benches.vernier_deck(count)
+    data = [words for words in instances(deck, "tdc_dly_1") if re.fullmatch(r"X\d+", words[0])]
+    clock = [words for words in instances(deck, "tdc_dly_1") if re.fullmatch(r"XK\d+", words[0])]
+    assert len(data) == len(clock) == benches.VERNIER_TAP + 1
+    assert {words[4] for words in data} == {"vdata"} and {words[4] for words in clock} == {"vclock"}
+    assert instances(deck, "tdc_dff_1") == [["XF", "dp10", "kp10", "q", "vdd", "0", "tdc_dff_1"]]
+    # the clock line is the later one, so the position is clock less data
+    assert "let vernier_ps = (clock_tap - data_tap) * 1e12" in deck
+
+
+def test_aperture_search_moves_each_bound_the_right_way():
+    deck = benches.aperture_deck()
+    assert f"repeat {benches.APERTURE_STEPS}" in deck
+    # a rising D that Q took was early enough, so the offset may grow
+    assert "if rise_q > half\n    let rise_low = rise_try" in deck
+    assert "if fall_q < half\n    let fall_low = fall_try" in deck
+    assert f"let rise_low  = -{benches.APERTURE_SPAN_PS}e-12" in deck
+    assert f"let rise_high = {benches.APERTURE_SPAN_PS}e-12" in deck
+
+
 def test_bitline_reads_each_word_after_one_that_left_the_other_level():
     deck = benches.bitline_deck()
     starts = {word: [float(value) for value in re.findall(r"(\d+)n 0 \S+n \{vdd\}", line)]
@@ -99,6 +121,8 @@ def test_made_decks_follow_the_spec():
     assert (BUILD / "benches" / "dly_lock.sp").read_text() == benches.lock_deck(count)
     assert (BUILD / "benches" / "bitline_read.sp").read_text() == benches.bitline_deck()
     assert (BUILD / "benches" / "dly_sigma.sp").read_text() == benches.sigma_deck(count)
+    assert (BUILD / "benches" / "vernier.sp").read_text() == benches.vernier_deck(count)
+    assert (BUILD / "benches" / "aperture.sp").read_text() == benches.aperture_deck()
 
 
 @pytest.mark.parametrize("value", ["0", "-1", '"four"', "true"])
