@@ -189,9 +189,11 @@ class Plan:
         x0, y0, x1, y1 = self.core()
         return (0.0, 0.0, round(x1 + x0, 3), round(y1 + y0, 3))
 
+    def site_x(self, site):
+        return round(self.core()[0] + site * self.site_width, 3)
+
     def location(self, place):
-        x0, y0, _, _ = self.core()
-        return (round(x0 + place.site * self.site_width, 3), round(y0 + place.row * self.row_height, 3))
+        return (self.site_x(place.site), round(self.core()[1] + place.row * self.row_height, 3))
 
     # nets joined by abutment alone, with the hops' stubs
     def special_nets(self):
@@ -219,7 +221,7 @@ class Plan:
             for column in range(1, last):
                 if cap_after(column, self.count, last):
                     continue
-                x = self.location(Place("", "", row, self.column_site(column + 1), ""))[0]
+                x = self.site_x(self.column_site(column + 1))
                 stubs.append((f"{stem}_hop_{column}", WIRE_LAYER, round(x - half, 3), round(bottom + near, 3),
                                round(x + half, 3), round(bottom + far, 3)))
         return stubs
