@@ -114,7 +114,8 @@ $(PINROW)/pinrow.gds: $(PINROW)/checked $(GDS) $(ARRAY_GDS) tapbank/block/stream
 BANK         := build/tdc_bank16
 BANK_SOURCES := $(wildcard block/tdc_bank16/*) block/report_access.tcl
 BANK_RESULTS := $(BANK)/results/ihp-sg13g2/tdc_bank16/base
-BANK_RUN     := $(BANK_RESULTS)/6_final.odb $(BANK_RESULTS)/6_final.def $(BANK_RESULTS)/6_final.v
+BANK_RUN     := $(BANK_RESULTS)/6_final.odb $(BANK_RESULTS)/6_final.def $(BANK_RESULTS)/6_final.v \
+                $(BANK_RESULTS)/6_final.spef
 KIT_LIBERTY  := $(KIT_REF)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BANK_CORES   ?= $(shell nproc)
 
@@ -174,17 +175,22 @@ $(LINES): $(BANK)/tdc_bank16.gds block/tdc_bank16/slices.tcl $(LIBRARY_LEF) tapb
 	$(PYTHON) -m tapbank.block.lines $(BANK)/tdc_bank16.gds build/lines
 
 # ------------------------------------------------------------------
-# line benches
+# benches
 # ------------------------------------------------------------------
-BENCHES := build/benches/dly_range.sp build/benches/dly_lock.sp build/benches/dly_sigma.sp \
-           build/benches/vernier.sp build/benches/aperture.sp build/benches/bitline_read.sp
+LINE_BENCHES  := build/benches/dly_range.sp build/benches/dly_lock.sp build/benches/dly_sigma.sp \
+                 build/benches/vernier.sp build/benches/aperture.sp build/benches/latch_write.sp
+BITLINE_BENCH := build/benches/bitline_read.sp
 
-benches: $(BENCHES)
+benches: $(LINE_BENCHES) $(BITLINE_BENCH)
 
-# The line decks place a cap after every n stages, so the benches are written
-# from the slice spec.
-$(BENCHES) &: spec/slice_spec.toml tapbank/benches.py | $(VENV)/installed
-	$(PYTHON) -m tapbank.benches
+# The line decks place a cap after every n stages, so they are written from
+# the slice spec.
+$(LINE_BENCHES) &: spec/slice_spec.toml tapbank/benches.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.benches lines
+
+# The bitline deck carries the routed wire of the block's longest bitline.
+$(BITLINE_BENCH): $(BANK_RESULTS)/6_final.spef tapbank/benches.py | $(VENV)/installed
+	$(PYTHON) -m tapbank.benches bitline --spef $<
 
 # ------------------------------------------------------------------
 # models
@@ -243,7 +249,7 @@ widths: | $(VENV)/installed
 
 # Bisects both lines' biases on the extracted stage and writes them into the
 # corners, after a change to tdc_dly_1 or its benches.
-lock: cells arrays benches
+lock: cells arrays $(LINE_BENCHES)
 	$(PYTHON) -m tapbank.lock --cores 2
 
 # ------------------------------------------------------------------

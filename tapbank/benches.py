@@ -1,18 +1,20 @@
 # ------------------------------------------------------------------
-# benches.py   capped line decks written from the slice spec
+# benches.py   line, latch and bitline decks for signoff
 # ------------------------------------------------------------------
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 from tapbank import ROOT
 from tapbank.errors import SpecError, TapbankError
-from tapbank.files import replace_file
+from tapbank.files import replace_text
 from tapbank.kit import kit_file
 from tapbank.spec import load_spec
 
 OUTPUT = ROOT / "build" / "benches"
+BANK_SPEF = ROOT / "build" / "tdc_bank16" / "results" / "ihp-sg13g2" / "tdc_bank16" / "base" / "6_final.spef"
 
 # Gaps between the input edges, in ns for the nine stages before node 9 of
 # a line of threes, scaled to the 3n stages before the last measured node.
@@ -402,6 +404,82 @@ print aperture_rise_ps aperture_fall_ps
 
 
 # ------------------------------------------------------------------
+# latch_write.sp
+# ------------------------------------------------------------------
+
+# Each step of the write bench is one flop clock. D moves first, CLK rises
+# 0.5 ns later, the written word's G is high from 1 to 2 ns and its RE from
+# 2.5 to 3.5 ns, and the bitline is read at 3.4 ns.
+WRITE_STEP_NS = 4
+WRITTEN       = (0, 1, 0)
+
+
+def pulse(start, width):
+    """PWL points of a pulse to {vdd} with 50 ps edges, width ns from start."""
+    return [f"{start:g}n 0", f"{start + 0.05:g}n {{vdd}}", f"{start + width:g}n {{vdd}}",
+            f"{start + width + 0.05:g}n 0"]
+
+
+def write_deck():
+    """A tdc_dff_1 writes 0, 1 and 0 into one of four tdc_latrd_1 on its Q."""
+    data, clock, gate, enable = ["0 0"], ["0 0"], ["0 0"], ["0 0"]
+    previous = "0"
+    for step, level in enumerate(WRITTEN):
+        base = step * WRITE_STEP_NS
+        value = "{vdd}" if level else "0"
+        data += [f"{base + 0.2:g}n {previous}", f"{base + 0.25:g}n {value}"]
+        previous = value
+        clock += pulse(base + 0.5, 2)
+        gate += pulse(base + 1, 1)
+        enable += pulse(base + 2.5, 1)
+    checks = []
+    for step, level in enumerate(WRITTEN):
+        if step == 0:
+            continue
+        rail = "v(vdd)[0]" if level else "0"
+        checks += [f"meas tran stored{step} find v(bl) at={step * WRITE_STEP_NS + 3.4:g}n",
+                   f"let miss{step} = abs(stored{step} - {rail}) / v(vdd)[0]"]
+    stop = len(WRITTEN) * WRITE_STEP_NS
+    return f"""\
+tdc_latrd_1 written by tdc_dff_1
+* ------------------------------------------------------------------
+* latch_write.sp   the sampling flop writes a latch bit of its column
+* ------------------------------------------------------------------
+* Written by python -m tapbank.benches. Do not edit. A tdc_dff_1 drives D of
+* the four tdc_latrd_1 of a column, as in tdc_bank16. It takes {' '.join(str(level) for level in WRITTEN)} in
+* turn, and after each the G of word 0 opens while the other three words
+* keep G and RE low. Word 0's RE then reads the stored bit back onto the
+* column's open bitline. The first write sets the bit from its power-up
+* state, and the figure is the worse of the second (1 over 0) and the
+* third (0 over 1).
+
+* supplies, flop data and clock
+Vdd vdd 0 {{vdd}}
+Vd  d   0 pwl({' '.join(data)})
+Vck ck  0 pwl({' '.join(clock)})
+
+* write gate and read enable of word 0
+Vg  g   0 pwl({' '.join(gate)})
+Vre re  0 pwl({' '.join(enable)})
+
+* flop and the column's four words
+XF  d ck sample vdd 0 tdc_dff_1
+XW0 sample g re bl vdd 0 tdc_latrd_1
+XW1 sample 0 0  bl vdd 0 tdc_latrd_1
+XW2 sample 0 0  bl vdd 0 tdc_latrd_1
+XW3 sample 0 0  bl vdd 0 tdc_latrd_1
+
+.control
+tran 5p {stop}n
+{chr(10).join(checks)}
+{largest("write_miss", "miss", range(1, len(WRITTEN)))}
+print write_miss
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------
 # bitline read
 # ------------------------------------------------------------------
 
@@ -411,18 +489,53 @@ READ_START_NS = 6
 READ_NS       = 2
 GAP_NS        = 2
 KIT_SPICE     = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BITLINE       = re.compile(r"bitline_\d+")
+CAPACITANCE   = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
 
 
-def largest(name, stem):
-    """Control lines that set name to the largest of stem0 to stem3."""
-    lines = [f"let {name} = {stem}0"]
-    for word in range(1, WORDS):
-        lines += [f"if {stem}{word} > {name}", f"  let {name} = {stem}{word}", "end"]
+def routed_bitline(spef):
+    """The bitline of the routed block with the most wire, and its wire in fF."""
+    spef = Path(spef)
+    if not spef.is_file():
+        raise SpecError(f"routed block's parasitics missing: {spef}")
+    text = spef.read_text()
+    unit = re.search(r"(?m)^\*C_UNIT\s+(\S+)\s+(\S+)\s*$", text)
+    if unit is None or unit.group(2).upper() not in CAPACITANCE:
+        raise SpecError(f"{spef}: no capacitance unit that can be read")
+    try:
+        scale = float(unit.group(1)) * CAPACITANCE[unit.group(2).upper()]
+    except ValueError:
+        raise SpecError(f"{spef}: capacitance unit {unit.group(1)} {unit.group(2)} cannot be read") from None
+    names = dict(re.findall(r"(?m)^(\*\d+)\s+(\S+)\s*$", text))
+    wires = {}
+    for line in re.findall(r"(?m)^\*D_NET\s.*$", text):
+        words = line.split()
+        if len(words) != 3:
+            raise SpecError(f"{spef}: cannot read '{line}'")
+        name = names.get(words[1], words[1])
+        if not BITLINE.fullmatch(name):
+            continue
+        try:
+            wires[name] = float(words[2]) * scale
+        except ValueError:
+            raise SpecError(f"{spef}: cannot read the capacitance of {name} in '{line}'") from None
+    if not wires:
+        raise SpecError(f"{spef}: no bitline net")
+    name = max(sorted(wires), key=lambda key: wires[key])
+    return name, wires[name]
+
+
+def largest(name, stem, indexes=range(WORDS)):
+    """Control lines that set name to the largest of stem with each index."""
+    first, *others = indexes
+    lines = [f"let {name} = {stem}{first}"]
+    for index in others:
+        lines += [f"if {stem}{index} > {name}", f"  let {name} = {stem}{index}", "end"]
     return "\n".join(lines)
 
 
-def bitline_deck():
-    """Four latch bits on one bitline with the block's keeper and output buffer."""
+def bitline_deck(net, wire_ff):
+    """Four latch bits on one bitline with the block's keeper, output buffer and routed wire."""
     words = []
     for word, level in enumerate(STORED):
         words.append(f"XW{word} d{word} g {f're{word}'} bl vdd 0 tdc_latrd_1")
@@ -456,13 +569,15 @@ def bitline_deck():
     return f"""\
 tdc_latrd_1 bitline read
 * ------------------------------------------------------------------
-* bitline_read.sp   four latch bits, keeper and output buffer
+* bitline_read.sp   four latch bits, keeper, output buffer and wire
 * ------------------------------------------------------------------
-* Written by python -m tapbank.benches. Do not edit. The four bits of one
-* bitline are written at once, with {' '.join(str(level) for level in STORED)} in words 0 to 3, and read in
-* turn, word 3 first as well, each read followed by a gap in which no word
-* drives the bitline and the keeper holds it. The bitline carries the
-* block's sg13g2_sighold keeper and sg13g2_buf_1 output buffer.
+* Written by python -m tapbank.benches from the routed block's parasitics.
+* Do not edit. The four bits of one bitline are written at once, with
+* {' '.join(str(level) for level in STORED)} in words 0 to 3, and read in turn, word 3 first as well, each read
+* followed by a gap in which no word drives the bitline and the keeper
+* holds it. The bitline carries the block's sg13g2_sighold keeper and
+* sg13g2_buf_1 output buffer, and the routed wire of {net}, the block's
+* bitline with the most, {wire_ff:.3f} fF.
 .include {kit_file(KIT_SPICE)}
 
 * supplies, write gate and data
@@ -473,10 +588,11 @@ Vg  g   0 pwl(0 0 1n 0 1.05n {{vdd}} 3n {{vdd}} 3.05n 0)
 * read enables
 {chr(10).join(enables)}
 
-* keeper, output buffer and its load
+* keeper, output buffer, its load and the routed wire
 XK bl vdd 0 sg13g2_sighold
 XB out bl vdd 0 sg13g2_buf_1
 CL out 0 5f
+CW bl 0 {wire_ff:.4f}f
 
 .control
 tran 5p {stop}n
@@ -498,8 +614,9 @@ DECKS = {
     "dly_sigma.sp":     sigma_deck,
     "vernier.sp":       vernier_deck,
     "aperture.sp":      lambda count: aperture_deck(),
-    "bitline_read.sp":  lambda count: bitline_deck(),
+    "latch_write.sp":   lambda count: write_deck(),
 }
+BITLINE_DECK = "bitline_read.sp"
 
 
 # ------------------------------------------------------------------
@@ -516,18 +633,28 @@ def stage_count(spec):
 def write(folder, spec):
     count = stage_count(spec)
     for name, deck in DECKS.items():
-        text = deck(count)
-        replace_file(Path(folder) / name, lambda path: Path(path).write_text(text), SpecError, make_folder=True)
+        replace_text(Path(folder) / name, deck(count), SpecError, make_folder=True)
         print(f"wrote {Path(folder) / name}")
+
+
+def write_bitline(folder, spef):
+    net, wire = routed_bitline(spef)
+    replace_text(Path(folder) / BITLINE_DECK, bitline_deck(net, wire), SpecError, make_folder=True)
+    print(f"wrote {Path(folder) / BITLINE_DECK} with {wire:.3f} fF of {net}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m tapbank.benches")
+    parser.add_argument("decks", choices=("lines", "bitline"))
     parser.add_argument("--spec",   type=Path, default=None)
+    parser.add_argument("--spef",   type=Path, default=BANK_SPEF)
     parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args(argv)
     try:
-        write(arguments.output, load_spec(arguments.spec) if arguments.spec else load_spec())
+        if arguments.decks == "lines":
+            write(arguments.output, load_spec(arguments.spec) if arguments.spec else load_spec())
+        else:
+            write_bitline(arguments.output, arguments.spef)
     except TapbankError as error:
         print(f"tapbank.benches: error: {error}", file=sys.stderr)
         return 2

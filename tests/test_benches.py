@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------
-# test_benches.py   line decks and the pin-row netlist from n
+# test_benches.py   bench decks and the pin-row netlist
 # ------------------------------------------------------------------
 import re
 
 import pytest
 
 from conftest import BUILD
+from tapbank import ROOT
 from tapbank import benches
 from tapbank.errors import SpecError
 from tapbank.block.pinrow import block_netlist
@@ -88,7 +89,7 @@ def test_aperture_search_moves_each_bound_the_right_way():
 
 
 def test_bitline_reads_each_word_after_one_that_left_the_other_level():
-    deck = benches.bitline_deck()
+    deck = benches.bitline_deck("bitline_2", 4.55)
     starts = {word: [float(value) for value in re.findall(r"(\d+)n 0 \S+n \{vdd\}", line)]
               for word, line in enumerate(l for l in deck.splitlines() if l.startswith("Vre"))}
     reads = sorted((start, word) for word, times in starts.items() for start in times)
@@ -101,11 +102,112 @@ def test_bitline_reads_each_word_after_one_that_left_the_other_level():
 
 
 def test_bitline_figures_take_the_worst_word_against_the_stored_rail():
-    deck = benches.bitline_deck()
+    deck = benches.bitline_deck("bitline_2", 4.55)
     assert "let miss0 = abs(read0 - v(vdd)[0]) / v(vdd)[0]" in deck
     assert "let miss1 = abs(read1 - 0) / v(vdd)[0]" in deck
     for name, stem in (("bitline_miss", "miss"), ("bitline_drift", "drift"), ("read_delay", "delay")):
         assert all(f"if {stem}{word} > {name}" in deck for word in range(1, 4))
+
+
+def test_bitline_carries_the_routed_wire_beside_keeper_and_buffer():
+    deck = benches.bitline_deck("bitline_2", 4.55)
+    assert "\nCW bl 0 4.5500f\n" in deck
+    assert "XK bl vdd 0 sg13g2_sighold" in deck and "XB out bl vdd 0 sg13g2_buf_1" in deck
+    assert "bitline_2, the block's\n* bitline with the most, 4.550 fF" in deck
+
+
+# ------------------------------------------------------------------
+# routed bitline wire
+# ------------------------------------------------------------------
+
+SPEF = ROOT / "tests" / "cases" / "block" / "bitlines.spef"
+
+
+def test_routed_bitline_is_the_one_with_most_wire_and_no_other_net():
+    # sample_1 and bitline_buffer_1 carry more, but neither is a bitline
+    net, wire = benches.routed_bitline(SPEF)
+    assert net == "bitline_2" and wire == pytest.approx(4.55)
+
+
+def test_routed_bitline_takes_the_larger_in_either_order(tmp_path):
+    path = tmp_path / "swapped.spef"
+    path.write_text(SPEF.read_text().replace("*D_NET *1 0.00152", "*D_NET *1 0.00455X")
+                    .replace("*D_NET *2 0.00455", "*D_NET *2 0.00152").replace("0.00455X", "0.00455"))
+    assert benches.routed_bitline(path) == ("bitline_1", pytest.approx(4.55))
+
+
+def test_routed_bitline_reads_a_femtofarad_unit(tmp_path):
+    path = tmp_path / "femto.spef"
+    path.write_text(SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF").replace("0.00455", "4.55"))
+    assert benches.routed_bitline(path) == ("bitline_2", pytest.approx(4.55))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*C_UNIT 1 PF\n", "", "no capacitance unit"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 HENRY", "no capacitance unit"),
+    ("*C_UNIT 1 PF", "*C_UNIT one PF", "cannot be read"),
+    ("*D_NET *2 0.00455", "*D_NET *2 4.55e-3x", "cannot read the capacitance of bitline_2"),
+    ("*D_NET *2 0.00455", "*D_NET *2", "cannot read"),
+    ("*1 bitline_1\n*2 bitline_2", "*1 line_1\n*2 line_2", "no bitline net"),
+])
+def test_garbled_parasitics_fail(tmp_path, old, new, message):
+    path = tmp_path / "garbled.spef"
+    path.write_text(SPEF.read_text().replace(old, new))
+    with pytest.raises(SpecError, match=message):
+        benches.routed_bitline(path)
+
+
+def test_missing_parasitics_fail(tmp_path):
+    with pytest.raises(SpecError, match="parasitics missing"):
+        benches.routed_bitline(tmp_path / "6_final.spef")
+    assert benches.main(["bitline", "--spef", str(tmp_path / "6_final.spef"), "--output", str(tmp_path)]) == 2
+    assert not (tmp_path / benches.BITLINE_DECK).exists()
+
+
+def test_made_bitline_deck_carries_the_built_block_wire():
+    net, wire = benches.routed_bitline(benches.BANK_SPEF)
+    assert (BUILD / "benches" / "bitline_read.sp").read_text() == benches.bitline_deck(net, wire)
+
+
+# ------------------------------------------------------------------
+# latch write
+# ------------------------------------------------------------------
+
+def test_flop_drives_the_four_words_and_only_word_zero_opens():
+    deck = benches.write_deck()
+    assert instances(deck, "tdc_dff_1") == [["XF", "d", "ck", "sample", "vdd", "0", "tdc_dff_1"]]
+    words = instances(deck, "tdc_latrd_1")
+    assert [words[0] for words in words] == ["XW0", "XW1", "XW2", "XW3"]
+    assert {tuple(word[1:5]) for word in words[1:]} == {("sample", "0", "0", "bl")}
+    assert words[0][1:5] == ["sample", "g", "re", "bl"]
+
+
+def edges(deck, source):
+    """Times in ns at which a PWL source starts to rise."""
+    points = re.search(rf"(?m)^{source}\s+\S+\s+0\s+pwl\((.*)\)$", deck).group(1).split()
+    pairs = list(zip(points[::2], points[1::2]))
+    return [float(time.rstrip("n")) for (time, level), (_, after) in zip(pairs, pairs[1:])
+            if level == "0" and after == "{vdd}"]
+
+
+def test_each_write_follows_its_clock_and_is_read_before_the_next_data():
+    deck = benches.write_deck()
+    clock, gate, enable = edges(deck, "Vck"), edges(deck, "Vg"), edges(deck, "Vre")
+    data = edges(deck, "Vd")
+    assert len(clock) == len(gate) == len(enable) == len(benches.WRITTEN)
+    for step, (tick, write, read) in enumerate(zip(clock, gate, enable)):
+        assert tick < write < read < (step + 1) * benches.WRITE_STEP_NS
+    # D rises once, for the 1 of the second step, before that step's clock
+    assert benches.WRITTEN == (0, 1, 0) and len(data) == 1 and clock[0] < data[0] < clock[1]
+
+
+def test_write_figure_is_the_worse_write_against_its_rail():
+    deck = benches.write_deck()
+    assert "meas tran stored1 find v(bl) at=7.4n" in deck and "meas tran stored2 find v(bl) at=11.4n" in deck
+    assert "let miss1 = abs(stored1 - v(vdd)[0]) / v(vdd)[0]" in deck
+    assert "let miss2 = abs(stored2 - 0) / v(vdd)[0]" in deck
+    assert "let write_miss = miss1\nif miss2 > write_miss\n  let write_miss = miss2\nend" in deck
+    assert "stored0" not in deck
 
 
 def test_edges_wait_longer_for_a_longer_span():
@@ -119,7 +221,7 @@ def test_made_decks_follow_the_spec():
     count = load_spec().slice.max_slices_between_caps
     assert (BUILD / "benches" / "dly_range.sp").read_text() == benches.range_deck(count)
     assert (BUILD / "benches" / "dly_lock.sp").read_text() == benches.lock_deck(count)
-    assert (BUILD / "benches" / "bitline_read.sp").read_text() == benches.bitline_deck()
+    assert (BUILD / "benches" / "latch_write.sp").read_text() == benches.write_deck()
     assert (BUILD / "benches" / "dly_sigma.sp").read_text() == benches.sigma_deck(count)
     assert (BUILD / "benches" / "vernier.sp").read_text() == benches.vernier_deck(count)
     assert (BUILD / "benches" / "aperture.sp").read_text() == benches.aperture_deck()

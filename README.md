@@ -47,7 +47,7 @@ The remaining targets are for work on the library.
 |--------|--------------|
 | `make cells` | GDS into build/gds/, LEF into build/lef/ and each transistor cell's generator report into build/generator/ |
 | `make arrays` | the tap-column arrays' GDS and LEF, and their schematics into build/arrays/ |
-| `make benches` | writes the decks of the range, lock, tap-spread and bitline rows into build/benches/, the lines with a cap after every n stages |
+| `make benches` | writes the decks of the range, lock, tap-spread, vernier, aperture and latch-write rows into build/benches/, the lines with a cap after every n stages, and the bitline deck with the routed wire of tdc_bank16's longest bitline, which needs the block's run |
 | `make pinrow` | places and routes the pin-row block with OpenROAD on one thread into build/pinrow/, fails on any pin without access, unrouted net or router violation, and writes the block's GDS |
 | `make block` | maps the periphery with Yosys, builds tdc_bank16 with OpenROAD-flow-scripts into build/tdc_bank16/, fails on any router fault, slice off its place or part of the rows missing, and writes the block's GDS |
 | `make bank` | rewrites the bank's netlist, slice places and floorplan in block/tdc_bank16/ from the slice spec |
