@@ -48,7 +48,7 @@ The block's pins are listed below.
    "read, read_address[1:0]", "input", "selects the word read onto the bitlines while read is high"
    "data_out[16:1]", "output", "the bitlines through their output buffers, bit i from tap i"
    "line_out", "output", "TP of the line-end stage"
-   "lock_1, lock_11", "output", "TP of replica stages 1 and 11, each through an sg13g2_buf_1"
+   "lock_1, lock_11", "output", "TP of replica stages 1 and 11, each through an sg13g2_buf_1, on the south edge under its buffer"
 
 3 Operation
 -----------
@@ -79,7 +79,9 @@ connectivity check, on VCTRL, whose 29 pins touch one another along T1 in the tw
 script therefore places the VCTRL pin on the west die edge at the data line's T1 and draws Metal3 from
 it to the first cap of the data line and, through a jog in the west margin, to the first cap of the
 replica line, and marks VCTRL special. signoff's routed LVS proves every join. The hit and the
-replica input are placed on their rows' T2 at the same edge and routed.
+replica input are placed on their rows' T2 at the same edge and routed. Each lock pin stands on the
+south die edge, on the Metal2 track over its buffer's output, so that both lock wires have the same
+length and load, since the replica's span is taken between the two pins.
 
 A stage whose output crosses a cap column also drives the cap's 1.44 um of T2. Every other hop of
 both lines therefore carries a Metal3 stub of the same length and 0.2 um wide, rising from T2 at the
@@ -173,22 +175,43 @@ print the sixteenth delay without judging it.
    "replica_lock", "replica from lock_1 to lock_11, mean of the rising and falling spans", "10 Δt_d within 2%, 1960 to 2040 ps"
    "tap_to_tap_1 to 16", "rising delay from each tap to the next, the last to line_out", "printed"
 
-The bitline bench build/benches/bitline_read.sp, which tapbank.benches writes, sets four extracted
-tdc_latrd_1 on one bitline with the block's sg13g2_sighold keeper and sg13g2_buf_1 output buffer. It
-writes 1, 0, 1 and 0 into words 0 to 3 and reads them in turn, word 3 first as well, so that every
-read moves the bitline, with a gap after each read in which no word drives it. Its rows are listed
-below with the figures of `signoff sim signoff/tapbank.toml bitline_read`.
+The bitline bench build/benches/bitline_read.sp sets four extracted tdc_latrd_1 on one bitline with
+the block's sg13g2_sighold keeper, its sg13g2_buf_1 output buffer and the routed wire of the block's
+bitline with the most, which `python -m tapbank.benches bitline` reads from the flow's SPEF (3.83 fF
+of bitline_7 in this build). The flow's final report gives each bitline about 37.5 fF, but that is
+OpenSTA's pin load, 26.8 fF of it the keeper's rise capacitance, and the bench carries the keeper
+itself. The bench writes 1, 0, 1 and 0 into words 0 to 3 and reads them in turn, word 3 first as
+well, so that every read moves the bitline, with a gap after each read in which no word drives it.
+Its rows run at tt and ss, each at -40 C, 25 C and 125 C, and are listed below with the figures of
+`signoff run signoff/tapbank.toml` in the commit that mended the latch bit's write and read.
 
 .. csv-table::
-   :header: "Row", "Figure", "Bound", "tt", "ss"
-   :widths: 16, 40, 16, 14, 14
+   :header: "Row", "Figure", "Bound", "tt -40 C", "tt 25 C", "tt 125 C", "ss -40 C", "ss 25 C", "ss 125 C"
+   :widths: 14, 30, 10, 8, 8, 8, 8, 8, 8
 
-   "bitline_read", "distance of the bitline from its rail at the end of each read, over VDD, worst word", "at most 0.1", "0.0228", "0.0203"
-   "bitline_hold", "drift of the held bitline in each gap, over VDD, worst gap", "at most 0.1", "0.0001", "0.0006"
-   "bitline_read_delay", "read enable to the bitline's half swing, slowest word", "printed", "1340.5 ps", "1015.8 ps"
+   "bitline_read", "distance of the bitline from its rail at the end of each read, over VDD, worst word", "at most 0.1", "0.0001", "0.0001", "0.0002", "0.0001", "0.0001", "0.0002"
+   "bitline_hold", "drift of the held bitline in each gap, over VDD, worst gap", "at most 0.1", "0.0002", "0.0005", "0.0008", "0.0005", "0.0009", "0.0016"
+   "bitline_read_delay", "read enable to the bitline's half swing, slowest word, ps", "printed", "270.2", "247.6", "221.7", "546.5", "456.6", "364.5"
 
 The slowest read is a rising one, in which the read driver pulls the bitline up against the keeper,
-which still holds the low level of the word before. A falling read takes 116 to 198 ps.
+which still holds the low level of the word before. It is slowest cold, where the keeper's NMOS is
+strongest against the driver's PMOS pair, and takes at most 270 ps at tt and 547 ps at ss. A falling
+read takes 164 to 178 ps at tt and 267 to 280 ps at ss. tdc_bank16.sdc holds the whole read path,
+from read through the read decoder, the word's RE, the bitline and its output buffer to data_out, to
+2.0 ns. OpenSTA gives that path 1.13 ns at typical in the flow's final report, 0.42 ns of it from RE
+to BL by the library's Liberty with the keeper as a pin load, against the bench's 248 ps at tt 25 C.
+The flow times the block at typical only, so the path is not timed at ss.
+
+The write bench build/benches/latch_write.sp sets an extracted tdc_dff_1 on D of four extracted
+tdc_latrd_1, as in a column of the block. The flop takes 0, 1 and 0 in turn, after each the G of
+word 0 opens while the other three words keep G and RE low, and word 0's RE then reads the bit back
+onto the column's open bitline. Its row, from the same run, judges the second and the third write.
+
+.. csv-table::
+   :header: "Row", "Figure", "Bound", "tt -40 C", "tt 25 C", "tt 125 C", "ss -40 C", "ss 25 C", "ss 125 C"
+   :widths: 14, 30, 10, 8, 8, 8, 8, 8, 8
+
+   "latch_write", "distance of the bit read back from its rail after 1 over 0 and 0 over 1, over VDD, worse write", "at most 0.1", "0.0002", "0.0003", "0.0006", "0.0002", "0.0004", "0.0007"
 
 The planted patch tests/faults/no_hop_stubs.patch leaves the stubs undrawn, and signoff's faults
 check runs the flow again in a copy and finds hop_equality failing. A unit test cuts the stubs out of
@@ -198,8 +221,8 @@ a factor of 1.6 of the second simulation's.
 8 Results
 ---------
 
-The figures below are from `make block` and `make lines` on the work tree committed as 7e5e26d,
-with eight cores, `signoff run signoff/tapbank.toml --only routed` and `--only spec` on them, and
+The figures below are from `make block` and `make lines` with eight cores on the work tree of the
+commit that mended the latch bit's write and read, `signoff run signoff/tapbank.toml` on them, and
 `python -m tapbank.block.sweep` on the routed netlist.
 
 .. csv-table::
@@ -208,14 +231,14 @@ with eight cores, `signoff run signoff/tapbank.toml --only routed` and `--only s
 
    "Die", "187.68 um by 60.48 um, 11351 um²"
    "Die area a tap", "709.4 um²"
-   "Cell area, with the clock trees", "5492 um²"
+   "Cell area, with the clock trees", "5505 um²"
    "Utilisation of the core", "68%"
-   "Routed wire length", "4173 um"
+   "Routed wire length", "4407 um"
    "signoff routed check", "pass, no DRC violation, LVS matching"
    "Hit against stop", "180 offsets, code 0 to 16, one tap each 210.0 ps"
-   "hop_equality at tt and ss", "0.515% and 0.367%, and 1.235% and 0.895% without the stubs in the faults check"
-   "replica_lock at tt and ss", "2011.3 ps and 2019.3 ps"
-   "Rising tap-to-tap delays 1 to 15", "204.05 to 206.44 ps, the lower of tt and ss"
+   "hop_equality at tt and ss", "0.281% and 0.189%, and 1.018% and 0.723% without the stubs in the faults check"
+   "replica_lock at tt and ss", "2015.6 ps and 2012.2 ps"
+   "Rising tap-to-tap delays 1 to 15", "202.48 to 207.89 ps, the lower of tt and ss"
 
 9 Beside the kit-cell bank
 --------------------------
@@ -224,8 +247,9 @@ with eight cores, `signoff run signoff/tapbank.toml --only routed` and `--only s
 flow and periphery: an sg13g2_dlygate4sd1_1 line and replica, an sg13g2_dfrbpq_1 register, and
 sg13g2_dlhq_1 latches with sg13g2_ebufn_2 drivers, placed by the flow. Its tap-to-tap delays come
 from OpenSTA on the routed kit line with the flow's SPEF and the kit's typical Liberty, since the kit's
-delay cell has no bias to lock. The figures below are from `make kit-block` on the same work tree,
-and are not a gate.
+delay cell has no bias to lock. The kit-cell figures below are from `make kit-block` on the work tree
+committed as 7e5e26d, whose kit bank the latch bit's repair leaves as it was, and those of tdc_bank16
+are from section 8. None of them is a gate.
 
 .. csv-table::
    :header: "Figure", "tdc_bank16", "Kit cells"
@@ -233,7 +257,7 @@ and are not a gate.
 
    "Die", "187.68 um by 60.48 um", "150.82 um by 80.21 um"
    "Die area a tap", "709.4 um²", "756.1 um²"
-   "Cell area, with the clock trees", "5492 um²", "6066 um²"
+   "Cell area, with the clock trees", "5505 um²", "6066 um²"
    "Utilisation of the core", "68%", "67%"
-   "Routed wire length", "4173 um", "7023 um"
-   "Rising tap-to-tap delays 1 to 15", "204.05 to 206.44 ps, extracted line, lower of tt and ss", "128.0 to 158.1 ps, by OpenSTA at typical"
+   "Routed wire length", "4407 um", "7023 um"
+   "Rising tap-to-tap delays 1 to 15", "202.48 to 207.89 ps, extracted line, lower of tt and ss", "128.0 to 158.1 ps, by OpenSTA at typical"

@@ -52,16 +52,15 @@ them low and raised both at 0.2 and 0.4 ns, so BL still stood at 0.116 V when D 
 the rising delay at 0.02 ns and 50 fF came out 90 ps short at ss (1399 against 1489 ps).
 
 The read driver's enable devices sit next to BL, so that data written while RE is low never shares
-charge with a bitline that another bit drives. The node between its two PMOS devices then floats
-whenever the stored bit is 0, and its level changes how fast BL falls once RE rises. A second
-simulation of the extracted tdc_latrd_1 at tt, with BL at 1.2 V and that node set at the start, gave
-falling slews of 27.26, 28.41 and 29.83 ps at a 20 ps RE edge and 1 fF for the node at 0, 1.2 and
-1.38 V, and 70.72, 72.64 and 75.07 ps at a 250 ps edge. A 0 written while RE is low lifts the node
-to 1.38 V, one written while RE is high leaves it at 0 V, and the operating point settles it at the
-supply. The enable arc therefore takes its falling edge first, from a latch that the operating point
-has settled at 0, and the table gives 28.53 and 72.78 ps at those points. The earlier characteriser
-wrote the 0 while RE was low and gave 29.89 and 75.18 ps, which the arcs check of the four-slice
-latch array found 2.8 and 4.0 ps slower than its own runs, against 2 and 3.56 ps allowed.
+charge with a bitline that another bit drives. While RE is low, a PMOS holds the node between the
+driver's two PMOS devices at VDD and an NMOS holds the node between its two NMOS devices at VSS, so
+BL's edge after RE rises starts from the same charge whatever the bit did before. The latch's keeper
+is an inverter that a transmission gate joins to n1 while G is low, so no node of the keeper floats
+and a setup or hold search finds the same edge whatever was stored before. tests/test_models.py
+writes both levels into the extracted tdc_latrd_1 at tt, once with RE low and once with RE high, and
+holds both driver nodes within 2% of their rails and the keeper's output within 2% of the stored
+level after each write. The enable arc takes its falling edge first, from a latch that the operating
+point has settled at 0.
 
 The timing runs use a 5 ps largest step. At 10 ps the slews of the flop's lightly loaded output moved
 by up to 1.6 ps, close to the 2 ps that signoff allows, and at 20 ps by up to 8%. The searches read

@@ -248,7 +248,8 @@ settled in a 21-site cell.
 Since the slice pitch was set once more, every case is laid out at P = 19 sites. The next table gives
 the slot placer there, from tests/bench_generator.py under hash seed 1 in the commit that set P, one
 process a case pinned to its own core beside a characterisation run, so the wall times are again a
-guide. The four library cells' rows are those of make's build.
+guide. The four library cells' rows are those of make's build, tdc_latrd_1's in the commit that
+mended its write and read.
 
 .. csv-table::
    :header: "Case", "Devices", "At 19 sites", "Work", "Rounds", "Wall (s)"
@@ -256,7 +257,7 @@ guide. The four library cells' rows are those of make's build.
 
    "tdc_dly_1", "10", "14 slots at 4, try 1", "2.12", "7", "13"
    "tdc_dff_1", "24", "15 slots at 5, try 1", "25.20", "19", "104"
-   "tdc_latrd_1", "14", "11 slots at 4, try 1", "1.87", "4", "13"
+   "tdc_latrd_1", "18", "14 slots at 4, try 1", "2.86", "57", "10"
    "tristate_latch", "14", "11 slots at 4, try 1", "1.87", "4", "13"
    "tg_flop", "24", "15 slots at 5, try 1", "25.20", "19", "103"
    "aoi21", "6", "3 slots at 4, try 1", "0.34", "2", "3"
@@ -328,11 +329,12 @@ limit, so its search failed there. Widths of 19 and 20 sites were not tried in t
 
 These widths were laid out with the tracks of the 21-site slice spec. spec/slice_widths.py lays the
 x1 slice cells out again with the spec measured for each pitch, where TD and BL move with the pitch.
-With the circuit placer tdc_dly_1 routed there from 16 sites and tdc_latrd_1, the library's form of
-tristate_latch, from 13. tdc_dff_1 had no width up to 18 sites, its placement model ended UNKNOWN at
+With the circuit placer tdc_dly_1 routed there from 16 sites and tdc_latrd_1, then the library's form
+of tristate_latch, from 13. tdc_dff_1 had no width up to 18 sites, its placement model ended UNKNOWN at
 19 sites and FEASIBLE at 20, both at the 204 second limit, and it routed at 21, which set P then.
 
-With the slot placer, `make widths` found tdc_dff_1 narrowest at 19 sites, tdc_dly_1 at 16 and
-tdc_latrd_1 at 13, every width below ending with its models decided, in 233 s on one core. It wrote
-spec/slice_widths.toml, from which `make spec` took P = 19 sites and n = 4, and every slice cell is now
-drawn 19 sites wide.
+With the slot placer, `make widths` found tdc_dff_1 narrowest at 19 sites and tdc_dly_1 at 16, every
+width below ending with its models decided, in 233 s on one core. It wrote spec/slice_widths.toml, from
+which `make spec` took P = 19 sites and n = 4, and every slice cell is drawn 19 sites wide. The latch
+bit, with its keeper gated by G, its pull-up pair two fingers wide and its driver nodes held, is
+narrowest at 17 sites in the run of `make widths` that wrote the file now committed.

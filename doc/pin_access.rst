@@ -62,11 +62,11 @@ routed check of `signoff run` judged the pin row until tdc_bank16 was built, and
 ---------
 
 The figures below come from `make pinrow` on the cells drawn at P = 19 sites with arrays of n = 4
-slices, in the commit that set the slice pitch once more, with OpenROAD 26Q2 on one thread, whose run
-repeats exactly, and the routed check from `signoff run` on the same build, when the pin row was the
-routed block. The run times are those of the circuit placer's cells, from a fresh clone of commit
-1dc79f8 on two cores, where `make pinrow` run alone took 101 s, of which pin access took 65 s and
-detailed routing 34 s.
+slices, in the commit that mended the latch bit's write and read, with OpenROAD 26Q2 on one thread,
+whose run repeats exactly. The routed check is the one of `signoff
+run` in the commit that set the slice pitch once more, when the pin row was the routed block. The run
+times are those of the circuit placer's cells, from a fresh clone of commit 1dc79f8 on two cores,
+where `make pinrow` run alone took 101 s, of which pin access took 65 s and detailed routing 34 s.
 
 .. csv-table::
    :header: "Figure", "Value"
@@ -76,10 +76,10 @@ detailed routing 34 s.
    "Kit buffers placed by OpenROAD", "38"
    "Slice pins reached by the router", "41"
    "Routed signal nets", "77"
-   "Access points generated, valid planar, valid with a via", "786, 163, 391"
+   "Access points generated, valid planar, valid with a via", "754, 133, 423"
    "Pins without an access point", "0"
    "Violations left by the detailed router", "0"
-   "Wire length, of which Metal2, Metal3 and Metal4", "964 um, 444, 468 and 51 um"
+   "Wire length, of which Metal2, Metal3 and Metal4", "989 um, 445, 481 and 62 um"
    "signoff routed check", "every cell used as now drawn, DRC clean, LVS 440 devices match"
 
 4 Access points
@@ -90,51 +90,51 @@ Positions are in the cell's own frame, also for a mirrored row. The access direc
 the placed cell, where up is a via to the layer above. It is printed by
 `python -m tapbank.block.pinrow table build/pinrow` from the run of section 3.
 
-=============== ===== ====== ====== ====== ====== ================== ===========
-Cell            Pin   Orient Layer  x (um) y (um) Access             Instances
-=============== ===== ====== ====== ====== ====== ================== ===========
-tdc_array_dff   CLK1  MX     Metal1 8.820  2.220  up                 dff_array
-tdc_array_dff   CLK2  MX     Metal1 17.940 2.220  up                 dff_array
-tdc_array_dff   CLK3  MX     Metal1 27.060 2.220  up                 dff_array
-tdc_array_dff   CLK4  MX     Metal1 36.180 2.220  up                 dff_array
-tdc_array_dff   Q1    MX     Metal2 9.840  2.100  south east up      dff_array
-tdc_array_dff   Q2    MX     Metal2 18.960 2.100  south east up      dff_array
-tdc_array_dff   Q3    MX     Metal2 28.080 2.100  south east up      dff_array
-tdc_array_dff   Q4    MX     Metal2 37.200 2.100  south east up      dff_array
-tdc_array_dly   n4    R0     Metal3 34.020 1.680  west up            dly_array
-tdc_array_latrd BL1   R0     Metal2 6.720  0.000  south              latrd_array
-tdc_array_latrd BL2   R0     Metal2 15.840 0.000  south              latrd_array
-tdc_array_latrd BL3   R0     Metal2 24.960 0.000  south              latrd_array
-tdc_array_latrd BL4   R0     Metal2 34.080 0.000  south              latrd_array
-tdc_array_latrd D1    R0     Metal2 5.280  0.840  south east west up latrd_array
-tdc_array_latrd D2    R0     Metal2 14.400 0.840  south east west up latrd_array
-tdc_array_latrd D3    R0     Metal2 23.520 0.840  south east west up latrd_array
-tdc_array_latrd D4    R0     Metal2 32.640 0.840  south east west up latrd_array
-tdc_array_latrd G1    R0     Metal1 3.360  1.680  up                 latrd_array
-tdc_array_latrd G2    R0     Metal1 12.480 1.680  up                 latrd_array
-tdc_array_latrd G3    R0     Metal1 21.600 1.680  up                 latrd_array
-tdc_array_latrd G4    R0     Metal1 30.720 1.680  up                 latrd_array
-tdc_array_latrd RE1   R0     Metal1 8.160  1.740  up                 latrd_array
-tdc_array_latrd RE2   R0     Metal1 17.280 1.740  up                 latrd_array
-tdc_array_latrd RE3   R0     Metal1 26.400 1.740  up                 latrd_array
-tdc_array_latrd RE4   R0     Metal1 35.520 1.740  up                 latrd_array
-tdc_dff_1       CLK   MX     Metal1 7.380  2.180  up                 dff_1
-tdc_dff_1       CLK   R0     Metal1 7.380  2.180  up                 dff_0
-tdc_dff_1       Q     MX     Metal2 8.400  2.100  south east up      dff_1
-tdc_dff_1       Q     R0     Metal2 8.400  1.260  south east up      dff_0
-tdc_dly_1       A     MX     Metal3 0.360  1.680  south west up      dly_1
-tdc_dly_1       VCTRL MX     Metal3 0.360  0.840  north west up      dly_1
-tdc_dly_1       Z     MX     Metal3 5.400  1.680  south west up      dly_1
-tdc_dly_1       Z     R0     Metal3 5.280  1.680  north west up      dly_0
-tdc_latrd_1     BL    MX     Metal2 5.280  3.780  south              latrd_1
-tdc_latrd_1     BL    R0     Metal2 5.280  0.000  south              latrd_0
-tdc_latrd_1     D     MX     Metal2 3.840  2.520  west               latrd_1
-tdc_latrd_1     D     R0     Metal2 3.840  0.840  south east west up latrd_0
-tdc_latrd_1     G     MX     Metal1 1.920  1.680  up                 latrd_1
-tdc_latrd_1     G     R0     Metal1 1.920  1.680  up                 latrd_0
-tdc_latrd_1     RE    MX     Metal1 5.760  1.680  up                 latrd_1
-tdc_latrd_1     RE    R0     Metal1 5.760  1.680  up                 latrd_0
-=============== ===== ====== ====== ====== ====== ================== ===========
+=============== ===== ====== ====== ====== ====== ============= ===========
+Cell            Pin   Orient Layer  x (um) y (um) Access        Instances
+=============== ===== ====== ====== ====== ====== ============= ===========
+tdc_array_dff   CLK1  MX     Metal1 8.820  2.220  up            dff_array
+tdc_array_dff   CLK2  MX     Metal1 17.940 2.220  up            dff_array
+tdc_array_dff   CLK3  MX     Metal1 27.060 2.220  up            dff_array
+tdc_array_dff   CLK4  MX     Metal1 36.180 2.220  up            dff_array
+tdc_array_dff   Q1    MX     Metal2 9.840  2.100  south east up dff_array
+tdc_array_dff   Q2    MX     Metal2 18.960 2.100  south east up dff_array
+tdc_array_dff   Q3    MX     Metal2 28.080 2.100  south east up dff_array
+tdc_array_dff   Q4    MX     Metal2 37.200 2.100  south east up dff_array
+tdc_array_dly   n4    R0     Metal3 34.020 1.680  west up       dly_array
+tdc_array_latrd BL1   R0     Metal2 6.720  0.000  south         latrd_array
+tdc_array_latrd BL2   R0     Metal2 15.840 0.000  south         latrd_array
+tdc_array_latrd BL3   R0     Metal2 24.960 0.000  south         latrd_array
+tdc_array_latrd BL4   R0     Metal2 34.080 0.000  south         latrd_array
+tdc_array_latrd D1    R0     Metal2 2.880  1.260  north up      latrd_array
+tdc_array_latrd D2    R0     Metal2 12.000 1.260  north up      latrd_array
+tdc_array_latrd D3    R0     Metal2 21.120 1.260  north up      latrd_array
+tdc_array_latrd D4    R0     Metal2 30.240 1.260  north up      latrd_array
+tdc_array_latrd G1    R0     Metal1 3.360  1.680  up            latrd_array
+tdc_array_latrd G2    R0     Metal1 12.480 1.680  up            latrd_array
+tdc_array_latrd G3    R0     Metal1 21.600 1.680  up            latrd_array
+tdc_array_latrd G4    R0     Metal1 30.720 1.680  up            latrd_array
+tdc_array_latrd RE1   R0     Metal1 8.640  1.680  up            latrd_array
+tdc_array_latrd RE2   R0     Metal1 17.760 1.680  up            latrd_array
+tdc_array_latrd RE3   R0     Metal1 26.880 1.680  up            latrd_array
+tdc_array_latrd RE4   R0     Metal1 36.000 1.680  up            latrd_array
+tdc_dff_1       CLK   MX     Metal1 7.380  2.180  up            dff_1
+tdc_dff_1       CLK   R0     Metal1 7.380  2.180  up            dff_0
+tdc_dff_1       Q     MX     Metal2 8.400  2.100  south east up dff_1
+tdc_dff_1       Q     R0     Metal2 8.400  1.260  south east up dff_0
+tdc_dly_1       A     MX     Metal3 0.360  1.680  south west up dly_1
+tdc_dly_1       VCTRL MX     Metal3 0.360  0.840  north west up dly_1
+tdc_dly_1       Z     MX     Metal3 5.400  1.680  south west up dly_1
+tdc_dly_1       Z     R0     Metal3 5.280  1.680  north west up dly_0
+tdc_latrd_1     BL    MX     Metal2 5.280  3.780  south         latrd_1
+tdc_latrd_1     BL    R0     Metal2 5.280  0.000  south         latrd_0
+tdc_latrd_1     D     MX     Metal2 1.440  1.260  south up      latrd_1
+tdc_latrd_1     D     R0     Metal2 1.440  1.260  north up      latrd_0
+tdc_latrd_1     G     MX     Metal1 1.920  1.680  up            latrd_1
+tdc_latrd_1     G     R0     Metal1 1.920  1.680  up            latrd_0
+tdc_latrd_1     RE    MX     Metal1 7.200  1.620  up            latrd_1
+tdc_latrd_1     RE    R0     Metal1 7.200  1.620  up            latrd_0
+=============== ===== ====== ====== ====== ====== ============= ===========
 
 
 A router pin whose net runs in Metal2 inside the cell carries that Metal2 in its LEF port, since the

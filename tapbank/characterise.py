@@ -128,7 +128,8 @@ class CellModel:
     an output to the enable that drives it. stages maps each output of a cell
     whose edge switches several outputs to the nets on the drains and sources
     of its own stage, and hidden lists the pins whose edges draw energy with
-    the outputs unchanged.
+    the outputs unchanged. start gives inner nodes and the levels that every
+    run's operating point is led to.
     """
     name:        str
     ports:       tuple
@@ -145,6 +146,7 @@ class CellModel:
     wires:       tuple = ()
     stages:      dict = field(default_factory=dict)
     hidden:      tuple = ()
+    start:       tuple = ()
 
 
 def slewed(pin, time, level):
@@ -243,10 +245,7 @@ LATRD = CellModel(
             ((FIRST, "rise", "rise"), (SECOND, "rise", "fall")), high=LATRD_OPEN),
         # An enabled output starts at the other rail, so a switch holds BL
         # there until just before RE rises. The falling edge comes first, from
-        # a latch that the operating point has settled at 0. A 0 written while
-        # RE is low lifts the floating node between the PMOS devices to about
-        # 1.38 V, one written while RE is high leaves it at 0 V, and BL then
-        # falls 5% slower or faster than from the settled node.
+        # a latch that the operating point has settled at 0.
         Arc("re_bl", "RE", "BL", "three_state_enable", "positive_unate", "",
             (side("G", 0.6, 0), slewed("RE", FIRST, 1), slewed("RE", FIRST + PULSE, 0),
              side("D", FIRST + PULSE + 0.4, 1), side("G", FIRST + PULSE + 0.8, 1),
@@ -282,6 +281,9 @@ LATRD = CellModel(
                groups=(("!RE | D&BL | !D&!BL", ("rise", "fall")), ("RE&D&!BL | RE&!D&BL", ("fall",)))),
         Hidden("RE", "BL", ((0, LATRD_WRITE), (1, (side("D", 0.1, 1),) + LATRD_WRITE)), held=True),
     ),
+    # The keeper's loop balances at mid-rail as well as at either level, and
+    # the operating point with G low can settle there, so it is led to a 0.
+    start=(("n1", 0),),
 )
 
 # The end cap has no transistor, so it has only the capacitance of the two
@@ -449,6 +451,7 @@ def skeleton(model, corner, events, loads, bias_name=None, extra=(), high=()):
     lines += [f"V{wire} {wire.lower()} 0 0" for wire in model.wires if wire not in model.inputs]
     ports = " ".join("vdd" if port == "VDD" else "0" if port == "VSS" else port.lower() for port in model.ports)
     lines.append(f"Xdut {ports} {model.name}")
+    lines += [f".nodeset v(xdut.{node})={{{level}*vdd}}" for node, level in model.start]
     for pin in loads:
         lines.append(f"Cload_{pin.lower()} {pin.lower()} 0 {{cload}}")
     lines += list(extra)

@@ -98,6 +98,32 @@ def test_vctrl_wires_join_the_pin_to_both_first_caps():
     assert {round(y, 3) for _, y in ends} == {pins["vctrl"], plan.track_y(bank.ROW_REPLICA, plan.t1_y)}
 
 
+# The buffer's X runs from 1.31 to 1.6 um in the kit's LEF, so a track three
+# sites in lies over it.
+KIT_BUFFER_X = (1.31, 1.6)
+
+
+def test_lock_pins_stand_alike_under_their_buffers():
+    plan = bank.Plan()
+    buffers = {place.instance.rsplit("_", 1)[1]: plan.site_x(place.site) for place in plan.places
+               if place.cell == bank.LOCK_BUFFER}
+    pins = {name: (layer, x) for name, layer, x in plan.foot_pins()}
+    assert sorted(pins) == [f"lock_{stage}" for stage in sorted(buffers, key=int)]
+    offsets = set()
+    for stage, left in buffers.items():
+        layer, x = pins[f"lock_{stage}"]
+        assert layer == "Metal2"
+        assert round(x / 0.48, 6) == round(x / 0.48)
+        assert KIT_BUFFER_X[0] < x - left < KIT_BUFFER_X[1]
+        offsets.add(round(x - left, 3))
+    assert len(offsets) == 1
+
+
+def test_lock_pins_leave_the_west_edge():
+    text = (SOURCES / "pins.tcl").read_text()
+    assert "lock_" not in text.split("set_io_pin_constraint", 1)[1]
+
+
 # ------------------------------------------------------------------
 # census of the bank's netlist
 # ------------------------------------------------------------------

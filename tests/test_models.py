@@ -393,6 +393,99 @@ def test_enable_arc_falls_first_from_the_settled_latch():
 
 
 # ------------------------------------------------------------------
+# inner nodes of the latch bit at fixed levels
+# ------------------------------------------------------------------
+# The bit is written four times, with RE low and with RE high and either
+# level, and each time RE is low again the node between the driver's PMOS
+# pair must stand at VDD and the one between its NMOS pair at VSS, so every
+# read starts from the same charge. The keeper's output must stand at the
+# stored level while G is low, so the next closing edge of G meets no
+# charge left from earlier bits. BL sits on a mid-rail source behind a
+# resistor, so it follows the driver while RE is high and never floats.
+
+HOLD_DECK = """latch bit driver nodes, second simulation
+{header}
+.include {netlist}
+Vdd vdd 0 {{vdd}}
+VD  d   0 pwl(0 0 1.2n 0 1.22n {{vdd}} 3n {{vdd}} 3.02n 0 5.2n 0 5.22n {{vdd}})
+VG  g   0 pwl(0 0 0.2n 0 0.22n {{vdd}} 0.6n {{vdd}} 0.62n 0 1.4n 0 1.42n {{vdd}} 1.8n {{vdd}} 1.82n 0
++ 3.8n 0 3.82n {{vdd}} 4.2n {{vdd}} 4.22n 0 5.4n 0 5.42n {{vdd}} 5.8n {{vdd}} 5.82n 0)
+VRE re  0 pwl(0 0 1.2n 0 1.22n {{vdd}} 2n {{vdd}} 2.02n 0 3.6n 0 3.62n {{vdd}} 4.4n {{vdd}} 4.42n 0)
+Vmid mid 0 {{vdd/2}}
+Rbl  bl  mid 100k
+Xdut d g re bl vdd 0 tdc_latrd_1
+.control
+tran 1p 6.4n
+meas tran pd_low_write  find v(xdut.pd) at=1.1n
+meas tran nd_high_write find v(xdut.nd) at=3.3n
+meas tran pd_high_write find v(xdut.pd) at=5.1n
+meas tran nd_low_write  find v(xdut.nd) at=6.3n
+meas tran kb_low_write  find v(xdut.kb) at=1.1n
+meas tran kb_high_write find v(xdut.kb) at=3.3n
+meas tran kb_zero find v(xdut.kb) at=5.1n
+meas tran kb_one  find v(xdut.kb) at=6.3n
+meas tran bl_one  find v(bl) at=1.9n
+meas tran bl_zero find v(bl) at=4.3n
+echo "@ pd_low_write $&pd_low_write"
+echo "@ nd_high_write $&nd_high_write"
+echo "@ pd_high_write $&pd_high_write"
+echo "@ nd_low_write $&nd_low_write"
+echo "@ kb_low_write $&kb_low_write"
+echo "@ kb_high_write $&kb_high_write"
+echo "@ kb_zero $&kb_zero"
+echo "@ kb_one $&kb_one"
+echo "@ bl_one $&bl_one"
+echo "@ bl_zero $&bl_zero"
+.endc
+.end
+"""
+
+
+def test_inner_nodes_stand_at_fixed_levels_whatever_was_written(tmp_path):
+    deck = HOLD_DECK.format(header=header(CORNER).rstrip(), netlist=ROOT / "build" / "extracted" / "tdc_latrd_1.spice")
+    levels = run(deck, tmp_path)
+    vdd = CORNER.vdd
+    # each write really took place, read back while RE was high
+    assert levels["bl_one"] > 0.9 * vdd and levels["bl_zero"] < 0.1 * vdd
+    assert levels["pd_low_write"] == pytest.approx(vdd, abs=0.02 * vdd)
+    assert levels["pd_high_write"] == pytest.approx(vdd, abs=0.02 * vdd)
+    assert levels["nd_high_write"] == pytest.approx(0.0, abs=0.02 * vdd)
+    assert levels["nd_low_write"] == pytest.approx(0.0, abs=0.02 * vdd)
+    # the keeper's output is the stored bit: 0, 1, 0 and 1 after the four writes
+    for name, level in (("kb_low_write", 0.0), ("kb_high_write", vdd), ("kb_zero", 0.0), ("kb_one", vdd)):
+        assert levels[name] == pytest.approx(level, abs=0.02 * vdd), name
+
+
+# ------------------------------------------------------------------
+# the latch bit's operating point
+# ------------------------------------------------------------------
+# The keeper's loop also balances at mid-rail, where an operating point with
+# G low can settle and then resolve during a measurement. Every latch deck is
+# led to a stored 0, and the flop, whose clock phases decide its loop, is not.
+
+@pytest.mark.parametrize("kind, item", [("capacitance", "pin_D"), ("capacitance", "pin_G"), ("arc", "g_bl")])
+def test_latch_decks_lead_the_operating_point_to_a_stored_zero(kind, item):
+    deck = Job("tdc_latrd_1", CORNER, "vctrl_data", kind, item).deck()
+    assert deck.count(".nodeset v(xdut.n1)={0*vdd}") == 1
+    assert deck.index(".nodeset") > deck.index("Xdut ")
+
+
+def test_flop_decks_carry_no_start():
+    assert ".nodeset" not in Job("tdc_dff_1", CORNER, "vctrl_data", "capacitance", "pin_D").deck()
+
+
+@pytest.mark.parametrize("lib", ["tapbank_tt_1p20V_25C.lib", "tapbank_ss_1p08V_125C.lib"])
+def test_latch_data_pin_charges_alike_both_ways(lib):
+    # a run that starts at the balance point resolves during one edge and not the other
+    text = (ROOT / "lib" / lib).read_text()
+    cell = text[text.index("cell (tdc_latrd_1)"):]
+    pin = cell[cell.index("pin (D)"):]
+    rise = float(re.search(r"rise_capacitance : ([0-9.e-]+);", pin).group(1))
+    fall = float(re.search(r"fall_capacitance : ([0-9.e-]+);", pin).group(1))
+    assert rise == pytest.approx(fall, rel=0.05)
+
+
+# ------------------------------------------------------------------
 # delay energy once, against a second simulation
 # ------------------------------------------------------------------
 # Each output's group holds its own stage, so the sum over the outputs for

@@ -13,10 +13,10 @@ module tdc_latrd_1 (D, G, RE, BL);
   bufif1 (BL, IQ, RE);
 
   specify
-    if (G&RE) (D => BL) = (0.4304, 0.2296);
-    if (RE) (posedge G => (BL +: D)) = (0.4381, 0.2424);
-    (RE => BL) = (0.1603, 0.0841, 0.0010, 0.1603, 0.0786, 0.0841);
-    $setuphold(negedge G, D, 0.3586, -0.2906);
+    if (G&RE) (D => BL) = (0.1913, 0.2195);
+    if (RE) (posedge G => (BL +: D)) = (0.2293, 0.2296);
+    (RE => BL) = (0.1283, 0.0815, 0.0012, 0.1283, 0.0734, 0.0815);
+    $setuphold(negedge G, D, 0.2133, -0.0961);
   endspecify
 endmodule
 `endcelldefine

@@ -51,6 +51,14 @@ foreach entry $edge_pins {
 }
 
 # ------------------------------------------------------------------
+# lock pins under their buffers
+# ------------------------------------------------------------------
+foreach entry $foot_pins {
+    lassign $entry name layer x
+    place_pin -pin_name $name -layer $layer -location [list $x 0.1] -pin_size {0.2 0.2}
+}
+
+# ------------------------------------------------------------------
 # VCTRL wires
 # ------------------------------------------------------------------
 # The detailed router stops with DRT-0206 on VCTRL, whose pins touch one

@@ -201,6 +201,11 @@ set edge_pins {
     {replica_in Metal3 13.440}
 }
 
+set foot_pins {
+    {lock_1 Metal2 11.520}
+    {lock_11 Metal2 105.600}
+}
+
 set vctrl_wires {
     {Metal3 0.000 15.860 4.800 16.060}
     {Metal3 2.300 14.180 4.800 14.380}

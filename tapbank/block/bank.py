@@ -48,6 +48,11 @@ WIRE_LAYER = "Metal3"
 WIRE_WIDTH = 0.2
 JOG_SITES  = 5
 
+# Each lock pin stands on the south die edge on the Metal2 track over its
+# buffer's X, three sites into the buffer, so both lock wires are alike.
+LOCK_PIN_LAYER = "Metal2"
+LOCK_PIN_SITES = 3
+
 CELLS = {
     "line":    ("tdc_dly_1", "tdc_array_dly"),
     "replica": ("tdc_dly_1", "tdc_array_dly"),
@@ -165,6 +170,12 @@ class Plan:
         return [("vctrl", WIRE_LAYER, self.track_y(ROW_LINE, self.t1_y)),
                 ("hit", WIRE_LAYER, self.track_y(ROW_LINE, self.t2_y)),
                 ("replica_in", WIRE_LAYER, self.track_y(ROW_REPLICA, self.t2_y))]
+
+    def foot_pins(self):
+        """The lock pins on the south die edge, each under its buffer's output."""
+        return [(f"lock_{place.instance.rsplit('_', 1)[1]}", LOCK_PIN_LAYER,
+                 self.site_x(place.site + LOCK_PIN_SITES))
+                for place in self.places if place.cell == LOCK_BUFFER]
 
     def vctrl_wires(self):
         """Rectangles from the VCTRL pin to the T1 tracks of the line and the replica."""
@@ -418,6 +429,7 @@ def places_text(plan):
         + tcl_list("fill_places", place_rows(plan, plan.fills)) + "\n"
         + tcl_list("special_nets", plan.special_nets()) + "\n"
         + tcl_list("edge_pins", [f"{name} {layer} {y:.3f}" for name, layer, y in plan.edge_pins()]) + "\n"
+        + tcl_list("foot_pins", [f"{name} {layer} {x:.3f}" for name, layer, x in plan.foot_pins()]) + "\n"
         + tcl_list("vctrl_wires", [f"{layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}"
                                    for layer, x1, y1, x2, y2 in plan.vctrl_wires()]) + "\n"
         + tcl_list("hop_stubs", [f"{net} {layer} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}"
