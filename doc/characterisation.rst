@@ -121,6 +121,7 @@ with four-slice arrays, were a `make models` alone, and the others are the chara
    "31b7155", "slot placer's layouts at 21 sites", "384", "154"
    "c7f173f", "19 sites, four-slice arrays", "559", "372"
    "c4ba3fe", "with split supplies and hidden runs", "629", "326"
+   "ab8ab58", "latch bit with its keeper gated by G and its driver nodes held", "343", "137"
 
 At e5ef86d signoff passed logic, liberty, arcs (409 of 409 items) and rebuilt for all seven cells, and
 logic, liberty, arcs (160 of 160) and the spec rows at vctrl_clock for the delay cells. In make's
