@@ -433,9 +433,7 @@ def write_deck():
         gate += pulse(base + 1, 1)
         enable += pulse(base + 2.5, 1)
     checks = []
-    for step, level in enumerate(WRITTEN):
-        if step == 0:
-            continue
+    for step, level in enumerate(WRITTEN[1:], start=1):
         rail = "v(vdd)[0]" if level else "0"
         checks += [f"meas tran stored{step} find v(bl) at={step * WRITE_STEP_NS + 3.4:g}n",
                    f"let miss{step} = abs(stored{step} - {rail}) / v(vdd)[0]"]
@@ -549,8 +547,7 @@ def bitline_deck(net, wire_ff):
     for word in range(WORDS):
         points = ["0 0"]
         for start in windows[word]:
-            points += [f"{start}n 0", f"{start + 0.05:.2f}n {{vdd}}", f"{start + READ_NS}n {{vdd}}",
-                       f"{start + READ_NS + 0.05:.2f}n 0"]
+            points += pulse(start, READ_NS)
         enables.append(f"Vre{word} re{word} 0 pwl({' '.join(points)})")
     checks = []
     for word in range(WORDS):
