@@ -177,29 +177,29 @@ print the sixteenth delay without judging it.
 
 The bitline bench build/benches/bitline_read.sp sets four extracted tdc_latrd_1 on one bitline with
 the block's sg13g2_sighold keeper, its sg13g2_buf_1 output buffer and the routed wire of the block's
-bitline with the most, which `python -m tapbank.benches bitline` reads from the flow's SPEF (3.83 fF
-of bitline_7 in this build). The flow's final report gives each bitline about 37.5 fF, but that is
+bitline with the most, which `python -m tapbank.benches bitline` reads from the flow's SPEF (3.37 fF
+of bitline_9 in this build). The flow's final report gives each bitline about 37.5 fF, but that is
 OpenSTA's pin load, 26.8 fF of it the keeper's rise capacitance, and the bench carries the keeper
 itself. The bench writes 1, 0, 1 and 0 into words 0 to 3 and reads them in turn, word 3 first as
 well, so that every read moves the bitline, with a gap after each read in which no word drives it.
 Its rows run at tt and ss, each at -40 C, 25 C and 125 C, and are listed below with the figures of
-`signoff run signoff/tapbank.toml` in the commit that mended the latch bit's write and read.
+`signoff run signoff/tapbank.toml` in the commit that drew the Metal1 grid square for M1.e.
 
 .. csv-table::
    :header: "Row", "Figure", "Bound", "tt -40 C", "tt 25 C", "tt 125 C", "ss -40 C", "ss 25 C", "ss 125 C"
    :widths: 14, 30, 10, 8, 8, 8, 8, 8, 8
 
-   "bitline_read", "distance of the bitline from its rail at the end of each read, over VDD, worst word", "at most 0.1", "0.0001", "0.0001", "0.0002", "0.0001", "0.0001", "0.0002"
-   "bitline_hold", "drift of the held bitline in each gap, over VDD, worst gap", "at most 0.1", "0.0002", "0.0005", "0.0008", "0.0005", "0.0009", "0.0016"
-   "bitline_read_delay", "read enable to the bitline's half swing, slowest word, ps", "printed", "270.2", "247.6", "221.7", "546.5", "456.6", "364.5"
+   "bitline_read", "distance of the bitline from its rail at the end of each read, over VDD, worst word", "at most 0.1", "0.00005", "0.00008", "0.00018", "0.00005", "0.00009", "0.00018"
+   "bitline_hold", "drift of the held bitline in each gap, over VDD, worst gap", "at most 0.1", "0.00019", "0.00041", "0.00069", "0.00041", "0.00082", "0.00147"
+   "bitline_read_delay", "read enable to the bitline's half swing, slowest word, ps", "printed", "262.9", "240.8", "215.6", "531.6", "443.9", "354.2"
 
 The slowest read is a rising one, in which the read driver pulls the bitline up against the keeper,
 which still holds the low level of the word before. It is slowest cold, where the keeper's NMOS is
-strongest against the driver's PMOS pair, and takes at most 270 ps at tt and 547 ps at ss. A falling
-read takes 164 to 178 ps at tt and 267 to 280 ps at ss. tdc_bank16.sdc holds the whole read path,
+strongest against the driver's PMOS pair, and takes at most 263 ps at tt and 532 ps at ss. A falling
+read takes 160 to 173 ps at tt and 259 to 272 ps at ss. tdc_bank16.sdc holds the whole read path,
 from read through the read decoder, the word's RE, the bitline and its output buffer to data_out, to
-2.0 ns. OpenSTA gives that path 1.13 ns at typical in the flow's final report, 0.42 ns of it from RE
-to BL by the library's Liberty with the keeper as a pin load, against the bench's 248 ps at tt 25 C.
+2.0 ns. OpenSTA gives that path 1.29 ns at typical in the flow's final report, 0.34 ns of it from RE
+to BL by the library's Liberty with the keeper as a pin load, against the bench's 241 ps at tt 25 C.
 The flow times the block at typical only, so the path is not timed at ss.
 
 The write bench build/benches/latch_write.sp sets an extracted tdc_dff_1 on D of four extracted
@@ -211,7 +211,7 @@ onto the column's open bitline. Its row, from the same run, judges the second an
    :header: "Row", "Figure", "Bound", "tt -40 C", "tt 25 C", "tt 125 C", "ss -40 C", "ss 25 C", "ss 125 C"
    :widths: 14, 30, 10, 8, 8, 8, 8, 8, 8
 
-   "latch_write", "distance of the bit read back from its rail after 1 over 0 and 0 over 1, over VDD, worse write", "at most 0.1", "0.0002", "0.0003", "0.0006", "0.0002", "0.0004", "0.0007"
+   "latch_write", "distance of the bit read back from its rail after 1 over 0 and 0 over 1, over VDD, worse write", "at most 0.1", "0.00022", "0.00032", "0.00057", "0.00021", "0.00033", "0.00064"
 
 The planted patch tests/faults/no_hop_stubs.patch leaves the stubs undrawn, and signoff's faults
 check runs the flow again in a copy and finds hop_equality failing. A unit test cuts the stubs out of
@@ -222,7 +222,7 @@ a factor of 1.6 of the second simulation's.
 ---------
 
 The figures below are from `make block` and `make lines` with eight cores on the work tree of the
-commit that mended the latch bit's write and read, `signoff run signoff/tapbank.toml` on them, and
+commit that drew the Metal1 grid square for M1.e, `signoff run signoff/tapbank.toml` on them, and
 `python -m tapbank.block.sweep` on the routed netlist.
 
 .. csv-table::
@@ -231,14 +231,14 @@ commit that mended the latch bit's write and read, `signoff run signoff/tapbank.
 
    "Die", "187.68 um by 60.48 um, 11351 um²"
    "Die area a tap", "709.4 um²"
-   "Cell area, with the clock trees", "5505 um²"
+   "Cell area, with the clock trees", "5476 um²"
    "Utilisation of the core", "68%"
-   "Routed wire length", "4407 um"
+   "Routed wire length", "4303 um"
    "signoff routed check", "pass, no DRC violation, LVS matching"
    "Hit against stop", "180 offsets, code 0 to 16, one tap each 210.0 ps"
-   "hop_equality at tt and ss", "0.281% and 0.189%, and 1.018% and 0.723% without the stubs in the faults check"
-   "replica_lock at tt and ss", "2015.6 ps and 2012.2 ps"
-   "Rising tap-to-tap delays 1 to 15", "202.48 to 207.89 ps, the lower of tt and ss"
+   "hop_equality at tt and ss", "0.633% and 0.454%, and 1.403% and 1.016% without the stubs in the faults check"
+   "replica_lock at tt and ss", "1983.0 ps and 1986.7 ps"
+   "Rising tap-to-tap delays 1 to 15", "203.26 to 206.28 ps, the lower of tt and ss"
 
 9 Beside the kit-cell bank
 --------------------------
@@ -257,7 +257,7 @@ are from section 8. None of them is a gate.
 
    "Die", "187.68 um by 60.48 um", "150.82 um by 80.21 um"
    "Die area a tap", "709.4 um²", "756.1 um²"
-   "Cell area, with the clock trees", "5505 um²", "6066 um²"
+   "Cell area, with the clock trees", "5476 um²", "6066 um²"
    "Utilisation of the core", "68%", "67%"
-   "Routed wire length", "4407 um", "7023 um"
-   "Rising tap-to-tap delays 1 to 15", "202.48 to 207.89 ps, extracted line, lower of tt and ss", "128.0 to 158.1 ps, by OpenSTA at typical"
+   "Routed wire length", "4303 um", "7023 um"
+   "Rising tap-to-tap delays 1 to 15", "203.26 to 206.28 ps, extracted line, lower of tt and ss", "128.0 to 158.1 ps, by OpenSTA at typical"

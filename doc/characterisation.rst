@@ -75,9 +75,9 @@ a source of their own, found as the devices whose drain or source lies on buf or
 stage keeps VDD with the wires that couple to the rail. Z's energy is what VDD gives and TP's what the
 tap buffer's source gives, so the two add up to the cell's. The delay array is split in the same way,
 each line node and tap taking its own stage. A second simulation of the whole stage at tt, with a
-0.08 ns A edge and 1 fF on both outputs, gave 12.82 fJ beyond leakage and both loads, and Z's and TP's
-rising energies at that point add up to 12.84 fJ (8.90 and 3.94 fJ). The same run of the delay array
-with 1 fF on all eight outputs gave 69.84 fJ against their sum of 69.90 fJ.
+0.08 ns A edge and 1 fF on both outputs, gave 12.59 fJ beyond leakage and both loads, and Z's and TP's
+rising energies at that point add up to 12.61 fJ (8.72 and 3.89 fJ). The same run of the delay array
+with 1 fF on all eight outputs gave 68.80 fJ against their sum of 68.86 fJ.
 
 signoff judges the energy of the last output in name order against the supplies less the other
 outputs' energy, which Z and n4 pass, and every other output against the whole, which TP and the
@@ -90,9 +90,9 @@ held first at 0 and then at 1, and the larger figure at each slew is taken. A ri
 Q moves Q, whose own group already holds that edge's energy, so the flop's CLK carries its rising
 energy only when D equals Q and its falling energy always, as the kit's flops do. The latch bit's G is
 stated in the same way with BL in place of Q, and its RE with the bitline held at the stored level by
-a source, as a bus would hold it. A rising CLK with Q unchanged draws 10.97 fJ at 0.08 ns at tt, and a
-hand figure of the clkp net, its extracted wire capacitance of 3.09 fF and the drawn gate area of the
-four devices on it at the kit's oxide thickness, 3.86 fF, gives 10.01 fJ at 1.2 V.
+a source, as a bus would hold it. A rising CLK with Q unchanged draws 10.47 fJ at 0.08 ns at tt, and a
+hand figure of the clkp net, its extracted wire capacitance of 2.84 fF and the drawn gate area of the
+four devices on it at the kit's oxide thickness, 3.86 fF, gives 9.65 fJ at 1.2 V.
 
 4 Cells
 -------

@@ -194,7 +194,7 @@ the runs below.
    nets whose every terminal is joined by abutment are special. Bitlines, lock taps and periphery nets
    are routed by OpenROAD. VCTRL, on which the detailed router stops with DRT-0206, is drawn by the
    placement script from its pin to both delay rows.", "signoff's routed check passes on tdc_bank16
-   with 2350 devices matching in LVS, and tapbank.block.routed fails any net of two terms or more that
+   with 2342 devices matching in LVS, and tapbank.block.routed fails any net of two terms or more that
    is neither special nor routed"
    "GR-13", "The CI budget did not close, with the block, the extracted lines and the second
    configuration not counted.", "high", "The plan holds a budget table with a bound for each step to
@@ -239,7 +239,7 @@ description of the part named, and the case stays on the pending list until that
    ps or 16 x 250 ps, and 250 ps lies inside the 174 to 287.5 ps that the range rows demand.", "The block
    carries a ten-stage replica line on the same VCTRL with the same stage loads, whose input and buffered
    end are the loop's lock pins (issue 6, the block tdc_bank16).", "built; the row replica_lock gives
-   2015.6 and 2012.2 ps from lock_1 to lock_11 at tt and ss on the routed replica"
+   1983.0 and 1986.7 ps from lock_1 to lock_11 at tt and ss on the routed replica"
    "2", "Doubling W and L in tdc_dly_4 keeps its drive but quadruples its gate load, so the unstarved
    pair takes about 250 ps at ss against 174 ps, and a line at 400 and 500 ps passes a 25 ps sigma
    limit.", "Holds at first order. Half the load four times over gives 2.5 times the 100 ps of a kit
@@ -260,7 +260,7 @@ description of the part named, and the case stays on the pending list until that
    wide, c is 1.44 um, about 0.26 fF or 4% of 6.5 fF, and the narrow-cap option fails too, since 1% of 6.5 fF is 0.36 um of Metal3, under one 0.48 um
    site.", "The block script adds a Metal3 stub of the cap's width only to hops that cross no cap, and a
    row of the routed line holds the mean hop delays within 2 ps, 1% of Δt_d, of each other (issue
-   6).", "built; the row hop_equality gives 0.281% at tt, and 1.018% with no stubs drawn"
+   6).", "built; the row hop_equality gives 0.633% at tt, and 1.403% with no stubs drawn"
 
 5 Repairs of the first release
 ------------------------------

@@ -97,13 +97,16 @@ The pitches and margins are computed from the rule table as shown below.
    :widths: 22, 48, 12
 
    "Column pitch", "max(Gat.a + max(Gat.b, 2 Cnt.f + Cnt.a), Metal1 pad + M1.b, Metal2 pad + M2.b)", "0.51"
-   "Row pitch", "max(Metal1 pad height + M1.b, Metal2 pad + M2.b)", "0.50"
-   "Metal1 pad", "max(M1.a, Cnt.a + 2 M1.c1, V1.a + 2 V1.c1) wide, tall enough for M1.d", "0.29 by 0.32"
+   "Row pitch", "max(Metal1 landing + M1.b, Metal2 pad + M2.b)", "0.50"
+   "Metal1 pad", "max(M1.a, Cnt.a + 2 M1.c1, V1.a + 2 V1.c1), at most M1.e_w", "0.29"
+   "Metal1 landing", "a pad tall enough for M1.d", "0.29 by 0.32"
    "Metal2 pad", "max(M2.a, V1.a + 2 M2.c1, V2.a + 2 V2.c1)", "0.29"
    "Edge margin", "(M2.b + Metal2 pad) / 2", "0.25"
 
 Metal1 and Metal2 lie only on nodes and on the edges between them, drawn as wide as a pad, so two nets
-on different nodes always keep their space. The straps, the rails, the TD and BL tracks and the Via2
+on different nodes always keep their space. The Metal1 pad is square and no wider than M1.e_w, so no
+wire of the grid is a wide line in M1.e and two wires on neighbouring rows may run side by side at
+M1.b. The rails are wide lines, and the first and last rows keep M1.e from them. The straps, the rails, the TD and BL tracks and the Via2
 landings on T1 and T2 are fixed shapes, and a node or edge closer to one than its layer's space may
 carry only that shape's net, with a link that closes the gap. A poly contact sits on a gate column at
 a row where its pad keeps Gat.d from every diffusion, its contact keeps Cnt.e from diffusion and Cnt.b
@@ -150,10 +153,18 @@ which run past both cell edges, and the tie diffusion under both rails with one 
 Three details keep the kit's rules where the grid alone does not. A poly contact's Metal1 runs past
 the contact by the Metal1 endcap on both sides in x, in line with its stub, so that M1.c1 holds
 without a notch. A piece of Metal1 or Metal2 smaller than its layer's least area, such as a lone via
-landing, grows about its centre to a pad tall enough for the area, or wide enough where a net above
-or below leaves no room, and the build fails where neither fits. The TD and BL tracks are drawn at the
-Metal2 width up to the cell edge, with a full pad only where a via lands, because the track of a
-flipped neighbour lies one 0.48 um pitch away.
+landing with the strap end under it, has its bounding box grown about its centre to the landing
+height, or to the landing width where a net above or below leaves no room, and the build fails where
+neither fits. The TD and BL tracks are drawn at the Metal2 width up to the cell edge, with a full pad
+only where a via lands, because the track of a flipped neighbour lies one 0.48 um pitch away.
+
+Every drawn cell, the end cap included, is then checked against M1.e, and the build fails where any
+Metal1 keeps less than M1.e from a line wider than M1.e_w over a run longer than M1.e_cr. The kit's
+KLayout deck passes a cell with such a gap, so the build checks the rule itself. The unit tests apply
+the same check to each cell beside itself in every flip, beside each kit cell of the abutment list,
+to the arrays and to the routed block. Beside kit cells they leave out the gaps that the kit cells give
+alone, since six cells of sg13g2_stdcell hold such gaps of their own, sg13g2_lgcp_1 of the bank's
+periphery among them.
 
 Pins lie on the tracks of the slice spec, as the next table shows.
 

@@ -62,7 +62,7 @@ routed check of `signoff run` judged the pin row until tdc_bank16 was built, and
 ---------
 
 The figures below come from `make pinrow` on the cells drawn at P = 19 sites with arrays of n = 4
-slices, in the commit that mended the latch bit's write and read, with OpenROAD 26Q2 on one thread,
+slices, in the commit that drew the Metal1 grid square for M1.e, with OpenROAD 26Q2 on one thread,
 whose run repeats exactly. The routed check is the one of `signoff
 run` in the commit that set the slice pitch once more, when the pin row was the routed block. The run
 times are those of the circuit placer's cells, from a fresh clone of commit 1dc79f8 on two cores,
@@ -72,14 +72,14 @@ where `make pinrow` run alone took 101 s, of which pin access took 65 s and deta
    :header: "Figure", "Value"
    :widths: 60, 40
 
-   "Instances, of which fill cells", "113, 62"
+   "Instances, of which fill cells", "114, 63"
    "Kit buffers placed by OpenROAD", "38"
    "Slice pins reached by the router", "41"
    "Routed signal nets", "77"
-   "Access points generated, valid planar, valid with a via", "754, 133, 423"
+   "Access points generated, valid planar, valid with a via", "622, 133, 409"
    "Pins without an access point", "0"
    "Violations left by the detailed router", "0"
-   "Wire length, of which Metal2, Metal3 and Metal4", "989 um, 445, 481 and 62 um"
+   "Wire length, of which Metal2, Metal3 and Metal4", "978 um, 443, 494 and 40 um"
    "signoff routed check", "every cell used as now drawn, DRC clean, LVS 440 devices match"
 
 4 Access points
@@ -110,14 +110,14 @@ tdc_array_latrd D1    R0     Metal2 2.880  1.260  north up      latrd_array
 tdc_array_latrd D2    R0     Metal2 12.000 1.260  north up      latrd_array
 tdc_array_latrd D3    R0     Metal2 21.120 1.260  north up      latrd_array
 tdc_array_latrd D4    R0     Metal2 30.240 1.260  north up      latrd_array
-tdc_array_latrd G1    R0     Metal1 3.360  1.680  up            latrd_array
-tdc_array_latrd G2    R0     Metal1 12.480 1.680  up            latrd_array
-tdc_array_latrd G3    R0     Metal1 21.600 1.680  up            latrd_array
-tdc_array_latrd G4    R0     Metal1 30.720 1.680  up            latrd_array
-tdc_array_latrd RE1   R0     Metal1 8.640  1.680  up            latrd_array
-tdc_array_latrd RE2   R0     Metal1 17.760 1.680  up            latrd_array
-tdc_array_latrd RE3   R0     Metal1 26.880 1.680  up            latrd_array
-tdc_array_latrd RE4   R0     Metal1 36.000 1.680  up            latrd_array
+tdc_array_latrd G1    R0     Metal1 3.360  1.740  up            latrd_array
+tdc_array_latrd G2    R0     Metal1 12.480 1.740  up            latrd_array
+tdc_array_latrd G3    R0     Metal1 21.600 1.740  up            latrd_array
+tdc_array_latrd G4    R0     Metal1 30.720 1.740  up            latrd_array
+tdc_array_latrd RE1   R0     Metal1 8.640  1.740  up            latrd_array
+tdc_array_latrd RE2   R0     Metal1 17.760 1.740  up            latrd_array
+tdc_array_latrd RE3   R0     Metal1 26.880 1.740  up            latrd_array
+tdc_array_latrd RE4   R0     Metal1 36.000 1.740  up            latrd_array
 tdc_dff_1       CLK   MX     Metal1 7.380  2.180  up            dff_1
 tdc_dff_1       CLK   R0     Metal1 7.380  2.180  up            dff_0
 tdc_dff_1       Q     MX     Metal2 8.400  2.100  south east up dff_1

@@ -166,23 +166,26 @@ The row range_slow_second gave 0.998 to 1.003 in the same run.
 
 With P set once more at 19 sites, tdc_dly_1 is drawn again at sizing C in the same 14 slots, and the
 line benches cap the line after every fourth stage, since n is 4 at that pitch. Its extracted wiring
-fell from 23.50 to 21.39 fF in all, and its output Z from 3.06 to 2.27 fF. `make lock` then found the
-lock points below, and the figures come from the spec rows of `signoff run signoff/tapbank.toml` on
-the cells built from the commit that set the pitch. Sections 4 to 7 give the 21-site layouts.
+fell from 23.50 to 21.39 fF in all, and its output Z from 3.06 to 2.27 fF. The Metal1 of its rows
+is now drawn at the square pad's width, which keeps M1.e. `make lock` found the lock points below on
+the cells as now drawn, and the figures at tt and ss come from the spec rows of `signoff run
+signoff/tapbank.toml` on them, in the commit that drew the Metal1 grid square for M1.e. Sections 4
+to 7 give the 21-site layouts.
 
 .. csv-table::
    :header: "Corner", "Temperature", "Fast end (ps)", "Slow end (ps)"
    :widths: 14, 12, 14, 14
 
-   "tt 1.20 V", "-40 C", "84.1", "1527.0"
-   "tt 1.20 V", "125 C", "91.9", "443.7"
-   "ss 1.08 V", "-40 C", "142.8", "7570.5"
-   "ss 1.08 V", "125 C", "145.6", "884.8"
+   "tt 1.20 V", "-40 C", "82.8", "1500.5"
+   "tt 1.20 V", "125 C", "90.6", "436.4"
+   "ss 1.08 V", "-40 C", "140.6", "7434.2"
+   "ss 1.08 V", "125 C", "143.3", "869.9"
    "ff 1.32 V", "-40 C", "55.9", "568.1"
    "ff 1.32 V", "125 C", "64.4", "268.6"
 
-The fast end at ss now leaves 16% to the 173.9 ps limit. The ff rows come from `signoff sim` of the
-same bench with a study configuration that is not committed, as in section 4, and there the slow end
+The fast end at ss now leaves 18% to the 173.9 ps limit. The ff rows come from `signoff sim` of the
+same bench with a study configuration that is not committed, as in section 4, on the cells of the
+commit that set the pitch, and there the slow end
 at 125 C misses 287.5 ps by 6.6%. ff is not a sign-off corner yet, so this stands on the pending
 list, and the starving devices must narrow before ff is signed off. The lock points and the line
 delays at them are given in the next table.
@@ -191,16 +194,15 @@ delays at them are given in the next table.
    :header: "Corner", "vctrl_data (V)", "vctrl_clock (V)", "Data line (ps)", "Clock line (ps)"
    :widths: 16, 14, 14, 14, 14
 
-   "tt 1.20 V, 25 C", "0.629", "0.589", "200.01", "248.90"
-   "ss 1.08 V, 125 C", "0.717", "0.648", "200.30", "249.17"
+   "tt 1.20 V, 25 C", "0.627", "0.585", "199.13", "250.88"
+   "ss 1.08 V, 125 C", "0.712", "0.642", "199.73", "250.72"
 
-The row range_slow_second gave 0.996 to 1.001 in the same run, and 1.002 and 1.005 at ff in the
+The row range_slow_second gave 0.999 to 1.000 in the same run, and 1.002 and 1.005 at ff in the
 study.
 
 The sub-gate step of the lock bench, the clock line's stage less the data line's at the stored
-biases, was 48.887 ps at tt and 48.872 ps at ss in `signoff sim signoff/tapbank.toml dly_lock` on the
-cells of the commit that added the row, which equals 248.90 - 200.01 and 249.17 - 200.30 ps from the
-table above.
+biases, was 51.745 ps at tt and 50.987 ps at ss in the same run, which equals 250.88 - 199.13 and
+250.72 - 199.73 ps from the table above.
 
 9 Spread of the taps
 --------------------
@@ -213,25 +215,25 @@ vctrl_data and a clock line at vctrl_clock, and takes the time from the data lin
 clock line's at the pins of the tdc_dff_1 that compares them. The bench aperture moves D across the
 second rising edge of CLK in ten bisection steps from -150 to 150 ps, for a rising and a falling D,
 and finds the offset of D's middle from CLK's past which Q keeps the old level. `signoff run` draws
-30 mismatch samples at tt for the rows below. The figures are from `signoff sim` of each bench with
-30 samples on the cells of the commits that added them.
+30 mismatch samples at tt for the rows below. The figures are from the same run as those of
+section 8.
 
 .. csv-table::
    :header: "Row or goal", "Figure", "Bound", "Value"
    :widths: 30, 36, 18, 16
 
-   "tap_sigma", "sigma of tap 16's delay", "at most 12.5 ps", "40.65 ps"
-   "stage_sigma", "sigma of one stage's delay", "printed", "8.87 ps"
-   "tap_sigma_to_sixteen_stages", "tap_sigma over four times stage_sigma", "0.7 to 1.4", "1.15"
-   "tap_sigma_within_quarter_step", "a quarter of sub_gate_step less tap_sigma", "at least 0", "-28.4 ps"
-   "vernier_sigma", "sigma of the clock line's tap 10 less the data line's at the flop's pins", "at most 12.5 ps", "55.26 ps"
-   "vernier_mean", "mean of the same", "printed", "515.7 ps"
-   "aperture_mean_rise, aperture_mean_fall", "mean offset of D's middle from CLK's past which Q keeps the old level", "-140 to 140 ps", "-50.58 ps, -13.72 ps"
-   "aperture_sigma_rise, aperture_sigma_fall", "sigma of the same", "at most 12.5 ps", "2.80 ps, 4.09 ps"
+   "tap_sigma", "sigma of tap 16's delay", "at most 12.5 ps", "40.72 ps"
+   "stage_sigma", "sigma of one stage's delay", "printed", "8.90 ps"
+   "tap_sigma_to_sixteen_stages", "tap_sigma over four times stage_sigma", "0.7 to 1.4", "1.14"
+   "tap_sigma_within_quarter_step", "a quarter of sub_gate_step less tap_sigma", "at least 0", "-27.8 ps"
+   "vernier_sigma", "sigma of the clock line's tap 10 less the data line's at the flop's pins", "at most 12.5 ps", "56.18 ps"
+   "vernier_mean", "mean of the same", "printed", "549.5 ps"
+   "aperture_mean_rise, aperture_mean_fall", "mean offset of D's middle from CLK's past which Q keeps the old level", "-140 to 140 ps", "-49.78 ps, -15.19 ps"
+   "aperture_sigma_rise, aperture_sigma_fall", "sigma of the same", "at most 12.5 ps", "2.76 ps, 4.04 ps"
 
 Each spread is held to a quarter of the sub-gate step by a goal of the same form as
 tap_sigma_within_quarter_step. The aperture spreads meet it, and the tap and vernier spreads do not.
-Sixteen stages that vary apart spread by four times one stage, 35.5 ps, and the line spreads by
-40.65 ps, so the goal on the ratio holds the bench against its own second figure. The tap spread
+Sixteen stages that vary apart spread by four times one stage, 35.6 ps, and the line spreads by
+40.72 ps, so the goal on the ratio holds the bench against its own second figure. The tap spread
 misses its limit by a factor of 3.3. It stands on the pending list, and the starving devices of the
 x1 stage must grow before the row can pass.

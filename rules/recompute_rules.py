@@ -42,7 +42,7 @@ DERIVED = (
 
 SOURCE_FIELDS = ("kit_key", "deck_rule")
 TEXT_FIELDS   = ("meaning", "section")
-RULE_NAME     = re.compile(r"[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*")
+RULE_NAME     = re.compile(r"[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*(?:_[a-z]+)?")
 
 
 # ------------------------------------------------------------------
@@ -198,7 +198,7 @@ def read_deck_rules(path, names):
 # Derived values
 # ------------------------------------------------------------------
 
-_TOKEN = re.compile(r"\d+(?:\.\d+)?|[A-Za-z_][A-Za-z0-9_]*(?:\.[a-z][a-z0-9]*)?|\S")
+_TOKEN = re.compile(r"\d+(?:\.\d+)?|[A-Za-z_][A-Za-z0-9_]*(?:\.[a-z][a-z0-9]*(?:_[a-z]+)?)?|\S")
 
 
 class _Formula:

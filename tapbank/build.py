@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from tapbank import ROOT, cap, slices
-from tapbank.draw import draw as draw_layout
+from tapbank.draw import check_wide_line_space, draw as draw_layout
 from tapbank.errors import TapbankError
 from tapbank.report import write_report
 from tapbank.rules import RULE_TABLE, load_rules
@@ -32,6 +32,7 @@ def build(name, rules, spec, gds_dir, lef_dir, report_dir=None):
         cell = DRAWN[name](rules, spec)
     else:
         raise TapbankError(f"no generator for cell {name}")
+    check_wide_line_space(cell, rules)
     cell.write_gds(Path(gds_dir) / f"{name}.gds")
     cell.write_lef(Path(lef_dir) / f"{name}.lef", header=LEF_HEADER)
     if result is not None and report_dir is not None:

@@ -5,7 +5,7 @@ from collections import defaultdict
 
 import klayout.db as kdb
 
-from tapbank.drawing import Box, Cell
+from tapbank.drawing import Box, Cell, to_dbu
 from tapbank.errors import DrawError
 from tapbank.grid import POWER
 from tapbank.row import draw_frame, draw_ties
@@ -50,13 +50,14 @@ def net_shapes(result):
     return shapes
 
 
-def _meet_area(name, shapes, layer, least_area, landing, space, reserved=None):
+def _meet_area(name, shapes, layer, least_area, landing, space, grid, reserved=None):
     """Grow each piece of a net on layer below its least area into a landing.
 
-    A piece is one node of a net, such as a via landing at a route's end. It
-    grows about its centre to the landing's height where that keeps its space
-    to every other net and to the regions reserved for other nets, else to
-    the landing's length along x.
+    A piece is one node of a net, such as a via landing at a route's end,
+    with any strap end or stub that touches it. Its bounding box grows about
+    its centre, on the drawing grid, to the landing's height where that keeps
+    its space to every other net and to the regions reserved for other nets,
+    else to the landing's length along x.
     """
     others = defaultdict(kdb.Region)
     for (shape_layer, net), boxes in shapes.items():
@@ -76,19 +77,45 @@ def _meet_area(name, shapes, layer, least_area, landing, space, reserved=None):
             if polygon.area() * 1e-6 >= least_area:
                 continue
             box = polygon.bbox()
-            if not polygon.is_box():
-                raise DrawError(f"{name}: a {layer} piece of {net} is below its least area and not a rectangle")
             x, y = box.center().x, box.center().y
-            tall = kdb.Box(box.left, y - landing // 2, box.right, y - landing // 2 + landing)
-            wide = kdb.Box(x - landing // 2, box.bottom, x - landing // 2 + landing, box.top)
+            low, left = (y - landing // 2) // grid * grid, (x - landing // 2) // grid * grid
+            tall = kdb.Box(box.left, min(box.bottom, low), box.right, max(box.top, low + landing))
+            wide = kdb.Box(min(box.left, left), box.bottom, max(box.right, left + landing), box.top)
             for option in (tall, wide):
-                if (kdb.Region(option).sized(space - 1) & foreign).is_empty():
+                if option.area() * 1e-6 >= least_area and (kdb.Region(option).sized(space - 1) & foreign).is_empty():
                     grown.append(Box(option.left, option.bottom, option.right, option.top))
                     break
             else:
                 raise DrawError(f"{name}: a {layer} piece of {net} at ({x}, {y}) is below its least area "
                                 f"and has no room to grow")
         boxes.extend(grown)
+
+
+def wide_line_spaces(metal, width, run, space):
+    """Centres of the gaps below space, over a run longer than run, beside a line wider than width.
+
+    A line is wide where the metal holds a square of the width and a little
+    more, which is what opening the metal by half the width leaves.
+    """
+    metal = metal.merged()
+    wide_edges = metal.sized(-(width // 2)).sized(width // 2).edges()
+    pairs = metal.space_check(space, False, kdb.Metrics.Euclidian, None, run + 1, None)
+    places = []
+    for pair in pairs.each():
+        if any(not (kdb.Edges([edge]) & wide_edges).is_empty() for edge in (pair.first, pair.second)):
+            centre = pair.bbox().center()
+            places.append((centre.x, centre.y))
+    return sorted(places)
+
+
+def check_wide_line_space(cell, rules):
+    """Fail a drawn cell whose Metal1 breaks M1.e."""
+    metal1 = _region([box for layer, box in cell.shapes if layer == "Metal1"])
+    places = wide_line_spaces(metal1, to_dbu(rules.value("M1.e_w")), to_dbu(rules.value("M1.e_cr")),
+                              to_dbu(rules.value("M1.e")))
+    if places:
+        shown = ", ".join(f"({x / 1000:.3f}, {y / 1000:.3f})" for x, y in places[:3])
+        raise DrawError(f"{cell.name}: {len(places)} Metal1 gaps beside a wide line break M1.e, at {shown}")
 
 
 def draw(result, rules, spec):
@@ -107,8 +134,9 @@ def draw(result, rules, spec):
         access[net].append(grid.access_region(x, y, track))
 
     shapes = net_shapes(result)
-    _meet_area(name, shapes, "Metal1", rules.value("M1.d"), geometry.m1_pad_height, geometry.m1_space)
-    _meet_area(name, shapes, "Metal2", rules.value("M2.d"), geometry.m2_landing, geometry.m2_space, access)
+    _meet_area(name, shapes, "Metal1", rules.value("M1.d"), geometry.m1_pad_height, geometry.m1_space, geometry.grid)
+    _meet_area(name, shapes, "Metal2", rules.value("M2.d"), geometry.m2_landing, geometry.m2_space, geometry.grid,
+               access)
 
     cell = Cell(name, geometry.width, geometry.height, site=spec.row.site)
     draw_frame(cell, spec)

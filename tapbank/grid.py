@@ -64,24 +64,26 @@ class Geometry:
         self.poly_pad      = _up(self.cont + 2 * rule("Cnt.d"), pad_step)
 
         # metals and vias
-        self.m1_space   = rule("M1.b")
-        self.m2_space   = rule("M2.b")
-        self.m2_width   = rule("M2.a")
-        self.via1       = rule("V1.a")
-        self.via1_space = rule("V1.b")
-        self.via2       = rule("V2.a")
-        self.m3_width   = rule("M3.a")
-        self.strap      = max(rule("M1.a"), self.cont + 2 * rule("M1.c"))
-        self.strap_end  = rule("M1.c1")
-        self.contact_m1 = self.cont + 2 * self.strap_end
-        self.m1_pad     = _up(max(rule("M1.a"), self.cont + 2 * rule("M1.c1"),
-                                  self.via1 + 2 * rule("V1.c1")), pad_step)
+        self.m1_space      = rule("M1.b")
+        self.m2_space      = rule("M2.b")
+        self.m2_width      = rule("M2.a")
+        self.via1          = rule("V1.a")
+        self.via1_space    = rule("V1.b")
+        self.via2          = rule("V2.a")
+        self.m3_width      = rule("M3.a")
+        self.strap         = max(rule("M1.a"), self.cont + 2 * rule("M1.c"))
+        self.strap_end     = rule("M1.c1")
+        self.contact_m1    = self.cont + 2 * self.strap_end
+        self.m1_pad        = _up(max(rule("M1.a"), self.cont + 2 * rule("M1.c1"),
+                                     self.via1 + 2 * rule("V1.c1")), pad_step)
         self.m1_pad_height = max(self.m1_pad, _up(math.ceil(rules.value("M1.d") / self.m1_pad * 1e6), pad_step))
-        self.m2_pad     = _up(max(rule("M2.a"), self.via1 + 2 * rule("M2.c1"),
-                                  self.via2 + 2 * rule("V2.c1")), pad_step)
-        self.m2_landing = max(self.m2_pad, _up(math.ceil(rules.value("M2.d") / self.m2_pad * 1e6), pad_step))
-        self.spaces = {"Metal1": self.m1_space, "Metal2": self.m2_space, "GatPoly": self.poly_space,
-                       "Cont": self.cont_space, "Via1": self.via1_space}
+        self.m1_wide       = rule("M1.e_w")
+        self.m1_wide_space = rule("M1.e")
+        self.m2_pad        = _up(max(rule("M2.a"), self.via1 + 2 * rule("M2.c1"),
+                                     self.via2 + 2 * rule("V2.c1")), pad_step)
+        self.m2_landing    = max(self.m2_pad, _up(math.ceil(rules.value("M2.d") / self.m2_pad * 1e6), pad_step))
+        self.spaces        = {"Metal1": self.m1_space, "Metal2": self.m2_space, "GatPoly": self.poly_space,
+                              "Cont": self.cont_space, "Via1": self.via1_space}
 
         # pitches
         least_column = max(to_dbu(rules.derived_value("contacted_poly_pitch")),
@@ -95,6 +97,11 @@ class Geometry:
         if self.row_pitch < least_row:
             raise DrawError(f"row pitch {self.row_pitch} nm is below the {least_row} nm that "
                             f"the Metal1 and Metal2 pads and spaces need")
+        # A pad's height of Metal1 along a row would make the row a wide line in
+        # M1.e, so nodes and edges stay square and only a lone piece grows.
+        if self.m1_pad > self.m1_wide:
+            raise DrawError(f"the Metal1 pad of {self.m1_pad} nm is a wide line in M1.e, "
+                            f"which starts above {self.m1_wide} nm")
         if self.column_pitch % pad_step:
             raise DrawError(f"column pitch {self.column_pitch} nm has no half on the drawing grid")
         self.half_step = self.column_pitch // 2
@@ -306,9 +313,12 @@ def grid_columns(name, geometry, spec, pins):
 
 
 def grid_rows(geometry, spec):
-    """Rows one pitch apart between the rails, laid from track T2 so that the line's landings sit on a row."""
-    low  = geometry.vss_rail[1] + geometry.m1_space + geometry.m1_pad_height // 2
-    high = geometry.vdd_rail[0] - geometry.m1_space - geometry.m1_pad_height // 2
+    """Rows one pitch apart between the rails, laid from track T2 so that the line's landings sit on a row.
+
+    The rails are wide lines, so a landing on the first or last row keeps M1.e from its rail.
+    """
+    low  = geometry.vss_rail[1] + geometry.m1_wide_space + geometry.m1_pad_height // 2
+    high = geometry.vdd_rail[0] - geometry.m1_wide_space - geometry.m1_pad_height // 2
     anchor_y = to_dbu(spec.track["T2"].y)
     start = anchor_y - (anchor_y - low) // geometry.row_pitch * geometry.row_pitch
     return list(range(start, high + 1, geometry.row_pitch))
@@ -355,22 +365,22 @@ class RoutingGrid:
         # elements
         # ------------------------------------------------------------------
         for layer in ("Metal1", "Metal2"):
-            width, height = self._pad(layer)
+            pad = self._pad(layer)
             for y in self.rows:
                 for x in self.columns:
-                    self.node_at[(layer, x, y)] = self._add("node", ((layer, centred(x, y, width, height)),), at=(x, y))
+                    self.node_at[(layer, x, y)] = self._add("node", ((layer, centred(x, y, pad)),), at=(x, y))
         for layer in ("Metal1", "Metal2"):
-            width, height = self._pad(layer)
+            pad = self._pad(layer)
             for y in self.rows:
                 for left, right in zip(self.columns, self.columns[1:]):
                     self._link("edge", (layer, left, y), (layer, right, y),
-                               ((layer, Box(left - width // 2, y - height // 2, right - width // 2 + width,
-                                            y - height // 2 + height)),), right - left)
+                               ((layer, Box(left - pad // 2, y - pad // 2, right - pad // 2 + pad,
+                                            y - pad // 2 + pad)),), right - left)
             for x in self.columns:
                 for low_y, high_y in zip(self.rows, self.rows[1:]):
                     self._link("edge", (layer, x, low_y), (layer, x, high_y),
-                               ((layer, Box(x - width // 2, low_y - height // 2, x - width // 2 + width,
-                                            high_y - height // 2 + height)),), high_y - low_y)
+                               ((layer, Box(x - pad // 2, low_y - pad // 2, x - pad // 2 + pad,
+                                            high_y - pad // 2 + pad)),), high_y - low_y)
         for y in self.rows:
             for x in self.columns:
                 self._link("via", ("Metal1", x, y), ("Metal2", x, y),
@@ -434,9 +444,7 @@ class RoutingGrid:
         return self.columns[self.slot_column[slot]]
 
     def _pad(self, layer):
-        if layer == "Metal1":
-            return self.geometry.m1_pad, self.geometry.m1_pad_height
-        return self.geometry.m2_pad, self.geometry.m2_pad
+        return self.geometry.m1_pad if layer == "Metal1" else self.geometry.m2_pad
 
     def _add(self, kind, shapes, ends=(), length=0, at=()):
         element = Element(len(self.elements), kind, tuple(shapes), tuple(ends), length, tuple(at))

@@ -10,13 +10,15 @@ import pytest
 
 from conftest import BUILD
 from tapbank import ROOT, build, dly, slices, solver
-from tapbank.draw import _meet_area, draw, net_shapes
-from tapbank.drawing import Box, to_dbu
-from tapbank.errors import DrawError
+from tapbank.array import ARRAYS
+from tapbank.draw import _meet_area, check_wide_line_space, draw, net_shapes, wide_line_spaces
+from tapbank.drawing import Box, Cell, to_dbu
+from tapbank.errors import DrawError, RuleError
 from tapbank.generator import layout
 from tapbank.grid import PinPlan
+from tapbank.kit import STDCELL_GDS, kit_file
 from tapbank.report import build_differences
-from tapbank.rules import load_rules
+from tapbank.rules import RuleTable, load_rules
 from tapbank.spec import SLICE_SPEC, load_spec
 
 CASES = ROOT / "tests" / "cases"
@@ -246,6 +248,7 @@ def test_access_to_a_block_track_stays_clear_in_the_drawing(chain):
 
 LANDING = 500
 SPACE   = 210
+GRID    = 5
 
 
 def lone_node(others=()):
@@ -258,44 +261,204 @@ def lone_node(others=()):
 
 def test_lone_node_grows_to_the_landing_height():
     shapes = lone_node()
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID)
     assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)
 
 
 def test_lone_node_grows_along_x_where_a_net_lies_above():
     shapes = lone_node([Box(0, 395 + SPACE - 5, 290, 1000)])
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID)
     assert shapes[("Metal2", "a")][-1] == Box(-105, 0, 395, 290)
 
 
 def test_lone_node_with_a_net_at_its_space_above_grows_up():
     shapes = lone_node([Box(0, 395 + SPACE, 290, 1000)])
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID)
     assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)
 
 
 def test_lone_node_hemmed_in_fails():
     shapes = lone_node([Box(0, 395 + SPACE - 5, 290, 1000), Box(395 + SPACE - 5, 0, 1000, 290)])
     with pytest.raises(DrawError, match="probe: a Metal2 piece of a at .* has no room to grow"):
-        _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+        _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID)
 
 
 def test_piece_at_its_least_area_is_left_alone():
     shapes = defaultdict(list)
     shapes[("Metal2", "a")].append(Box(0, 0, 288, 500))
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID)
     assert shapes[("Metal2", "a")] == [Box(0, 0, 288, 500)]
 
 
 def test_lone_node_keeps_out_of_another_pins_access():
     shapes = lone_node()
     reserved = {"b": [Box(0, 395 + SPACE - 5, 290, 1000)]}
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, reserved)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID, reserved)
     assert shapes[("Metal2", "a")][-1] == Box(-105, 0, 395, 290)
 
 
 def test_lone_node_may_grow_into_its_own_access():
     shapes = lone_node()
     reserved = {"a": [Box(0, 395 + SPACE - 5, 290, 1000)]}
-    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, reserved)
+    _meet_area("probe", shapes, "Metal2", 0.144, LANDING, SPACE, GRID, reserved)
     assert shapes[("Metal2", "a")][-1] == Box(0, -105, 290, 395)
+
+
+def test_node_with_a_strap_end_fills_its_bounding_box():
+    shapes = defaultdict(list)
+    shapes[("Metal1", "a")] += [Box(0, 0, 290, 290), Box(65, -35, 225, 0)]
+    _meet_area("probe", shapes, "Metal1", 0.09, 320, 180, GRID)
+    assert shapes[("Metal1", "a")][-1] == Box(0, -35, 290, 290)
+
+
+def test_landing_about_an_off_grid_centre_stays_on_the_grid():
+    # The bounding box's centre lies at y = 132.5, half a grid step off.
+    shapes = defaultdict(list)
+    shapes[("Metal1", "a")] += [Box(0, 0, 290, 290), Box(65, -25, 225, 0)]
+    _meet_area("probe", shapes, "Metal1", 0.095, 340, 180, GRID)
+    grown = shapes[("Metal1", "a")][-1]
+    assert grown == Box(0, -40, 290, 300)
+    assert all(value % GRID == 0 for value in (grown.left, grown.bottom, grown.right, grown.top))
+
+
+# ------------------------------------------------------------------
+# Metal1 beside a wide line
+# ------------------------------------------------------------------
+
+WIDE, RUN, WIDE_SPACE = 300, 1000, 220
+
+
+def two_lines(lower, upper, gap, run, shift=0):
+    """A line lower nm tall under a line upper nm tall, gap apart, overlapping by run."""
+    return [Box(0, 0, 3000, lower), Box(shift, lower + gap, shift + run, lower + gap + upper)]
+
+
+def two_line_region(*args, **kwargs):
+    region = kdb.Region()
+    for box in two_lines(*args, **kwargs):
+        region.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
+    return region
+
+
+@pytest.mark.parametrize("gap, run, found", [
+    (215, 1005, 1),
+    (220, 1005, 0),
+    (215, 1000, 0),
+    (180, 3000, 1),
+])
+def test_gap_beside_a_wide_line_is_found_past_each_limit(gap, run, found):
+    assert len(wide_line_spaces(two_line_region(320, 290, gap, run), WIDE, RUN, WIDE_SPACE)) == found
+
+
+@pytest.mark.parametrize("lower, upper, found", [
+    (305, 160, 1),
+    (160, 305, 1),
+    (300, 160, 0),
+    (160, 300, 0),
+    (290, 290, 0),
+])
+def test_either_line_may_be_the_wide_one(lower, upper, found):
+    assert len(wide_line_spaces(two_line_region(lower, upper, 180, 2000), WIDE, RUN, WIDE_SPACE)) == found
+
+
+def test_gap_is_placed_at_its_centre():
+    assert wide_line_spaces(two_line_region(320, 290, 180, 2000, shift=500), WIDE, RUN, WIDE_SPACE) == [(1500, 410)]
+
+
+def probe_cell(boxes):
+    cell = Cell("probe", 4000, 3780)
+    for box in boxes:
+        cell.add("Metal1", box)
+    return cell
+
+
+def test_cell_breaking_m1e_is_not_built():
+    with pytest.raises(DrawError, match=r"probe: 1 Metal1 gaps beside a wide line break M1.e, at \(1.500, 0.410\)"):
+        check_wide_line_space(probe_cell(two_lines(320, 290, 180, 2000, shift=500)), load_rules())
+
+
+@pytest.mark.parametrize("missing", ["M1.e", "M1.e_w", "M1.e_cr"])
+def test_rule_table_without_m1e_fails(missing):
+    rules = load_rules()
+    kept = RuleTable({"grid": rules.grid, "rule": {name: {"value": value} for name, value in rules.rules.items()
+                                                   if name != missing}}, rules.path)
+    with pytest.raises(RuleError, match=f"rule {re.escape(missing)} is not in"):
+        check_wide_line_space(probe_cell([Box(0, 0, 1000, 290)]), kept)
+
+
+def gds_metal1(path, trans=(kdb.Trans(),)):
+    layout, top = read_cell(path)
+    region = kdb.Region()
+    for placement in trans:
+        region += kdb.Region(top.begin_shapes_rec(layout.layer(8, 0))).transformed(placement)
+    return region
+
+
+def m1e_values():
+    rules = load_rules()
+    return [to_dbu(rules.value(name)) for name in ("M1.e_w", "M1.e_cr", "M1.e")]
+
+
+@pytest.mark.parametrize("name", build.CELLS)
+def test_made_cells_keep_m1e_beside_themselves_in_every_flip(name):
+    path = BUILD / "gds" / f"{name}.gds"
+    layout, top = read_cell(path)
+    boundary = top.bbox_per_layer(layout.layer(189, 4))
+    pairs = flips(boundary.width(), boundary.height())
+    assert wide_line_spaces(gds_metal1(path), *m1e_values()) == []
+    for flip, first, second in pairs:
+        assert wide_line_spaces(gds_metal1(path, (first, second)), *m1e_values()) == [], flip
+
+
+def kit_gaps_left_out(every, kit):
+    """Gaps of every less those that the kit's cells give alone."""
+    return sorted(set(wide_line_spaces(every, *m1e_values())) - set(wide_line_spaces(kit, *m1e_values())))
+
+
+def test_only_the_kits_own_gaps_are_left_out():
+    ours = two_line_region(320, 290, 180, 2000)
+    kit = two_line_region(320, 290, 180, 2000, shift=500).moved(0, 10000)
+    assert kit_gaps_left_out(ours + kit, kit) == wide_line_spaces(ours, WIDE, RUN, WIDE_SPACE) != []
+    assert kit_gaps_left_out(kit, kit) == []
+
+
+@pytest.mark.parametrize("name", build.CELLS)
+def test_made_cells_keep_m1e_beside_the_kits_cells(name):
+    ours_layout, ours = read_cell(BUILD / "gds" / f"{name}.gds")
+    kit_layout = kdb.Layout()
+    kit_layout.read(str(kit_file(STDCELL_GDS)))
+    width = ours.bbox_per_layer(ours_layout.layer(189, 4)).width()
+    height = to_dbu(load_spec().row.height)
+    ours_metal1 = kdb.Region(ours.begin_shapes_rec(ours_layout.layer(8, 0)))
+    for kit_name in load_spec().abutment.checked:
+        cell = kit_layout.cell(kit_name)
+        kit_width = cell.bbox_per_layer(kit_layout.layer(189, 4)).width()
+        kit_metal1 = kdb.Region(cell.begin_shapes_rec(kit_layout.layer(8, 0)))
+
+        # the kit cell on both sides, in a row and in a flipped row above it
+        every, kit = kdb.Region(), kdb.Region()
+        for row in (kdb.Trans(), kdb.Trans(kdb.Trans.M0, 0, 2 * height)):
+            every += ours_metal1.transformed(row)
+            for x in (-kit_width, width):
+                placed = kit_metal1.transformed(row * kdb.Trans(x, 0))
+                every += placed
+                kit += placed
+        assert kit_gaps_left_out(every, kit) == [], kit_name
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_made_arrays_keep_m1e(name):
+    assert wide_line_spaces(gds_metal1(BUILD / "gds" / f"{name}.gds"), *m1e_values()) == []
+
+
+def test_routed_block_keeps_m1e_outside_the_kits_own_cells():
+    # Six cells of sg13g2_stdcell, sg13g2_lgcp_1 among them, each hold such a
+    # gap of their own, so the gaps that the kit cells give alone are left out.
+    layout, top = read_cell(BUILD / "tdc_bank16" / "tdc_bank16.gds")
+    metal1 = layout.layer(8, 0)
+    every, kit = kdb.Region(top.begin_shapes_rec(metal1)), kdb.Region()
+    for instance in top.each_inst():
+        if instance.cell.name.startswith("sg13g2_"):
+            kit += kdb.Region(instance.cell.begin_shapes_rec(metal1)).transformed(instance.cplx_trans)
+    assert not kit.is_empty()
+    assert kit_gaps_left_out(every, kit) == []

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_grid.py   routing grid of a placed cell
 # ------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -54,6 +55,32 @@ def test_pitch_one_unit_below_its_rule_is_refused(rules, spec, pitch):
 def test_pitch_at_its_rule_is_taken(rules, spec, pitch):
     least = getattr(Geometry(rules, spec, 21), pitch)
     assert getattr(Geometry(rules, spec, 21, **{pitch: least}), pitch) == least
+
+
+def table_with(tmp_path, name, value):
+    text = (ROOT / "rules" / "rule_table.toml").read_text()
+    start = text.index(f'[rule."{name}"]')
+    changed = re.sub(r"(?m)^value   = [\d.]+$", f"value   = {value}", text[start:], count=1)
+    table = tmp_path / "rule_table.toml"
+    table.write_text(text[:start] + changed)
+    return load_rules(table)
+
+
+@pytest.mark.parametrize("wide, refused", [(0.285, True), (0.29, False)])
+def test_metal1_pad_wider_than_a_wide_line_is_refused(tmp_path, spec, wide, refused):
+    rules = table_with(tmp_path, "M1.e_w", wide)
+    if refused:
+        with pytest.raises(DrawError, match="Metal1 pad of 290 nm is a wide line in M1.e, which starts above 285 nm"):
+            Geometry(rules, spec, 21)
+    else:
+        assert Geometry(rules, spec, 21).m1_pad == 290
+
+
+def test_first_and_last_rows_keep_m1e_from_the_rails(dly_grid):
+    geometry = dly_grid.geometry
+    half = geometry.m1_pad_height // 2
+    assert min(dly_grid.rows) - half - geometry.vss_rail[1] >= geometry.m1_wide_space
+    assert geometry.vdd_rail[0] - (max(dly_grid.rows) + half) >= geometry.m1_wide_space
 
 
 def test_rule_missing_from_the_table_fails_the_generator(tmp_path, spec):

@@ -124,7 +124,7 @@ def test_required_rules_are_listed(rule_list):
     wanted = (
         "NW.a NW.b NW.c NW.d NW.e NW.f Act.a Act.b Act.c Act.d Gat.a Gat.b Gat.c Gat.d Gat.e "
         "pSD.a pSD.b pSD.c pSD.c1 pSD.d pSD.d1 pSD.i pSD.j pSD.k "
-        "Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Cnt.g1 Cnt.g2 M1.a M1.b M1.c M1.c1 M1.d "
+        "Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f Cnt.g1 Cnt.g2 M1.a M1.b M1.c M1.c1 M1.d M1.e M1.e_w M1.e_cr "
         "V1.a V1.b V1.c V1.c1 M2.a M2.b M2.c M2.c1 M2.d V2.a V2.b V2.c V2.c1 M3.a M3.b M3.c1 M3.d "
         "LU.a LU.b LU.c LU.d"
     ).split()
@@ -414,6 +414,24 @@ def test_poly_pitch_takes_the_wider_space(committed, poly_space, expected):
 def test_formula_with_an_unknown_name_fails(committed):
     with pytest.raises(RuleError, match="M9.b"):
         recompute_rules.compute_derived(exact_rules(committed), Decimal("0.005"), (("pitch", "M1.a + M9.b"),))
+
+
+@pytest.mark.parametrize("name, written", [
+    ("M1.e",    True),
+    ("M1.e_w",  True),
+    ("M1.e_cr", True),
+    ("M1.e_",   False),
+    ("M1.e_W",  False),
+    ("M1_e_w",  False),
+])
+def test_condition_names_follow_the_kit_keys(name, written):
+    assert bool(recompute_rules.RULE_NAME.fullmatch(name)) == written
+
+
+def test_formula_reads_a_condition_as_one_name(committed):
+    derived = recompute_rules.compute_derived(exact_rules(committed), Decimal("0.005"),
+                                              (("gap", "M1.e_w + M1.e"),))
+    assert derived["gap"][0] == Decimal("0.52")
 
 
 # ------------------------------------------------------------------

@@ -36,14 +36,14 @@ module tdc_array_dff (VCTRL0, LINE0, D1, CLK1, Q1, D2, CLK2, Q2, D3, CLK3, Q3, D
   buf (Q4, IQ4);
 
   specify
-    (posedge CLK1 => (Q1 +: D1)) = (0.2513, 0.2730);
-    (posedge CLK2 => (Q2 +: D2)) = (0.2513, 0.2730);
-    (posedge CLK3 => (Q3 +: D3)) = (0.2513, 0.2730);
-    (posedge CLK4 => (Q4 +: D4)) = (0.2513, 0.2730);
-    $setuphold(posedge CLK1, D1, 0.0738, 0.0129);
-    $setuphold(posedge CLK2, D2, 0.0738, 0.0129);
-    $setuphold(posedge CLK3, D3, 0.0738, 0.0129);
-    $setuphold(posedge CLK4, D4, 0.0738, 0.0129);
+    (posedge CLK1 => (Q1 +: D1)) = (0.2476, 0.2668);
+    (posedge CLK2 => (Q2 +: D2)) = (0.2476, 0.2668);
+    (posedge CLK3 => (Q3 +: D3)) = (0.2476, 0.2668);
+    (posedge CLK4 => (Q4 +: D4)) = (0.2476, 0.2668);
+    $setuphold(posedge CLK1, D1, 0.0738, 0.0105);
+    $setuphold(posedge CLK2, D2, 0.0738, 0.0105);
+    $setuphold(posedge CLK3, D3, 0.0738, 0.0105);
+    $setuphold(posedge CLK4, D4, 0.0738, 0.0105);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module tdc_dff_1 (D, CLK, Q);
   buf (Q, IQ);
 
   specify
-    (posedge CLK => (Q +: D)) = (0.2513, 0.2730);
-    $setuphold(posedge CLK, D, 0.0738, 0.0129);
+    (posedge CLK => (Q +: D)) = (0.2476, 0.2668);
+    $setuphold(posedge CLK, D, 0.0738, 0.0105);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module tdc_dly_1 (A, Z, TP, VCTRL);
   buf (TP, A);
 
   specify
-    (A => Z) = (0.2142, 0.1904);
-    (A => TP) = (0.3153, 0.3123);
+    (A => Z) = (0.2132, 0.1899);
+    (A => TP) = (0.3129, 0.3098);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module tdc_latrd_1 (D, G, RE, BL);
   bufif1 (BL, IQ, RE);
 
   specify
-    if (G&RE) (D => BL) = (0.1913, 0.2195);
-    if (RE) (posedge G => (BL +: D)) = (0.2293, 0.2296);
-    (RE => BL) = (0.1283, 0.0815, 0.0012, 0.1283, 0.0734, 0.0815);
+    if (G&RE) (D => BL) = (0.1889, 0.2167);
+    if (RE) (posedge G => (BL +: D)) = (0.2258, 0.2264);
+    (RE => BL) = (0.1267, 0.0818, 0.0010, 0.1267, 0.0724, 0.0818);
     $setuphold(negedge G, D, 0.2133, -0.0961);
   endspecify
 endmodule
