@@ -106,13 +106,13 @@ The pitches and margins are computed from the rule table as shown below.
 Metal1 and Metal2 lie only on nodes and on the edges between them, drawn as wide as a pad, so two nets
 on different nodes always keep their space. The Metal1 pad is square and no wider than M1.e_w, so no
 wire of the grid is a wide line in M1.e and two wires on neighbouring rows may run side by side at
-M1.b. The rails are wide lines, and the first and last rows keep M1.e from them. The straps, the rails, the TD and BL tracks and the Via2
-landings on T1 and T2 are fixed shapes, and a node or edge closer to one than its layer's space may
-carry only that shape's net, with a link that closes the gap. A poly contact sits on a gate column at
-a row where its pad keeps Gat.d from every diffusion, its contact keeps Cnt.e from diffusion and Cnt.b
-from every diffusion contact, and its poly keeps Gat.b from every other gate. It joins the Metal1 node
-on either side by a stub and keeps every other net off both. Its Metal1 reaches past the contact by
-M1.c1 along the stub's line, which section 5 explains.
+M1.b. The rails are wide lines, and the first and last rows keep M1.e from them. The straps, the rails,
+the TD and BL tracks and the Via2 landings on T1 and T2 are fixed shapes, and a node or edge closer to
+one than its layer's space may carry only that shape's net, with a link that closes the gap. A poly
+contact sits on a gate column at a row where its pad keeps Gat.d from every diffusion, its contact
+keeps Cnt.e from diffusion and Cnt.b from every diffusion contact, and its poly keeps Gat.b from every
+other gate. It joins the Metal1 node on either side by a stub and keeps every other net off both. Its
+Metal1 reaches past the contact by M1.c1 along the stub's line, which section 5 explains.
 
 Every router pin on Metal1 has access nodes. An access node reserves the Metal2 above it and the jog
 from it to the nearest block Metal2 track that no track of the slice spec holds.

@@ -185,10 +185,9 @@ to 7 give the 21-site layouts.
 
 The fast end at ss now leaves 18% to the 173.9 ps limit. The ff rows come from `signoff sim` of the
 same bench with a study configuration that is not committed, as in section 4, on the cells of the
-commit that set the pitch, and there the slow end
-at 125 C misses 287.5 ps by 6.6%. ff is not a sign-off corner yet, so this stands on the pending
-list, and the starving devices must narrow before ff is signed off. The lock points and the line
-delays at them are given in the next table.
+commit that set the pitch, and there the slow end at 125 C misses 287.5 ps by 6.6%. ff is not a
+sign-off corner yet, so this stands on the pending list, and the starving devices must narrow before ff
+is signed off. The lock points and the line delays at them are given in the next table.
 
 .. csv-table::
    :header: "Corner", "vctrl_data (V)", "vctrl_clock (V)", "Data line (ps)", "Clock line (ps)"
