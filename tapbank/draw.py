@@ -108,11 +108,15 @@ def wide_line_spaces(metal, width, run, space):
     return sorted(places)
 
 
+def metal1_wide_line_spaces(metal1, rules):
+    """The places where a Metal1 region breaks M1.e."""
+    return wide_line_spaces(metal1, to_dbu(rules.value("M1.e_w")), to_dbu(rules.value("M1.e_cr")),
+                            to_dbu(rules.value("M1.e")))
+
+
 def check_wide_line_space(cell, rules):
     """Fail a drawn cell whose Metal1 breaks M1.e."""
-    metal1 = _region([box for layer, box in cell.shapes if layer == "Metal1"])
-    places = wide_line_spaces(metal1, to_dbu(rules.value("M1.e_w")), to_dbu(rules.value("M1.e_cr")),
-                              to_dbu(rules.value("M1.e")))
+    places = metal1_wide_line_spaces(_region([box for layer, box in cell.shapes if layer == "Metal1"]), rules)
     if places:
         shown = ", ".join(f"({x / 1000:.3f}, {y / 1000:.3f})" for x, y in places[:3])
         raise DrawError(f"{cell.name}: {len(places)} Metal1 gaps beside a wide line break M1.e, at {shown}")

@@ -11,7 +11,8 @@ import pytest
 from conftest import BUILD
 from tapbank import ROOT, build, dly, slices, solver
 from tapbank.array import ARRAYS
-from tapbank.draw import _meet_area, check_wide_line_space, draw, net_shapes, wide_line_spaces
+from tapbank.draw import (_meet_area, _region, check_wide_line_space, draw, metal1_wide_line_spaces, net_shapes,
+                          wide_line_spaces)
 from tapbank.drawing import Box, Cell, to_dbu
 from tapbank.errors import DrawError, RuleError
 from tapbank.generator import layout
@@ -333,12 +334,6 @@ def two_lines(lower, upper, gap, run, shift=0):
     return [Box(0, 0, 3000, lower), Box(shift, lower + gap, shift + run, lower + gap + upper)]
 
 
-def two_line_region(*args, **kwargs):
-    region = kdb.Region()
-    for box in two_lines(*args, **kwargs):
-        region.insert(kdb.Box(box.left, box.bottom, box.right, box.top))
-    return region
-
 
 @pytest.mark.parametrize("gap, run, found", [
     (215, 1005, 1),
@@ -347,7 +342,7 @@ def two_line_region(*args, **kwargs):
     (180, 3000, 1),
 ])
 def test_gap_beside_a_wide_line_is_found_past_each_limit(gap, run, found):
-    assert len(wide_line_spaces(two_line_region(320, 290, gap, run), WIDE, RUN, WIDE_SPACE)) == found
+    assert len(wide_line_spaces(_region(two_lines(320, 290, gap, run)), WIDE, RUN, WIDE_SPACE)) == found
 
 
 @pytest.mark.parametrize("lower, upper, found", [
@@ -358,11 +353,11 @@ def test_gap_beside_a_wide_line_is_found_past_each_limit(gap, run, found):
     (290, 290, 0),
 ])
 def test_either_line_may_be_the_wide_one(lower, upper, found):
-    assert len(wide_line_spaces(two_line_region(lower, upper, 180, 2000), WIDE, RUN, WIDE_SPACE)) == found
+    assert len(wide_line_spaces(_region(two_lines(lower, upper, 180, 2000)), WIDE, RUN, WIDE_SPACE)) == found
 
 
 def test_gap_is_placed_at_its_centre():
-    assert wide_line_spaces(two_line_region(320, 290, 180, 2000, shift=500), WIDE, RUN, WIDE_SPACE) == [(1500, 410)]
+    assert wide_line_spaces(_region(two_lines(320, 290, 180, 2000, shift=500)), WIDE, RUN, WIDE_SPACE) == [(1500, 410)]
 
 
 def probe_cell(boxes):
@@ -394,30 +389,26 @@ def gds_metal1(path, trans=(kdb.Trans(),)):
     return region
 
 
-def m1e_values():
-    rules = load_rules()
-    return [to_dbu(rules.value(name)) for name in ("M1.e_w", "M1.e_cr", "M1.e")]
-
-
 @pytest.mark.parametrize("name", build.CELLS)
 def test_made_cells_keep_m1e_beside_themselves_in_every_flip(name):
     path = BUILD / "gds" / f"{name}.gds"
     layout, top = read_cell(path)
     boundary = top.bbox_per_layer(layout.layer(189, 4))
     pairs = flips(boundary.width(), boundary.height())
-    assert wide_line_spaces(gds_metal1(path), *m1e_values()) == []
+    assert metal1_wide_line_spaces(gds_metal1(path), load_rules()) == []
     for flip, first, second in pairs:
-        assert wide_line_spaces(gds_metal1(path, (first, second)), *m1e_values()) == [], flip
+        assert metal1_wide_line_spaces(gds_metal1(path, (first, second)), load_rules()) == [], flip
 
 
 def kit_gaps_left_out(every, kit):
     """Gaps of every less those that the kit's cells give alone."""
-    return sorted(set(wide_line_spaces(every, *m1e_values())) - set(wide_line_spaces(kit, *m1e_values())))
+    rules = load_rules()
+    return sorted(set(metal1_wide_line_spaces(every, rules)) - set(metal1_wide_line_spaces(kit, rules)))
 
 
 def test_only_the_kits_own_gaps_are_left_out():
-    ours = two_line_region(320, 290, 180, 2000)
-    kit = two_line_region(320, 290, 180, 2000, shift=500).moved(0, 10000)
+    ours = _region(two_lines(320, 290, 180, 2000))
+    kit = _region(two_lines(320, 290, 180, 2000, shift=500)).moved(0, 10000)
     assert kit_gaps_left_out(ours + kit, kit) == wide_line_spaces(ours, WIDE, RUN, WIDE_SPACE) != []
     assert kit_gaps_left_out(kit, kit) == []
 
@@ -448,7 +439,7 @@ def test_made_cells_keep_m1e_beside_the_kits_cells(name):
 
 @pytest.mark.parametrize("name", sorted(ARRAYS))
 def test_made_arrays_keep_m1e(name):
-    assert wide_line_spaces(gds_metal1(BUILD / "gds" / f"{name}.gds"), *m1e_values()) == []
+    assert metal1_wide_line_spaces(gds_metal1(BUILD / "gds" / f"{name}.gds"), load_rules()) == []
 
 
 def test_routed_block_keeps_m1e_outside_the_kits_own_cells():
